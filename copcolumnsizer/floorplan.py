@@ -1,0 +1,377 @@
+# ==============================================================================
+# floorplan.py : bitcell device placement and bounding box
+# ==============================================================================
+
+from dataclasses import dataclass, field
+
+from . import kit
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.label": (8, 25),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Metal2.label": (10, 25),
+    "pSD": (14, 0),
+    "NWell": (31, 0),
+    "prBoundary": (189, 0),
+}
+
+
+class FloorplanError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Geometry in nm
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Box:
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    def __post_init__(self):
+        if self.x1 <= self.x0 or self.y1 <= self.y0:
+            raise FloorplanError(f"empty box {self}")
+
+    def moved(self, dx, dy):
+        return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+    def joined(self, other):
+        return Box(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
+
+    def inside(self, other):
+        return other.x0 <= self.x0 and other.y0 <= self.y0 and self.x1 <= other.x1 and self.y1 <= other.y1
+
+
+def around(x, y, width, height):
+    return Box(x - width // 2, y - height // 2, x + width // 2, y + height // 2)
+
+
+def nm(value):
+    return int(round(value * 1000))
+
+
+def span(area, side):
+    """The least length on a 10 nm grid that gives area with the other side."""
+    return 10 * -(-area // (10 * side))
+
+
+@dataclass(frozen=True)
+class Mos:
+    """A kit MOS PCell as the kit draws it, in its own frame before rotation."""
+
+    kind: str
+    w: int
+    l: int
+    rules: dict
+
+    @property
+    def pad(self):
+        return max(self.w, self.rules["contact"] + 2 * self.rules["active_contact"])
+
+    @property
+    def dogbone(self):
+        return self.w < self.pad
+
+    @property
+    def source(self):
+        if self.dogbone:
+            return self.pad + self.rules["poly_active"]
+        return self.rules["active_contact"] + self.rules["contact"] + self.rules["contact_gate"]
+
+    @property
+    def length(self):
+        return 2 * self.source + self.l
+
+    @property
+    def channel(self):
+        return ((self.pad - self.w) // 2, (self.pad + self.w) // 2)
+
+    @property
+    def active(self):
+        return Box(0, 0, self.length, self.pad)
+
+    @property
+    def gate(self):
+        low, high = self.channel
+        return Box(self.source, low - self.rules["poly_extension"], self.source + self.l, high + self.rules["poly_extension"])
+
+    def contact_x(self, side):
+        offset = self.rules["active_contact"] + self.rules["contact"] // 2
+        return offset if side == 0 else self.length - offset
+
+    @property
+    def pitch(self):
+        """Offset of a neighbour of equal size that shares one contact column."""
+        return self.contact_x(1) - self.contact_x(0)
+
+    @property
+    def outline(self):
+        box = self.active.joined(self.gate)
+        if self.kind == "pmos":
+            low, high = self.channel
+            well = self.rules["well_active"]
+            box = box.joined(Box(-well, -well, self.length + well, self.pad + well))
+            box = box.joined(Box(-180, low - 300, self.length + 180, high + 300))
+        return box
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    mos: Mos
+    x: int
+    y: int
+    turned: bool = False
+
+    def place(self, box):
+        if self.turned:
+            box = Box(-box.y1, box.x0, -box.y0, box.x1)
+        return box.moved(self.x, self.y)
+
+    @property
+    def params(self):
+        return {"w": f"{self.mos.w / 1000:g}u", "l": f"{self.mos.l / 1000:g}u", "ng": "1"}
+
+
+@dataclass
+class Floorplan:
+    box: Box
+    devices: list = field(default_factory=list)
+    taps: list = field(default_factory=list)
+    shapes: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+
+    @property
+    def width_um(self):
+        return (self.box.x1 - self.box.x0) / 1000
+
+    @property
+    def height_um(self):
+        return (self.box.y1 - self.box.y0) / 1000
+
+    @property
+    def area_um2(self):
+        return self.width_um * self.height_um
+
+
+def _rules(values):
+    get = lambda key: nm(kit.rule(values, key))
+    return {
+        "active_space": get("Act_b"),
+        "poly_space": get("Gat_b"),
+        "poly_extension": get("Gat_c"),
+        "poly_active": get("Gat_d"),
+        "contact": get("Cnt_a"),
+        "active_contact": get("Cnt_c"),
+        "poly_contact": get("Cnt_d"),
+        "contact_on_poly_active": get("Cnt_e"),
+        "contact_gate": get("Cnt_f"),
+        "m1_width": get("M1_a"),
+        "m1_space": get("M1_b"),
+        "m1_end": get("M1_c1"),
+        "m1_area": int(round(kit.rule(values, "M1_d") * 1e6)),
+        "via1": get("V1_a"),
+        "via1_enclosure": get("V1_c"),
+        "via1_end": get("V1_c1"),
+        "m2_width": get("Mn_a"),
+        "m2_space": get("Mn_b"),
+        "m2_end": get("Mn_c1"),
+        "well_active": get("NW_c"),
+        "well_nactive": get("NW_d"),
+        "well_tap": get("NW_e"),
+        "psd_nactive": nm(0.03),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Bitcell
+# ------------------------------------------------------------------------------
+
+def bitcell(sizes, values):
+    rules = _rules(values)
+    r = rules
+    nmos = lambda device: Mos("nmos", nm(sizes[device].w), nm(sizes[device].l), rules)
+    pmos = lambda device: Mos("pmos", nm(sizes[device].w), nm(sizes[device].l), rules)
+    pg, pd, pu, rd, ra = nmos("PG"), nmos("PD"), pmos("PU"), nmos("RD"), nmos("RA")
+
+    # The shared diffusions put one contact column on top of another, which only lines up for equal widths
+    if pg.w != pd.w or pg.dogbone:
+        raise FloorplanError("the write strip needs PG and PD of one width, at least 0.3 um")
+    if rd.w != ra.w or rd.dogbone:
+        raise FloorplanError("the read stack needs RD and RA of one width, at least 0.3 um")
+
+    contact = r["contact"]
+    half = contact // 2
+    pad_end = contact + 2 * r["m1_end"]
+    plan = Floorplan(Box(0, 0, 1, 1))
+    add = lambda layer, box: plan.shapes.append((layer, box))
+
+    # write strip: WBL | PG_Q | Q | PD_Q | VSS | PD_QB | QB | PG_QB | WBLB
+    strip_y = 580
+    order = [("pg_q", pg), ("pd_q", pd), ("pd_qb", pd), ("pg_qb", pg)]
+    x = 0
+    columns = [pg.contact_x(0)]
+    gates = []
+    for name, mos in order:
+        plan.devices.append(Device(name, mos, x, strip_y))
+        gates.append(x + mos.source + mos.l // 2)
+        columns.append(x + mos.contact_x(1))
+        x += mos.pitch
+    strip = Box(0, strip_y, columns[-1] + pg.contact_x(0), strip_y + pg.pad)
+    strip_top = strip.y1
+    c_wbl, c_q, c_vss, c_qb, c_wblb = columns
+    g_wwl_q, g_qb, g_q, g_wwl_qb = gates
+
+    # cross-coupling contacts in the gap, one row each way
+    contact_end = contact // 2 + r["m1_end"]
+    row_q = strip_top + r["m1_space"] + contact_end
+    row_qb = row_q + 2 * r["poly_contact"] + contact + r["poly_space"]
+    poly_pad = contact + 2 * r["poly_contact"]
+    shift = r["m1_space"] - (c_qb - half - (g_q + half)) + 5
+    shift = max(shift, 0)
+    x_q_contact = g_q - shift
+    x_qb_contact = g_qb + shift
+
+    # latch pull-ups, VDD column over VSS
+    pitch_p = pu.pitch
+    pu_x = c_vss - pitch_p - pu.contact_x(0)
+    pad_bottom = row_qb + contact_end + r["m1_space"] - 20
+    pad_bottom = max(pad_bottom, row_qb + half + r["contact_on_poly_active"], strip_top + 2 * r["well_nactive"])
+    plan.devices.append(Device("pu_q", pu, pu_x, pad_bottom))
+    plan.devices.append(Device("pu_qb", pu, pu_x + pitch_p, pad_bottom))
+    p_q, p_vdd, p_qb = pu_x + pu.contact_x(0), pu_x + pu.contact_x(1), pu_x + pitch_p + pu.contact_x(1)
+    gp_qb = pu_x + pu.source + pu.l // 2
+    gp_q = gp_qb + pitch_p
+    p_active = Box(pu_x, pad_bottom, p_qb + pu.contact_x(0), pad_bottom + pu.pad)
+    p_channel = pad_bottom + pu.channel[0], pad_bottom + pu.channel[1]
+    well_x0, well_x1 = p_active.x0 - r["well_active"], p_active.x1 + r["well_active"]
+    psd_top = p_channel[1] + 300
+
+    # read stack, turned so that its long gates run across the cell
+    stack_x0 = max(strip.x1 + r["active_space"], well_x1 + r["well_nactive"])
+    stack_x = stack_x0 + rd.w
+    branch_low = strip_top + r["poly_extension"] + r["poly_space"]
+    rd_y = branch_low - rd.source
+    plan.devices.append(Device("rd", rd, stack_x, rd_y, turned=True))
+    ra_y = rd_y + rd.pitch
+    plan.devices.append(Device("ra", ra, stack_x, ra_y, turned=True))
+    stack_mid = stack_x0 + rd.w // 2
+    stack_vss_y = rd_y + rd.contact_x(0)
+    rbl_y = ra_y + ra.contact_x(1)
+    stack_top = ra_y + ra.length
+    poly_left = stack_x0 - r["poly_extension"]
+
+    # n tap above the pull-ups, inside the well
+    tap_w = 530
+    tap_y = max(p_active.y1 + r["active_space"], psd_top + r["psd_nactive"])
+    tap = Box(p_vdd - tap_w // 2, tap_y, p_vdd + tap_w - tap_w // 2, tap_y + tap_w)
+    well = Box(well_x0, p_active.y0 - r["well_active"], well_x1, tap.y1 + r["well_tap"])
+    plan.taps.append(("ntap", tap))
+
+    # p tap under the VSS rail, clear of the write strip's gates
+    ptap = Box(stack_mid - 400, 30, stack_mid + 300, 330)
+    plan.taps.append(("ptap", ptap))
+
+    # poly: write wordline along the bottom, gate straps through the gap
+    wwl = Box(g_wwl_q - 65 - 300, strip_y - r["poly_extension"] - r["poly_space"] - 130, g_wwl_qb + 65,
+              strip_y - r["poly_extension"] - r["poly_space"])
+    add("GatPoly", wwl)
+    for gx in (g_wwl_q, g_wwl_qb):
+        add("GatPoly", Box(gx - pg.l // 2, wwl.y0, gx + pg.l // 2, strip_y))
+    gate_top = strip_top + r["poly_extension"]
+    p_gate_low = p_channel[0] - r["poly_extension"]
+    join_top = pad_bottom - r["poly_active"]
+    if p_gate_low >= join_top:
+        raise FloorplanError("the pull-up gates end above their strap")
+    for n_x, p_x, l_n, l_p in ((g_qb, gp_qb, pd.l, pu.l), (g_q, gp_q, pd.l, pu.l)):
+        add("GatPoly", Box(n_x - l_n // 2, gate_top - 10, n_x + l_n // 2, join_top))
+        low, high = min(n_x - l_n // 2, p_x - l_p // 2), max(n_x + l_n // 2, p_x + l_p // 2)
+        add("GatPoly", Box(low, join_top - 260, high, join_top))
+    add("GatPoly", around(x_q_contact, row_q, poly_pad, poly_pad))
+    add("GatPoly", around(x_qb_contact, row_qb, poly_pad, poly_pad))
+    add("GatPoly", Box(g_q - pd.l // 2, branch_low, poly_left + 10, branch_low + 130))
+
+    # poly contacts
+    wwl_contact = (wwl.x0 + poly_pad // 2, (wwl.y0 + wwl.y1) // 2)
+    add("GatPoly", around(*wwl_contact, poly_pad, poly_pad))
+    rwl_contact = (stack_x0 - r["contact_on_poly_active"] - half, ra_y + ra.source + ra.l // 2)
+    add("GatPoly", Box(rwl_contact[0] - half - r["poly_contact"], rwl_contact[1] - half - r["poly_contact"],
+                       poly_left + 10, rwl_contact[1] + half + r["poly_contact"]))
+    for point in (wwl_contact, rwl_contact, (x_q_contact, row_q), (x_qb_contact, row_qb)):
+        add("Cont", around(*point, contact, contact))
+        add("Metal1", around(*point, contact, pad_end))
+
+    # lone pads grown to the minimum metal 1 area
+    area = r["m1_area"]
+    add("Metal1", Box(wwl_contact[0] - half, wwl_contact[1] - half, wwl_contact[0] - half + span(area, contact), wwl_contact[1] + half))
+    add("Metal1", Box(rwl_contact[0] + half - span(area, pad_end), rwl_contact[1] - pad_end // 2,
+                      rwl_contact[0] + half, rwl_contact[1] + pad_end // 2))
+    mid_y = rd_y + rd.contact_x(1)
+    mid_height = max(contact, span(area, rd.w))
+    add("Metal1", Box(stack_x0, mid_y - mid_height // 2, stack_x0 + rd.w, mid_y + mid_height - mid_height // 2))
+
+    # metal 1: storage node straps and cross-coupling
+    add("Metal1", Box(c_q - half, strip_y, c_q + half, row_q + half))
+    add("Metal1", Box(min(c_q, p_q) - half, row_q - half, max(c_q, p_q) + half, row_q + half))
+    add("Metal1", Box(p_q - half, row_q - half, p_q + half, pad_bottom + pu.pad // 2))
+    add("Metal1", Box(p_q - half, row_q - half, x_q_contact, row_q + half))
+    add("Metal1", Box(c_qb - half, strip_y, c_qb + half, row_qb + half))
+    add("Metal1", Box(min(c_qb, p_qb) - half, row_qb - half, max(c_qb, p_qb) + half, row_qb + half))
+    add("Metal1", Box(p_qb - half, row_qb - half, p_qb + half, pad_bottom + pu.pad // 2))
+    add("Metal1", Box(x_qb_contact, row_qb - half, c_qb + half, row_qb + half))
+
+    # metal 1: supplies
+    rail = 300
+    vss_rail = Box(c_vss - half, 0, stack_mid + half, rail)
+    add("Metal1", vss_rail)
+    add("Metal1", Box(c_vss - half, 0, c_vss + half, strip_y + 20))
+    add("Metal1", Box(stack_mid - half, 0, stack_mid + half, stack_vss_y + half))
+    add("Metal1", Box(ptap.x0 + 20, ptap.y0 + 20, ptap.x1 - 20, ptap.y1 - 20))
+    top = well.y1
+    vdd_rail = Box(tap.x0, tap.y0 + 20, tap.x1, tap.y1 - 20)
+    add("Metal1", vdd_rail)
+    add("Metal1", Box(p_vdd - half, pad_bottom + 20, p_vdd + half, vdd_rail.y0 + 10))
+
+    # bitlines on metal 2
+    via = r["via1"]
+    via_width = via + 2 * r["via1_enclosure"]
+    via_pad = (via_width, max(via + 2 * r["via1_end"], span(area, via_width)))
+    bitlines = {"WBL": (c_wbl, strip_y + pg.pad // 2), "WBLB": (c_wblb, strip_y + pg.pad // 2),
+                "RBL": (stack_mid, rbl_y)}
+    for name, (bx, by) in bitlines.items():
+        add("Via1", around(bx, by, via, via))
+        add("Metal1", around(bx, by, *via_pad))
+
+    # outline
+    margin = {"Activ": 105, "GatPoly": 90, "Metal1": 90, "Metal2": 105}
+    extent = strip.joined(well).joined(ptap).joined(wwl)
+    extent = extent.joined(Box(stack_x0, rd_y, stack_x0 + rd.w, stack_top))
+    left = min(strip.x0 - margin["Activ"], wwl.x0 - margin["GatPoly"], c_wbl - r["m2_width"] // 2 - margin["Metal2"], well.x0)
+    right = max(stack_x0 + rd.w + r["poly_extension"] + margin["GatPoly"], stack_mid + r["m2_width"] // 2 + margin["Metal2"])
+    plan.box = Box(left, 0, right, max(top, stack_top + margin["Activ"]))
+    for name, (bx, by) in bitlines.items():
+        add("Metal2", Box(bx - r["m2_width"] // 2, plan.box.y0, bx + r["m2_width"] // 2, plan.box.y1))
+        plan.labels.append(("Metal2.label", name, bx, by))
+    plan.labels += [("Metal1.label", "WWL", *wwl_contact), ("Metal1.label", "RWL", *rwl_contact),
+                    ("Metal1.label", "VSS", (vss_rail.x0 + vss_rail.x1) // 2, rail // 2),
+                    ("Metal1.label", "VDD", (vdd_rail.x0 + vdd_rail.x1) // 2, (vdd_rail.y0 + vdd_rail.y1) // 2)]
+    plan.well = well
+    add("NWell", well)
+    add("prBoundary", plan.box)
+
+    # every drawn shape and PCell must sit inside the outline
+    for device in plan.devices:
+        if not device.place(device.mos.outline).inside(plan.box):
+            raise FloorplanError(f"device {device.name} reaches outside the cell")
+    for layer, box in plan.shapes:
+        if not box.inside(plan.box):
+            raise FloorplanError(f"a {layer} shape reaches outside the cell: {box}")
+    return plan

@@ -1,0 +1,20 @@
+# PG 5 nm below the kit minimum length of 0.13 um: refused.
+[PU]
+w = 0.16
+l = 0.14
+
+[PD]
+w = 0.41
+l = 0.13
+
+[PG]
+w = 0.32
+l = 0.125
+
+[RD]
+w = 0.33
+l = 0.52
+
+[RA]
+w = 0.35
+l = 0.61

@@ -1,0 +1,20 @@
+# PG width carries a unit, which is not TOML: the file must be refused.
+[PU]
+w = 0.16
+l = 0.14
+
+[PD]
+w = 0.41
+l = 0.13
+
+[PG]
+w = 0.32 um
+l = 0.15
+
+[RD]
+w = 0.33
+l = 0.52
+
+[RA]
+w = 0.35
+l = 0.61

@@ -1,0 +1,111 @@
+# ==============================================================================
+# test_sizes.py : sizes file, kit name and netlisted sizes
+# ==============================================================================
+
+import re
+import subprocess
+import sys
+
+import pytest
+
+from conftest import CASES, ROOT
+from copcolumnsizer import kit, sizes
+from copcolumnsizer.circuits import bitcell
+
+SUFFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
+DEVICE = {"pu_q": "PU", "pu_qb": "PU", "pd_q": "PD", "pd_qb": "PD", "pg_q": "PG", "pg_qb": "PG", "ra": "RA", "rd": "RD"}
+
+
+def metres(text):
+    match = re.fullmatch(r"'?([-+0-9.eE]+)([munp]?)'?", text.strip())
+    assert match, f"unreadable size {text!r}"
+    return float(match.group(1)) * SUFFIX[match.group(2)]
+
+
+def instances(netlist):
+    """{instance: (model, {param: value})} from SPICE with + continuations."""
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            lines.append(line)
+    found = {}
+    for line in lines:
+        if line[0].lower() != "x":
+            continue
+        words = line.split()
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        model = [word for word in words if "=" not in word][-1]
+        found[words[0][1:]] = (model, params)
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Netlisted sizes
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("path", [ROOT / "design" / "sizes.toml", CASES / "sizes_distinct.toml"])
+def test_netlisted_sizes_match_file(path, rules):
+    table = sizes.load(path, rules)
+    found = instances(bitcell.netlist(table))
+    assert set(found) == set(DEVICE)
+    for name, (model, params) in found.items():
+        want = table[DEVICE[name]]
+        assert model == ("sg13_lv_pmos" if name.startswith("pu") else "sg13_lv_nmos")
+        assert metres(params["w"]) == pytest.approx(want.w * 1e-6, rel=1e-9), name
+        assert metres(params["l"]) == pytest.approx(want.l * 1e-6, rel=1e-9), name
+
+
+def test_netlist_ports_in_table_order(rules):
+    text = bitcell.netlist(sizes.load(ROOT / "design" / "sizes.toml", rules))
+    header = re.search(r"\.SUBCKT\s+cim_bitcell\s+(.*?)\n\*", text, re.S)
+    assert header.group(1).replace("+", " ").split() == list(bitcell.PORTS)
+
+
+# ------------------------------------------------------------------------------
+# Refused files
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, message", [
+    ("sizes_missing_ra.toml", "device RA is missing"),
+    ("sizes_negative_width.toml", "PD.w must be positive"),
+    ("sizes_garbled.toml", "not valid TOML"),
+    ("sizes_below_min_width.toml", "PD width 0.145 um is below the kit's minimum 0.15 um"),
+    ("sizes_below_min_length.toml", "PG length 0.125 um is below the kit's minimum 0.13 um"),
+    ("sizes_pcell_grid.toml", "not a multiple of 10 nm"),
+])
+def test_bad_sizes_refused(case, message, rules):
+    with pytest.raises(sizes.SizesError, match=re.escape(message)):
+        sizes.load(CASES / case, rules)
+
+
+def test_minimum_width_accepted(rules):
+    assert sizes.load(CASES / "sizes_at_min_width.toml", rules)["PD"].w == 0.15
+
+
+def test_missing_file_refused(tmp_path):
+    with pytest.raises(sizes.SizesError, match="cannot read sizes file"):
+        sizes.load(tmp_path / "absent.toml")
+
+
+def test_unknown_device_refused():
+    text = (CASES / "sizes_distinct.toml").read_text() + "\n[PX]\nw = 0.3\nl = 0.13\n"
+    with pytest.raises(sizes.SizesError, match="unknown device PX"):
+        sizes.parse(text)
+
+
+# ------------------------------------------------------------------------------
+# Kit name
+# ------------------------------------------------------------------------------
+
+def test_other_kit_refused():
+    with pytest.raises(kit.KitError, match="'nokit' is not supported"):
+        kit.rules("nokit")
+
+
+def test_other_kit_refused_on_command_line():
+    result = subprocess.run([sys.executable, "-m", "copcolumnsizer", "--kit", "nokit", "floorplan"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2
+    assert "'nokit' is not supported" in result.stderr

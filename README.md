@@ -1,0 +1,76 @@
+# copcolumnsizer
+
+copcolumnsizer sizes, draws and signs off an 8T decoupled-read SRAM bitcell
+(`cim_bitcell`) and a 16-row compute-in-memory column built from it on IHP
+SG13G2 at 1.2 V. The specification is `signoff/cim.limits.toml`, an exact copy
+of the locked limits file, and `signoff/pending` lists what is not met or not
+built yet.
+
+## 1 Set-up
+
+The two commands below run the main job on the committed sizes and run the
+tests. Until the sizer exists the main job is `make views signoff`.
+
+```sh
+make views signoff      # netlist and layout of cim_bitcell, then sign-off
+make test               # pytest, then signoff run signoff/cim.toml whole
+```
+
+Both need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`. `make venv`
+(run by both) makes `build/venv` with hdl21 7.0.0, ihp-hdl21 7.0.0, numpy,
+scipy, optuna, pytest and klayout, all from PyPI by package name. CI runs
+`.ci/run`, which installs what it uses, builds every view from source, runs
+`make test`, prints `signoff/pending`, and prints its own wall time and the
+core count.
+
+## 2 Tools
+
+The project needs the tools in the following table on `PATH`.
+
+| Tool | Use |
+|---|---|
+| `signoff` | sign-off: DRC, LVS, extraction, the specification's rows, faults |
+| `klayout` | layout with the kit's SG13_dev PCells (`klayout -zz`) |
+| `magic`, `netgen` | run by `signoff` for extraction and LVS |
+| `ngspice` | run by `signoff` for the benches |
+| `python3` | 3.11 or newer, for the venv |
+
+Only a last `signoff` line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that every failing item stands in `signoff/pending` with its reason.
+
+## 3 Flow
+
+The steps and their outputs are listed in the following table. Only the
+sources are committed.
+
+| Step | Command | Input | Output |
+|---|---|---|---|
+| netlist | `python -m copcolumnsizer netlist` | `design/sizes.toml` | `build/netlist/cim_bitcell.spice` |
+| layout | `klayout -zz -r layout/cim_bitcell.py` | `design/sizes.toml` | `build/gds/cim_bitcell.gds` |
+| sign-off | `signoff run signoff/cim.toml` | the built views | `build/signoff/cim/report.json` |
+
+The netlist is written with Hdl21 and ihp-hdl21. The layout script places
+the kit's nmos, pmos, ntap1 and ptap1 PCells at the positions that
+`copcolumnsizer/floorplan.py` computes from the sizes and the kit's rule
+values, so the floorplan's outline is the cell's bounding box.
+`python -m copcolumnsizer floorplan` prints it.
+
+## 4 Bitcell
+
+The bitcell ports are listed in the following table, in the order of the
+netlist.
+
+| Port | Direction | Function |
+|---|---|---|
+| WWL | input | write wordline, active high |
+| WBL, WBLB | inout | write bitlines (Metal2) |
+| RWL | input | read wordline, carries the input pulse |
+| RBL | inout | read bitline, precharged high (Metal2) |
+| VDD, VSS | supply | 1.2 V and ground |
+
+The write devices and the latch pull-downs share one diffusion strip along
+the bottom, with the pull-ups above it in the NWell and the ntap over them.
+The read stack (RD gated by Q, RA gated by RWL) is turned so that its long
+gates run across the cell on the right. The cell ties its own NWell and
+substrate. The sizes in `design/sizes.toml` are a hand-chosen starting point
+until the sizer exists.
