@@ -37,8 +37,10 @@ $(NETLIST): $(SIZES) $(SOURCES) $(VENV)/installed
 
 layout: $(GDS)
 
+# The kit's PCell library writes fixed file names into TMPDIR, so every KLayout run gets its own.
 $(GDS): $(SIZES) $(SOURCES) layout/cim_bitcell.py
-	klayout -zz -rd sizes=$(SIZES) -rd output=$@ -r layout/cim_bitcell.py
+	mkdir -p build/tmp/layout
+	TMPDIR=$(abspath build/tmp/layout) klayout -zz -rd sizes=$(SIZES) -rd output=$@ -r layout/cim_bitcell.py
 
 views: netlist layout
 

@@ -108,6 +108,11 @@ class Mos:
         return offset if side == 0 else self.length - offset
 
     @property
+    def metal_inset(self):
+        """How far the PCell's Metal1 on a contact stops short of the diffusion edge."""
+        return (self.pad - self.rules["contact"]) // 2 - 50 if self.dogbone else 0
+
+    @property
     def pitch(self):
         """Offset of a neighbour of equal size that shares one contact column."""
         return self.contact_x(1) - self.contact_x(0)
@@ -243,7 +248,7 @@ def bitcell(sizes, values):
     # latch pull-ups, VDD column over VSS
     pitch_p = pu.pitch
     pu_x = c_vss - pitch_p - pu.contact_x(0)
-    pad_bottom = row_qb + contact_end + r["m1_space"] - 20
+    pad_bottom = row_qb + contact_end + r["m1_space"] - pu.metal_inset
     pad_bottom = max(pad_bottom, row_qb + half + r["contact_on_poly_active"], strip_top + 2 * r["well_nactive"])
     plan.devices.append(Device("pu_q", pu, pu_x, pad_bottom))
     plan.devices.append(Device("pu_qb", pu, pu_x + pitch_p, pad_bottom))
@@ -302,9 +307,10 @@ def bitcell(sizes, values):
     # poly contacts
     wwl_contact = (wwl.x0 + poly_pad // 2, (wwl.y0 + wwl.y1) // 2)
     add("GatPoly", around(*wwl_contact, poly_pad, poly_pad))
-    rwl_contact = (stack_x0 - r["contact_on_poly_active"] - half, ra_y + ra.source + ra.l // 2)
+    # RWL contact a metal space clear of the stack's own contact metal, its pad grown along the cell height
+    rwl_contact = (stack_x0 - r["m1_space"] - contact - half, ra_y + ra.source + ra.l // 2)
     add("GatPoly", Box(rwl_contact[0] - half - r["poly_contact"], rwl_contact[1] - half - r["poly_contact"],
-                       poly_left + 10, rwl_contact[1] + half + r["poly_contact"]))
+                       max(poly_left + 10, rwl_contact[0] + half + r["poly_contact"]), rwl_contact[1] + half + r["poly_contact"]))
     for point in (wwl_contact, rwl_contact, (x_q_contact, row_q), (x_qb_contact, row_qb)):
         add("Cont", around(*point, contact, contact))
         add("Metal1", around(*point, contact, pad_end))
@@ -312,11 +318,12 @@ def bitcell(sizes, values):
     # lone pads grown to the minimum metal 1 area
     area = r["m1_area"]
     add("Metal1", Box(wwl_contact[0] - half, wwl_contact[1] - half, wwl_contact[0] - half + span(area, contact), wwl_contact[1] + half))
-    add("Metal1", Box(rwl_contact[0] + half - span(area, pad_end), rwl_contact[1] - pad_end // 2,
-                      rwl_contact[0] + half, rwl_contact[1] + pad_end // 2))
+    add("Metal1", around(rwl_contact[0], rwl_contact[1], contact, 2 * (span(area, contact) // 2)))
+    # the unused contact between RD and RA grows towards the cell edge, so a short stack keeps its spacing
     mid_y = rd_y + rd.contact_x(1)
-    mid_height = max(contact, span(area, rd.w))
-    add("Metal1", Box(stack_x0, mid_y - mid_height // 2, stack_x0 + rd.w, mid_y + mid_height - mid_height // 2))
+    mid_width = rd.w + r["poly_extension"] - 30
+    mid_height = max(contact, 2 * (span(area, mid_width) // 2))
+    add("Metal1", Box(stack_x0, mid_y - mid_height // 2, stack_x0 + mid_width, mid_y + mid_height // 2))
 
     # metal 1: storage node straps and cross-coupling
     add("Metal1", Box(c_q - half, strip_y, c_q + half, row_q + half))

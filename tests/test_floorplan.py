@@ -13,7 +13,10 @@ from copcolumnsizer import floorplan, kit, sizes
 
 
 def draw(sizes_path, output):
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit.root() / "libs.tech" / "klayout"))
+    # the kit's PCell library writes fixed file names into TMPDIR
+    scratch = output.parent / "tmp"
+    scratch.mkdir()
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit.root() / "libs.tech" / "klayout"), TMPDIR=str(scratch))
     result = subprocess.run(["klayout", "-zz", "-rd", f"sizes={sizes_path}", "-rd", f"output={output}",
                              "-r", str(ROOT / "layout" / "cim_bitcell.py")],
                             cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
