@@ -109,3 +109,22 @@ def test_other_kit_refused_on_command_line():
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 2
     assert "'nokit' is not supported" in result.stderr
+
+
+def test_off_grid_size_refused():
+    text = (CASES / "sizes_distinct.toml").read_text().replace("w = 0.41", "w = 0.4125")
+    with pytest.raises(sizes.SizesError, match="off the 5 nm grid"):
+        sizes.parse(text)
+
+
+def test_unset_kit_root_refused(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(kit.KitError, match="PDK_ROOT is not set"):
+        kit.rules()
+
+
+def test_missing_rule_refused():
+    with pytest.raises(kit.KitError, match="no numeric rule Act_a"):
+        kit.rule({"Act_b": 0.21}, "Act_a")
+    with pytest.raises(kit.KitError, match="no numeric rule Act_a"):
+        kit.rule({"Act_a": "wide"}, "Act_a")
