@@ -124,7 +124,8 @@ class Mos:
             low, high = self.channel
             well = self.rules["well_active"]
             box = box.joined(Box(-well, -well, self.length + well, self.pad + well))
-            box = box.joined(Box(-180, low - 300, self.length + 180, high + 300))
+            side, gate = self.rules["psd_active"], self.rules["psd_gate"]
+            box = box.joined(Box(-side, low - gate, self.length + side, high + gate))
         return box
 
 
@@ -171,6 +172,7 @@ def _rules(values):
     get = lambda key: nm(kit.rule(values, key))
     return {
         "active_space": get("Act_b"),
+        "poly_width": get("Gat_a"),
         "poly_space": get("Gat_b"),
         "poly_extension": get("Gat_c"),
         "poly_active": get("Gat_d"),
@@ -192,7 +194,12 @@ def _rules(values):
         "well_active": get("NW_c"),
         "well_nactive": get("NW_d"),
         "well_tap": get("NW_e"),
-        "psd_nactive": nm(0.03),
+        "nbl_width": get("NBL_a"),
+        "psd_active": get("pSD_c"),
+        "psd_gate": get("pSD_i"),
+        "psd_nactive": get("pSD_d1"),
+        "active_area": int(round(kit.rule(values, "Act_d") * 1e6)),
+        "psd_area": int(round(kit.rule(values, "pSD_k") * 1e6)),
     }
 
 
@@ -201,10 +208,9 @@ def _rules(values):
 # ------------------------------------------------------------------------------
 
 def bitcell(sizes, values):
-    rules = _rules(values)
-    r = rules
-    nmos = lambda device: Mos("nmos", nm(sizes[device].w), nm(sizes[device].l), rules)
-    pmos = lambda device: Mos("pmos", nm(sizes[device].w), nm(sizes[device].l), rules)
+    r = _rules(values)
+    nmos = lambda device: Mos("nmos", nm(sizes[device].w), nm(sizes[device].l), r)
+    pmos = lambda device: Mos("pmos", nm(sizes[device].w), nm(sizes[device].l), r)
     pg, pd, pu, rd, ra = nmos("PG"), nmos("PD"), pmos("PU"), nmos("RD"), nmos("RA")
 
     # The shared diffusions put one contact column on top of another, which only lines up for equal widths
@@ -215,12 +221,16 @@ def bitcell(sizes, values):
 
     contact = r["contact"]
     half = contact // 2
+    poly = r["poly_width"]
+    overlap = 10
     pad_end = contact + 2 * r["m1_end"]
     plan = Floorplan(Box(0, 0, 1, 1))
     add = lambda layer, box: plan.shapes.append((layer, box))
 
-    # write strip: WBL | PG_Q | Q | PD_Q | VSS | PD_QB | QB | PG_QB | WBLB
-    strip_y = 580
+    # write wordline along the bottom, then the write strip
+    # WBL | PG_Q | Q | PD_Q | VSS | PD_QB | QB | PG_QB | WBLB
+    wwl_y = r["poly_space"] // 2
+    strip_y = wwl_y + poly + r["poly_space"] + r["poly_extension"]
     order = [("pg_q", pg), ("pd_q", pd), ("pd_qb", pd), ("pg_qb", pg)]
     x = 0
     columns = [pg.contact_x(0)]
@@ -240,14 +250,16 @@ def bitcell(sizes, values):
     row_q = strip_top + r["m1_space"] + contact_end
     row_qb = row_q + 2 * r["poly_contact"] + contact + r["poly_space"]
     poly_pad = contact + 2 * r["poly_contact"]
-    shift = r["m1_space"] - (c_qb - half - (g_q + half)) + 5
-    shift = max(shift, 0)
-    x_q_contact = g_q - shift
-    x_qb_contact = g_qb + shift
 
     # latch pull-ups, VDD column over VSS
     pitch_p = pu.pitch
     pu_x = c_vss - pitch_p - pu.contact_x(0)
+    p_q = pu_x + pu.contact_x(0)
+
+    # Each gate contact moves off its gate, away from the other node's strap, far enough for metal space
+    clear = lambda gap: max(0, r["m1_space"] + 5 - gap)
+    x_q_contact = g_q - clear(c_qb - half - (g_q + half))
+    x_qb_contact = g_qb + clear(g_qb - half - (max(c_q, p_q) + half))
     pad_bottom = row_qb + contact_end + r["m1_space"] - pu.metal_inset
     pad_bottom = max(pad_bottom, row_qb + half + r["contact_on_poly_active"], strip_top + 2 * r["well_nactive"])
     plan.devices.append(Device("pu_q", pu, pu_x, pad_bottom))
@@ -258,10 +270,11 @@ def bitcell(sizes, values):
     p_active = Box(pu_x, pad_bottom, p_qb + pu.contact_x(0), pad_bottom + pu.pad)
     p_channel = pad_bottom + pu.channel[0], pad_bottom + pu.channel[1]
     well_x0, well_x1 = p_active.x0 - r["well_active"], p_active.x1 + r["well_active"]
-    psd_top = p_channel[1] + 300
+    psd_top = p_channel[1] + r["psd_gate"]
 
     # read stack, turned so that its long gates run across the cell
-    stack_x0 = max(strip.x1 + r["active_space"], well_x1 + r["well_nactive"])
+    stack_x0 = max(strip.x1 + r["active_space"], well_x1 + r["well_nactive"],
+                   p_active.x1 + r["contact_on_poly_active"] + r["m1_space"] + 2 * contact)
     stack_x = stack_x0 + rd.w
     branch_low = strip_top + r["poly_extension"] + r["poly_space"]
     rd_y = branch_low - rd.source
@@ -274,20 +287,23 @@ def bitcell(sizes, values):
     stack_top = ra_y + ra.length
     poly_left = stack_x0 - r["poly_extension"]
 
-    # n tap above the pull-ups, inside the well
-    tap_w = 530
+    # n tap above the pull-ups, inside the well. The ntap1 PCell draws nBuLay around its
+    # diffusion, so the diffusion is sized for the nBuLay width rule in both directions.
+    tap_w = r["nbl_width"] - 2 * r["well_tap"] + overlap
     tap_y = max(p_active.y1 + r["active_space"], psd_top + r["psd_nactive"])
     tap = Box(p_vdd - tap_w // 2, tap_y, p_vdd + tap_w - tap_w // 2, tap_y + tap_w)
     well = Box(well_x0, p_active.y0 - r["well_active"], well_x1, tap.y1 + r["well_tap"])
     plan.taps.append(("ntap", tap))
 
-    # p tap under the VSS rail, clear of the write strip's gates
-    ptap = Box(stack_mid - 400, 30, stack_mid + 300, 330)
+    # p tap under the VSS rail, clear of the write strip's gates and sized for the area rules
+    tap_h = contact + 2 * r["active_contact"]
+    tap_psd = 30
+    ptap_w = max(span(r["active_area"], tap_h), span(r["psd_area"], tap_h + 2 * tap_psd) - 2 * tap_psd)
+    ptap = Box(stack_mid + 300 - ptap_w, tap_psd, stack_mid + 300, tap_psd + tap_h)
     plan.taps.append(("ptap", ptap))
 
     # poly: write wordline along the bottom, gate straps through the gap
-    wwl = Box(g_wwl_q - 65 - 300, strip_y - r["poly_extension"] - r["poly_space"] - 130, g_wwl_qb + 65,
-              strip_y - r["poly_extension"] - r["poly_space"])
+    wwl = Box(g_wwl_q - pg.l // 2 - poly_pad, wwl_y, g_wwl_qb + pg.l // 2, wwl_y + poly)
     add("GatPoly", wwl)
     for gx in (g_wwl_q, g_wwl_qb):
         add("GatPoly", Box(gx - pg.l // 2, wwl.y0, gx + pg.l // 2, strip_y))
@@ -297,12 +313,12 @@ def bitcell(sizes, values):
     if p_gate_low >= join_top:
         raise FloorplanError("the pull-up gates end above their strap")
     for n_x, p_x, l_n, l_p in ((g_qb, gp_qb, pd.l, pu.l), (g_q, gp_q, pd.l, pu.l)):
-        add("GatPoly", Box(n_x - l_n // 2, gate_top - 10, n_x + l_n // 2, join_top))
+        add("GatPoly", Box(n_x - l_n // 2, gate_top - overlap, n_x + l_n // 2, join_top))
         low, high = min(n_x - l_n // 2, p_x - l_p // 2), max(n_x + l_n // 2, p_x + l_p // 2)
-        add("GatPoly", Box(low, join_top - 260, high, join_top))
+        add("GatPoly", Box(low, join_top - 2 * poly, high, join_top))
     add("GatPoly", around(x_q_contact, row_q, poly_pad, poly_pad))
     add("GatPoly", around(x_qb_contact, row_qb, poly_pad, poly_pad))
-    add("GatPoly", Box(g_q - pd.l // 2, branch_low, poly_left + 10, branch_low + 130))
+    add("GatPoly", Box(g_q - pd.l // 2, branch_low, poly_left + overlap, branch_low + poly))
 
     # poly contacts
     wwl_contact = (wwl.x0 + poly_pad // 2, (wwl.y0 + wwl.y1) // 2)
@@ -310,7 +326,7 @@ def bitcell(sizes, values):
     # RWL contact a metal space clear of the stack's own contact metal, its pad grown along the cell height
     rwl_contact = (stack_x0 - r["m1_space"] - contact - half, ra_y + ra.source + ra.l // 2)
     add("GatPoly", Box(rwl_contact[0] - half - r["poly_contact"], rwl_contact[1] - half - r["poly_contact"],
-                       max(poly_left + 10, rwl_contact[0] + half + r["poly_contact"]), rwl_contact[1] + half + r["poly_contact"]))
+                       max(poly_left + overlap, rwl_contact[0] + half + r["poly_contact"]), rwl_contact[1] + half + r["poly_contact"]))
     for point in (wwl_contact, rwl_contact, (x_q_contact, row_q), (x_qb_contact, row_qb)):
         add("Cont", around(*point, contact, contact))
         add("Metal1", around(*point, contact, pad_end))
@@ -321,7 +337,7 @@ def bitcell(sizes, values):
     add("Metal1", around(rwl_contact[0], rwl_contact[1], contact, 2 * (span(area, contact) // 2)))
     # the unused contact between RD and RA grows towards the cell edge, so a short stack keeps its spacing
     mid_y = rd_y + rd.contact_x(1)
-    mid_width = rd.w + r["poly_extension"] - 30
+    mid_width = rd.w + r["poly_extension"]
     mid_height = max(contact, 2 * (span(area, mid_width) // 2))
     add("Metal1", Box(stack_x0, mid_y - mid_height // 2, stack_x0 + mid_width, mid_y + mid_height // 2))
 
@@ -347,24 +363,26 @@ def bitcell(sizes, values):
     add("Metal1", vdd_rail)
     add("Metal1", Box(p_vdd - half, pad_bottom + 20, p_vdd + half, vdd_rail.y0 + 10))
 
-    # bitlines on metal 2
+    # bitlines on metal 2. The write bitline pads stay within the strip's height and the read
+    # bitline pad runs along the stack, each grown to the minimum metal 1 area.
     via = r["via1"]
     via_width = via + 2 * r["via1_enclosure"]
-    via_pad = (via_width, max(via + 2 * r["via1_end"], span(area, via_width)))
-    bitlines = {"WBL": (c_wbl, strip_y + pg.pad // 2), "WBLB": (c_wblb, strip_y + pg.pad // 2),
-                "RBL": (stack_mid, rbl_y)}
-    for name, (bx, by) in bitlines.items():
+    strip_pad = (max(via_width, span(area, pg.pad) + overlap), pg.pad)
+    stack_pad = (via_width, max(via + 2 * r["via1_end"], span(area, via_width)))
+    bitlines = {"WBL": (c_wbl, strip_y + pg.pad // 2, strip_pad), "WBLB": (c_wblb, strip_y + pg.pad // 2, strip_pad),
+                "RBL": (stack_mid, rbl_y, stack_pad)}
+    for name, (bx, by, pad) in bitlines.items():
         add("Via1", around(bx, by, via, via))
-        add("Metal1", around(bx, by, *via_pad))
+        add("Metal1", around(bx, by, *pad))
 
     # outline
-    margin = {"Activ": 105, "GatPoly": 90, "Metal1": 90, "Metal2": 105}
+    margin = {"Activ": r["active_space"] // 2, "GatPoly": r["poly_space"] // 2, "Metal2": r["m2_space"] // 2}
     extent = strip.joined(well).joined(ptap).joined(wwl)
     extent = extent.joined(Box(stack_x0, rd_y, stack_x0 + rd.w, stack_top))
     left = min(strip.x0 - margin["Activ"], wwl.x0 - margin["GatPoly"], c_wbl - r["m2_width"] // 2 - margin["Metal2"], well.x0)
     right = max(stack_x0 + rd.w + r["poly_extension"] + margin["GatPoly"], stack_mid + r["m2_width"] // 2 + margin["Metal2"])
     plan.box = Box(left, 0, right, max(top, stack_top + margin["Activ"]))
-    for name, (bx, by) in bitlines.items():
+    for name, (bx, by, _) in bitlines.items():
         add("Metal2", Box(bx - r["m2_width"] // 2, plan.box.y0, bx + r["m2_width"] // 2, plan.box.y1))
         plan.labels.append(("Metal2.label", name, bx, by))
     plan.labels += [("Metal1.label", "WWL", *wwl_contact), ("Metal1.label", "RWL", *rwl_contact),
