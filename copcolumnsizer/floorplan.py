@@ -264,7 +264,7 @@ def bitcell(sizes, values):
     pad_bottom = max(pad_bottom, row_qb + half + r["contact_on_poly_active"], strip_top + 2 * r["well_nactive"])
     plan.devices.append(Device("pu_q", pu, pu_x, pad_bottom))
     plan.devices.append(Device("pu_qb", pu, pu_x + pitch_p, pad_bottom))
-    p_q, p_vdd, p_qb = pu_x + pu.contact_x(0), pu_x + pu.contact_x(1), pu_x + pitch_p + pu.contact_x(1)
+    p_vdd, p_qb = pu_x + pu.contact_x(1), pu_x + pitch_p + pu.contact_x(1)
     gp_qb = pu_x + pu.source + pu.l // 2
     gp_q = gp_qb + pitch_p
     p_active = Box(pu_x, pad_bottom, p_qb + pu.contact_x(0), pad_bottom + pu.pad)
@@ -343,13 +343,11 @@ def bitcell(sizes, values):
 
     # metal 1: storage node straps and cross-coupling
     add("Metal1", Box(c_q - half, strip_y, c_q + half, row_q + half))
-    add("Metal1", Box(min(c_q, p_q) - half, row_q - half, max(c_q, p_q) + half, row_q + half))
+    add("Metal1", Box(min(c_q, p_q) - half, row_q - half, x_q_contact, row_q + half))
     add("Metal1", Box(p_q - half, row_q - half, p_q + half, pad_bottom + pu.pad // 2))
-    add("Metal1", Box(p_q - half, row_q - half, x_q_contact, row_q + half))
     add("Metal1", Box(c_qb - half, strip_y, c_qb + half, row_qb + half))
-    add("Metal1", Box(min(c_qb, p_qb) - half, row_qb - half, max(c_qb, p_qb) + half, row_qb + half))
+    add("Metal1", Box(x_qb_contact, row_qb - half, max(c_qb, p_qb) + half, row_qb + half))
     add("Metal1", Box(p_qb - half, row_qb - half, p_qb + half, pad_bottom + pu.pad // 2))
-    add("Metal1", Box(x_qb_contact, row_qb - half, c_qb + half, row_qb + half))
 
     # metal 1: supplies
     rail = 300
@@ -358,7 +356,6 @@ def bitcell(sizes, values):
     add("Metal1", Box(c_vss - half, 0, c_vss + half, strip_y + 20))
     add("Metal1", Box(stack_mid - half, 0, stack_mid + half, stack_vss_y + half))
     add("Metal1", Box(ptap.x0 + 20, ptap.y0 + 20, ptap.x1 - 20, ptap.y1 - 20))
-    top = well.y1
     vdd_rail = Box(tap.x0, tap.y0 + 20, tap.x1, tap.y1 - 20)
     add("Metal1", vdd_rail)
     add("Metal1", Box(p_vdd - half, pad_bottom + 20, p_vdd + half, vdd_rail.y0 + 10))
@@ -377,18 +374,15 @@ def bitcell(sizes, values):
 
     # outline
     margin = {"Activ": r["active_space"] // 2, "GatPoly": r["poly_space"] // 2, "Metal2": r["m2_space"] // 2}
-    extent = strip.joined(well).joined(ptap).joined(wwl)
-    extent = extent.joined(Box(stack_x0, rd_y, stack_x0 + rd.w, stack_top))
     left = min(strip.x0 - margin["Activ"], wwl.x0 - margin["GatPoly"], c_wbl - r["m2_width"] // 2 - margin["Metal2"], well.x0)
     right = max(stack_x0 + rd.w + r["poly_extension"] + margin["GatPoly"], stack_mid + r["m2_width"] // 2 + margin["Metal2"])
-    plan.box = Box(left, 0, right, max(top, stack_top + margin["Activ"]))
+    plan.box = Box(left, 0, right, max(well.y1, stack_top + margin["Activ"]))
     for name, (bx, by, _) in bitlines.items():
         add("Metal2", Box(bx - r["m2_width"] // 2, plan.box.y0, bx + r["m2_width"] // 2, plan.box.y1))
         plan.labels.append(("Metal2.label", name, bx, by))
     plan.labels += [("Metal1.label", "WWL", *wwl_contact), ("Metal1.label", "RWL", *rwl_contact),
                     ("Metal1.label", "VSS", (vss_rail.x0 + vss_rail.x1) // 2, rail // 2),
                     ("Metal1.label", "VDD", (vdd_rail.x0 + vdd_rail.x1) // 2, (vdd_rail.y0 + vdd_rail.y1) // 2)]
-    plan.well = well
     add("NWell", well)
     add("prBoundary", plan.box)
 
