@@ -110,7 +110,7 @@ class Mos:
     @property
     def metal_inset(self):
         """How far the PCell's Metal1 on a contact stops short of the diffusion edge."""
-        return (self.pad - self.rules["contact"]) // 2 - 50 if self.dogbone else 0
+        return (self.pad - self.rules["contact"]) // 2 - self.rules["m1_end"] if self.dogbone else 0
 
     @property
     def pitch(self):
