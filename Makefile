@@ -4,6 +4,9 @@
 
 SHELL   := bash
 VENV    := build/venv
+# hdl21 7.0.0 and ihp-hdl21 7.0.0 need a Python below 3.13, which python3 may not be.
+# A name on PATH is taken only if it runs, because a pyenv shim can stand for a version that is not selected.
+VENV_PYTHON ?= $(shell for version in 3.12 3.11; do command -v python$$version >/dev/null && python$$version -c '' 2>/dev/null && { command -v python$$version; break; }; done)
 PYTHON  := $(VENV)/bin/python
 SIZES   := design/sizes.toml
 NETLIST := build/netlist/cim_bitcell.spice
@@ -21,7 +24,8 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 venv: $(VENV)/installed
 
 $(VENV)/installed: pyproject.toml
-	python3 -m venv $(VENV)
+	@[ -n "$(VENV_PYTHON)" ] || { echo "make: no python3.12 or python3.11 on PATH; hdl21 7.0.0 needs Python 3.11 or 3.12 (set VENV_PYTHON)" >&2; exit 1; }
+	$(VENV_PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@

@@ -18,7 +18,10 @@ make test               # pytest, then signoff run signoff/cim.toml whole
 
 Both need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`. `make venv`
 (run by both) makes `build/venv` with hdl21 7.0.0, ihp-hdl21 7.0.0, numpy,
-scipy, optuna, pytest and klayout, all from PyPI by package name. CI runs
+scipy, optuna, pytest and klayout, all from PyPI by package name. hdl21 7.0.0
+needs a Python below 3.13, so the venv is made from the first of `python3.12`
+and `python3.11` on `PATH` that runs, whatever `python3` is. `make
+VENV_PYTHON=PATH` names another interpreter. CI runs
 `.ci/run`, which installs what it uses, builds every view from source, runs
 `make test`, prints `signoff/pending`, and prints its own wall time and the
 core count.
@@ -33,7 +36,7 @@ The project needs the tools in the following table on `PATH`.
 | `klayout` | layout with the kit's SG13_dev PCells (`klayout -zz`) |
 | `magic`, `netgen` | run by `signoff` for extraction and LVS |
 | `ngspice` | run by `signoff` for the benches |
-| `python3` | 3.11 or newer, for the venv |
+| `python3.12` or `python3.11` | the venv (hdl21 7.0.0 needs Python 3.11 or 3.12) |
 
 Only a last `signoff` line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that every failing item stands in `signoff/pending` with its reason.
