@@ -13,7 +13,7 @@ def _netlist(arguments):
     from .circuits import bitcell
 
     rules = kit.rules(arguments.kit)
-    path = bitcell.write(sizes.load(arguments.sizes, rules), arguments.output)
+    path = bitcell.write(sizes.load(arguments.sizes, rules), rules, arguments.output)
     print(f"cim_bitcell netlist -> {path}")
 
 

@@ -135,16 +135,29 @@ class Device:
     mos: Mos
     x: int
     y: int
-    turned: bool = False
 
     def place(self, box):
-        if self.turned:
-            box = Box(-box.y1, box.x0, -box.y0, box.x1)
         return box.moved(self.x, self.y)
 
     @property
     def params(self):
         return {"w": f"{self.mos.w / 1000:g}u", "l": f"{self.mos.l / 1000:g}u", "ng": "1"}
+
+
+@dataclass(frozen=True)
+class Junction:
+    """Drawn source and drain diffusion of one device, in nm2 and nm."""
+
+    source_area: int
+    drain_area: int
+    source_perimeter: int
+    drain_perimeter: int
+
+    @property
+    def params(self):
+        """as, ad, ps and pd in um2 and um."""
+        return {"as": self.source_area / 1e6, "ad": self.drain_area / 1e6,
+                "ps": self.source_perimeter / 1000, "pd": self.drain_perimeter / 1000}
 
 
 @dataclass
@@ -154,6 +167,7 @@ class Floorplan:
     taps: list = field(default_factory=list)
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
+    junctions: dict = field(default_factory=dict)
 
     @property
     def width_um(self):
@@ -194,7 +208,6 @@ def _rules(values):
         "well_active": get("NW_c"),
         "well_nactive": get("NW_d"),
         "well_tap": get("NW_e"),
-        "nbl_width": get("NBL_a"),
         "psd_active": get("pSD_c"),
         "psd_gate": get("pSD_i"),
         "psd_nactive": get("pSD_d1"),
@@ -272,31 +285,48 @@ def bitcell(sizes, values):
     well_x0, well_x1 = p_active.x0 - r["well_active"], p_active.x1 + r["well_active"]
     psd_top = p_channel[1] + r["psd_gate"]
 
-    # read stack, turned so that its long gates run across the cell
+    # Read stack, turned so that its long gates run across the cell. It is drawn from plain shapes,
+    # because the kit's nmos PCell puts a contact on every diffusion between gates, and the node
+    # between RD and RA must stay at the gate space to keep the charge that a zero product takes small.
     stack_x0 = max(strip.x1 + r["active_space"], well_x1 + r["well_nactive"],
                    p_active.x1 + r["contact_on_poly_active"] + r["m1_space"] + 2 * contact)
-    stack_x = stack_x0 + rd.w
-    branch_low = strip_top + r["poly_extension"] + r["poly_space"]
-    rd_y = branch_low - rd.source
-    plan.devices.append(Device("rd", rd, stack_x, rd_y, turned=True))
-    ra_y = rd_y + rd.pitch
-    plan.devices.append(Device("ra", ra, stack_x, ra_y, turned=True))
+    stack_x1 = stack_x0 + rd.w
     stack_mid = stack_x0 + rd.w // 2
-    stack_vss_y = rd_y + rd.contact_x(0)
-    rbl_y = ra_y + ra.contact_x(1)
-    stack_top = ra_y + ra.length
+    end = r["active_contact"] + contact + r["contact_gate"]
+    gap = r["poly_space"]
+    branch_low = strip_top + r["poly_extension"] + r["poly_space"]
+    stack_y0 = branch_low - end
+    rd_gate = (branch_low, branch_low + rd.l)
+    ra_gate = (rd_gate[1] + gap, rd_gate[1] + gap + ra.l)
+    stack_top = ra_gate[1] + end
+    stack_vss_y = stack_y0 + r["active_contact"] + half
+    rbl_y = stack_top - r["active_contact"] - half
     poly_left = stack_x0 - r["poly_extension"]
+    add("Activ", Box(stack_x0, stack_y0, stack_x1, stack_top))
+    for low, high in (rd_gate, ra_gate):
+        add("GatPoly", Box(poly_left, low, stack_x1 + r["poly_extension"], high))
+    for y in (stack_vss_y, rbl_y):
+        add("Cont", around(stack_mid, y, contact, contact))
+        add("Metal1", Box(stack_x0, y - half, stack_x1, y + half))
 
-    # n tap above the pull-ups, inside the well. The ntap1 PCell draws nBuLay around its
-    # diffusion, so the diffusion is sized for the nBuLay width rule in both directions.
-    tap_w = r["nbl_width"] - 2 * r["well_tap"] + overlap
+    # Junctions for the netlister. The middle node is split evenly between RD and RA, and every
+    # perimeter counts its gate edges, as the kit's default diffusion figures and Magic both do.
+    ends = (end * rd.w, 2 * (end + rd.w))
+    middle = (gap * rd.w // 2, gap + rd.w)
+    plan.junctions["RD"] = Junction(ends[0], middle[0], ends[1], middle[1])
+    plan.junctions["RA"] = Junction(middle[0], ends[0], middle[1], ends[1])
+
+    # N tap above the pull-ups, inside the well, from plain Activ, Cont and Metal1 as the kit's
+    # standard cells draw it. The ntap1 PCell would add nBuLay, which a bitcell has no use for.
+    tap_h = contact + 2 * r["active_contact"]
+    tap_w = span(r["active_area"], tap_h)
     tap_y = max(p_active.y1 + r["active_space"], psd_top + r["psd_nactive"])
-    tap = Box(p_vdd - tap_w // 2, tap_y, p_vdd + tap_w - tap_w // 2, tap_y + tap_w)
+    tap = Box(p_vdd - tap_w // 2, tap_y, p_vdd + tap_w - tap_w // 2, tap_y + tap_h)
     well = Box(well_x0, p_active.y0 - r["well_active"], well_x1, tap.y1 + r["well_tap"])
-    plan.taps.append(("ntap", tap))
+    add("Activ", tap)
+    add("Cont", around(p_vdd, (tap.y0 + tap.y1) // 2, contact, contact))
 
     # p tap under the VSS rail, clear of the write strip's gates and sized for the area rules
-    tap_h = contact + 2 * r["active_contact"]
     tap_psd = 30
     ptap_w = max(span(r["active_area"], tap_h), span(r["psd_area"], tap_h + 2 * tap_psd) - 2 * tap_psd)
     ptap = Box(stack_mid + 300 - ptap_w, tap_psd, stack_mid + 300, tap_psd + tap_h)
@@ -323,8 +353,9 @@ def bitcell(sizes, values):
     # poly contacts
     wwl_contact = (wwl.x0 + poly_pad // 2, (wwl.y0 + wwl.y1) // 2)
     add("GatPoly", around(*wwl_contact, poly_pad, poly_pad))
-    # RWL contact a metal space clear of the stack's own contact metal, its pad grown along the cell height
-    rwl_contact = (stack_x0 - r["m1_space"] - contact - half, ra_y + ra.source + ra.l // 2)
+    # RWL contact a metal space clear of the stack's own contact metal, its pad grown along the cell height.
+    # On an RA shorter than the pad, the pad moves up to keep the gate space to RD.
+    rwl_contact = (stack_x0 - r["m1_space"] - contact - half, max(sum(ra_gate) // 2, ra_gate[0] + poly_pad // 2))
     add("GatPoly", Box(rwl_contact[0] - half - r["poly_contact"], rwl_contact[1] - half - r["poly_contact"],
                        max(poly_left + overlap, rwl_contact[0] + half + r["poly_contact"]), rwl_contact[1] + half + r["poly_contact"]))
     for point in (wwl_contact, rwl_contact, (x_q_contact, row_q), (x_qb_contact, row_qb)):
@@ -335,11 +366,6 @@ def bitcell(sizes, values):
     area = r["m1_area"]
     add("Metal1", Box(wwl_contact[0] - half, wwl_contact[1] - half, wwl_contact[0] - half + span(area, contact), wwl_contact[1] + half))
     add("Metal1", around(rwl_contact[0], rwl_contact[1], contact, 2 * (span(area, contact) // 2)))
-    # the unused contact between RD and RA grows towards the cell edge, so a short stack keeps its spacing
-    mid_y = rd_y + rd.contact_x(1)
-    mid_width = rd.w + r["poly_extension"]
-    mid_height = max(contact, 2 * (span(area, mid_width) // 2))
-    add("Metal1", Box(stack_x0, mid_y - mid_height // 2, stack_x0 + mid_width, mid_y + mid_height // 2))
 
     # metal 1: storage node straps and cross-coupling
     add("Metal1", Box(c_q - half, strip_y, c_q + half, row_q + half))
@@ -375,7 +401,7 @@ def bitcell(sizes, values):
     # outline
     margin = {"Activ": r["active_space"] // 2, "GatPoly": r["poly_space"] // 2, "Metal2": r["m2_space"] // 2}
     left = min(strip.x0 - margin["Activ"], wwl.x0 - margin["GatPoly"], c_wbl - r["m2_width"] // 2 - margin["Metal2"], well.x0)
-    right = max(stack_x0 + rd.w + r["poly_extension"] + margin["GatPoly"], stack_mid + r["m2_width"] // 2 + margin["Metal2"])
+    right = max(stack_x1 + r["poly_extension"] + margin["GatPoly"], stack_mid + r["m2_width"] // 2 + margin["Metal2"])
     plan.box = Box(left, 0, right, max(well.y1, stack_top + margin["Activ"]))
     for name, (bx, by, _) in bitlines.items():
         add("Metal2", Box(bx - r["m2_width"] // 2, plan.box.y0, bx + r["m2_width"] // 2, plan.box.y1))

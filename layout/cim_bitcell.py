@@ -28,8 +28,7 @@ for device in plan.devices:
     cell = layout.create_cell(device.mos.kind, "SG13_dev", device.params)
     if cell is None:
         raise SystemExit(f"the kit's PCell {device.mos.kind} is missing; is KLAYOUT_PATH set to the kit's klayout folder?")
-    turn = pya.Trans.R90 if device.turned else pya.Trans.R0
-    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(turn, device.x, device.y)))
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(device.x, device.y)))
 
 for kind, box in plan.taps:
     params = {"w": f"{(box.x1 - box.x0) / 1000:g}u", "l": f"{(box.y1 - box.y0) / 1000:g}u"}

@@ -2,8 +2,11 @@
 # conftest.py : shared fixtures
 # ==============================================================================
 
+import os
+import subprocess
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
 from copcolumnsizer import kit
@@ -15,3 +18,18 @@ CASES = Path(__file__).resolve().parent / "cases"
 @pytest.fixture(scope="session")
 def rules():
     return kit.rules()
+
+
+def draw(sizes_path, output):
+    """The bitcell GDS drawn by the layout script from sizes_path, read back."""
+    # the kit's PCell library writes fixed file names into TMPDIR
+    scratch = output.parent / "tmp"
+    scratch.mkdir()
+    environment = dict(os.environ, KLAYOUT_PATH=str(kit.root() / "libs.tech" / "klayout"), TMPDIR=str(scratch))
+    result = subprocess.run(["klayout", "-zz", "-rd", f"sizes={sizes_path}", "-rd", f"output={output}",
+                             "-r", str(ROOT / "layout" / "cim_bitcell.py")],
+                            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    layout = db.Layout()
+    layout.read(str(output))
+    return layout

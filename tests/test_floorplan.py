@@ -2,28 +2,21 @@
 # test_floorplan.py : floorplan against the drawn GDS
 # ==============================================================================
 
-import os
-import subprocess
-
 import klayout.db as db
 import pytest
 
-from conftest import CASES, ROOT
-from copcolumnsizer import floorplan, kit, sizes
+from conftest import CASES, ROOT, draw
+from copcolumnsizer import floorplan, sizes
+
+NBULAY = (32, 0)
 
 
-def draw(sizes_path, output):
-    # the kit's PCell library writes fixed file names into TMPDIR
-    scratch = output.parent / "tmp"
-    scratch.mkdir()
-    environment = dict(os.environ, KLAYOUT_PATH=str(kit.root() / "libs.tech" / "klayout"), TMPDIR=str(scratch))
-    result = subprocess.run(["klayout", "-zz", "-rd", f"sizes={sizes_path}", "-rd", f"output={output}",
-                             "-r", str(ROOT / "layout" / "cim_bitcell.py")],
-                            cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
-    layout = db.Layout()
-    layout.read(str(output))
-    return layout
+def buried(layout):
+    """Shapes on nBuLay anywhere under the top cell."""
+    index = layout.find_layer(*NBULAY)
+    if index is None:
+        return 0
+    return sum(1 for _ in layout.top_cell().begin_shapes_rec(index).each())
 
 
 @pytest.mark.parametrize("path", [ROOT / "design" / "sizes.toml", CASES / "sizes_long_stack.toml"])
@@ -35,6 +28,14 @@ def test_gds_box_matches_floorplan(path, rules, tmp_path):
     assert layout.dbu == pytest.approx(0.001)
     box = top.bbox()
     assert (box.left, box.bottom, box.right, box.top) == (plan.box.x0, plan.box.y0, plan.box.x1, plan.box.y1)
+
+    # the N-well tap is plain diffusion, so no buried layer reaches the cell
+    assert buried(layout) == 0
+
+    # one shape planted in a child cell must be seen
+    child = layout.cell(next(top.each_child_cell()))
+    child.shapes(layout.layer(*NBULAY)).insert(db.Box(0, 0, 1000, 1000))
+    assert buried(layout) == 1
 
 
 def test_longer_stack_grows_cell(rules):

@@ -37,7 +37,8 @@ print q qb iread
 
 def run(folder, q):
     folder.mkdir()
-    bitcell.write(sizes.load(ROOT / "design" / "sizes.toml", kit.rules()), folder / "cim_bitcell.spice")
+    rules = kit.rules()
+    bitcell.write(sizes.load(ROOT / "design" / "sizes.toml", rules), rules, folder / "cim_bitcell.spice")
     shutil.copy(kit.root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     (folder / "hold.cir").write_text(DECK.format(q=q, qb=1.2 - q))
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")

@@ -9,7 +9,7 @@ import sys
 import pytest
 
 from conftest import CASES, ROOT
-from copcolumnsizer import kit, sizes
+from copcolumnsizer import floorplan, kit, sizes
 from copcolumnsizer.circuits import bitcell
 
 SUFFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
@@ -45,10 +45,14 @@ def instances(netlist):
 # Netlisted sizes
 # ------------------------------------------------------------------------------
 
+# The distinct sizes cannot be drawn, so their stack junctions are made up
+JUNCTIONS = {"RA": floorplan.Junction(27000, 102000, 480, 1280), "RD": floorplan.Junction(102000, 27000, 1280, 480)}
+
+
 @pytest.mark.parametrize("path", [ROOT / "design" / "sizes.toml", CASES / "sizes_distinct.toml"])
 def test_netlisted_sizes_match_file(path, rules):
     table = sizes.load(path, rules)
-    found = instances(bitcell.netlist(table))
+    found = instances(bitcell.netlist(table, JUNCTIONS))
     assert set(found) == set(DEVICE)
     for name, (model, params) in found.items():
         want = table[DEVICE[name]]
@@ -58,7 +62,7 @@ def test_netlisted_sizes_match_file(path, rules):
 
 
 def test_netlist_ports_in_table_order(rules):
-    text = bitcell.netlist(sizes.load(ROOT / "design" / "sizes.toml", rules))
+    text = bitcell.netlist(sizes.load(ROOT / "design" / "sizes.toml", rules), JUNCTIONS)
     header = re.search(r"\.SUBCKT\s+cim_bitcell\s+(.*?)\n\*", text, re.S)
     assert header.group(1).replace("+", " ").split() == list(bitcell.PORTS)
 

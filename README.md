@@ -17,8 +17,8 @@ make test               # pytest, then signoff run signoff/cim.toml whole
 ```
 
 Both need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`. `make venv`
-(run by both) makes `build/venv` with hdl21 7.0.0, ihp-hdl21 7.0.0, numpy,
-scipy, optuna, pytest and klayout, all from PyPI by package name. hdl21 7.0.0
+(run by both) makes `build/venv` with hdl21 7.0.0, numpy, scipy, optuna,
+pytest and klayout, all from PyPI by package name. hdl21 7.0.0
 needs a Python below 3.13, so the venv is made from the first of `python3.12`
 and `python3.11` on `PATH` that runs, whatever `python3` is. `make
 VENV_PYTHON=PATH` names another interpreter. CI runs
@@ -52,11 +52,13 @@ sources are committed.
 | layout | `klayout -zz -r layout/cim_bitcell.py` | `design/sizes.toml` | `build/gds/cim_bitcell.gds` |
 | sign-off | `signoff run signoff/cim.toml` | the built views | `build/signoff/cim/report.json` |
 
-The netlist is written with Hdl21 and ihp-hdl21. The layout script places
-the kit's nmos, pmos, ntap1 and ptap1 PCells at the positions that
-`copcolumnsizer/floorplan.py` computes from the sizes and the kit's rule
-values, so the floorplan's outline is the cell's bounding box.
-`python -m copcolumnsizer floorplan` prints it.
+The netlist is written with Hdl21. The layout script places the kit's nmos,
+pmos and ptap1 PCells and draws the read stack and the N-well tap from plain
+shapes, all at the positions that `copcolumnsizer/floorplan.py` computes from
+the sizes and the kit's rule values, so the floorplan's outline is the cell's
+bounding box. `python -m copcolumnsizer floorplan` prints it. The floorplan
+also gives the read stack's drawn junctions (as, ad, ps and pd of RA and RD)
+to the netlist.
 
 ## 4 Bitcell
 
@@ -72,8 +74,11 @@ netlist.
 | VDD, VSS | supply | 1.2 V and ground |
 
 The write devices and the latch pull-downs share one diffusion strip along
-the bottom, with the pull-ups above it in the NWell and the ntap over them.
-The read stack (RD gated by Q, RA gated by RWL) is turned so that its long
-gates run across the cell on the right. The cell ties its own NWell and
-substrate. The sizes in `design/sizes.toml` are a hand-chosen starting point
+the bottom, with the pull-ups above it in the NWell and the N-well tap over
+them. The read stack (RD gated by Q, RA gated by RWL) is turned so that its
+long gates run across the cell on the right. Its two gates sit over one
+diffusion at the kit's gate space (Gat.b, 0.18 um) with no contact between
+them, so the node between RD and RA stays small. The cell ties its own NWell,
+with Activ, Cont and Metal1 and no nBuLay as in the kit's standard cells, and
+its own substrate. The sizes in `design/sizes.toml` are a hand-chosen starting point
 until the sizer exists.
