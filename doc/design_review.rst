@@ -9,8 +9,9 @@ The column sums 16 one-bit products as the charge that its read stacks draw
 from RBL during one pulse of width T_pulse, and its output is judged by the
 end-point INL. The plan of the bitcell and the column was examined before any
 design work in "Design review of the plan", section 1, which gives findings R1
-to R7. A second review added case S1 on zero products, and a schematic run of
-that case was made for this landing (section 2).
+to R7. A second review added case S1 on zero products, which was run as a
+schematic study (section 2). The column plan was examined once more in the same
+document's section 3, which gives findings C1 to C5.
 
 The failing case, severity and fix of each finding are listed in the following
 table.
@@ -91,10 +92,59 @@ table.
      - The column_inl bench must make every code n both with the zero
        products as X=0 and as X=1 with weight 0, with one common VOUT(0) and
        LSB, and report the worst INL. This bench is not built yet.
+   * - C1
+     - The budgets counted benches and not evaluations. column_inl,
+       column_rows, column_mc and the two half-width faults make 2200
+       evaluations. At 3.2 CPU-s for one schematic evaluation the column
+       alone takes about 110 CPU-minutes before RC extraction, against 55 to
+       77 planned for the whole load. One sizer trial at every corner costs
+       about 16 CPU-minutes.
+     - high
+     - One extracted evaluation is budgeted at 1.5 CPU-s. It starts from the
+       precharged operating point and simulates only the pulse, the settle
+       time and the fall of SAMPLE. The sizer screens trials on a few codes at
+       fs and ff at 27 C and ss at 85 C, and runs the full set only for the
+       finalists.
+   * - C2
+     - RA and RD were two PCells on a contacted diffusion with a Metal1 pad,
+       which leaves 0.19 um of diffusion on each side of the middle node. With
+       that node the zero products made as X=1 and weight 0 give 0.60 to
+       0.84 LSB at 130 fF at every corner, over the 0.5 LSB budget. LVS does
+       not compare the node's diffusion and cannot catch a schematic that
+       claims a smaller node.
+     - high
+     - The stack is drawn as two GatPoly gates over one Activ, 0.18 um apart
+       (Gat.b), with no contact between them. floorplan.py passes the middle
+       node's as, ad, ps and pd to the netlister, and a test holds them to the
+       node in the extracted netlist.
+   * - C3
+     - With a 10 um switch, C_S of 130 fF and a 120 ps pulse, the switch's IR
+       drop takes RBL at code 16 down to 491 mV at tt, 468 mV at ff and
+       442 mV at fs (27 C) by the end of the pulse. The headroom row cannot
+       stand in the pending list, so the column would end SIGNOFF FAIL.
+     - high
+     - The column starts at a 25 um switch and a 140 ps pulse, which keeps
+       RBL at 623 mV or above at all ten corner and temperature pairs.
+   * - C4
+     - The column schematic needs the batch runner and the SNM measurement of
+       the bitcell benches, and the column sizer extends the cell sizer.
+       Both were still listed as not built.
+     - medium
+     - Every column issue names the issues it depends on and runs on the
+       committed sizes, whatever produced them.
+   * - C5
+     - Metal5 encloses the MIM by 0.6 um (MIM.c) and abutted plates keep
+       0.24 um apart. A 3.225 um pitch and 16 rows of 3.285 um then leave
+       about 92 um2 (140 fF), against 300 fF on 4 um by 50 um in the plan.
+       Bringing 0.725 LSB down to 0.5 LSB with C_S alone would take roughly
+       190 fF.
+     - medium
+     - The sizer bounds C_S by (pitch - 1.44 um) by (height - 1.2 um) at
+       1.5 fF/um2 and counts the periphery height that a larger C_S adds.
 
-The test or run that covers each finding and its status in this landing are
-listed in the following table. Items not built yet are rows of
-signoff/pending, which signoff does not judge.
+The test or run that covers each finding and its status are listed in the
+following table. Items not built yet are rows of signoff/pending, which
+signoff does not judge.
 
 .. list-table::
    :header-rows: 1
@@ -127,14 +177,36 @@ signoff/pending, which signoff does not judge.
        come with the same issue.
    * - R6
      - The signoff run in .ci/run, which ends SIGNOFF OPEN and not FAIL
-     - Fixed in this landing.
+     - Fixed.
    * - R7
      - The wall time and core count printed by .ci/run
-     - Measured on every landing. The figure is given in each landing's
-       closing note.
+     - Printed by every CI run.
    * - S1
      - column_inl, with the zero products made both ways
      - Not built yet. It is listed as unbuilt:bench:column_inl.
+   * - C1
+     - The evaluation time and CI wall time reported in the issue "Column
+       cim_column: schematic, INL and read-SNM benches", and the sizer's
+       trial count against its CPU time in the issue "The column sizer"
+     - Open.
+   * - C2
+     - tests/test_stack_diffusion.py, and column_inl with both kinds of zero
+       product
+     - Fixed in the repair issue "Repair: set-up on a fresh machine, the
+       bitcell's N-well tap and its read stack". The zero products made as
+       X=1 wait for column_inl, which is listed as unbuilt:bench:column_inl.
+   * - C3
+     - rbl_headroom in column_inl at every corner and temperature
+     - Open. The bench comes with the issue "Column cim_column: schematic,
+       INL and read-SNM benches".
+   * - C4
+     - The order of the issues
+     - Fixed in the order of the issues.
+   * - C5
+     - The sizer's constraint test in the issue "The column sizer", and the
+       DRC of the column layout
+     - Open. With the bitcell now 3.055 um high, the same bound gives about
+       85 um2 (128 fF) over 16 rows.
 
 2 Zero products with the input on
 =================================
@@ -181,16 +253,28 @@ a weight sweep with X all 1 on its own end points shows only 0.069 LSB. The
 study is not a signed-off block, and the figure of the drawn column will come
 from column_inl on the extracted netlist.
 
-3 Bitcell checks in this landing
-================================
+The read stack of cim_bitcell is now drawn with no contact between its gates
+(finding C2), which leaves 0.054 um2 of diffusion on the middle node against
+0.204 um2 in the kit's default figures. The same study run with these drawn
+junctions (study "Zero products with the input on", section 4) gives 0.023 LSB
+a row and 0.375 LSB for X all 1 with weights 0, which is also its worst INL
+with the zero products made as X=1.
 
-The bitcell is checked in this landing by two test files and by signoff. The
-tests in tests/test_sizes.py compare the netlisted W and L of every device
-with design/sizes.toml. They refuse a sizes file with a missing device, a
-negative width or a garbled line, a width below the kit minimum, and a kit
-name other than ihp-sg13g2 (tested with the made-up name nokit). The tests in
+3 Bitcell checks
+================
+
+The bitcell is checked by four test files and by signoff. The tests in
+tests/test_sizes.py compare the netlisted W and L of every device with
+design/sizes.toml. They refuse a sizes file with a missing device, a negative
+width or a garbled line, a width below the kit minimum, and a kit name other
+than ihp-sg13g2 (tested with the made-up name nokit). The tests in
 tests/test_floorplan.py compare the floorplan's bounding box with the box of
-the GDS. The test in tests/test_schematic_sim.py runs the schematic netlist in
-ngspice at tt and 27 C and checks that the cell holds both states with WWL low
-and that the read stack conducts (25 to 50 uA) only when Q is 1. The drc, lvs and pex rows of cim_bitcell and the bitcell_area row
-are judged by ``signoff run signoff/cim.toml``.
+the GDS and check that the GDS holds no nBuLay shape. The test in
+tests/test_schematic_sim.py runs the schematic netlist in ngspice at tt and
+27 C and checks that the cell holds both states with WWL low and that the read
+stack conducts (25 to 50 uA) only when Q is 1. The test in
+tests/test_stack_diffusion.py compares the area and perimeter of the read
+stack's middle node in the schematic netlist with those of the same node in
+the netlist that ``signoff extract`` writes, within 10%. The drc, lvs and pex
+rows of cim_bitcell and the bitcell_area row are judged by
+``signoff run signoff/cim.toml``.
