@@ -13,7 +13,7 @@ The deck `zero_products.cir` is written by `make_deck.py`. Its circuit is listed
 | Models | IHP SG13G2, mos_tt and cap_typ, 27 C |
 | Read stacks | 16 rows, RA (gate RWL) on RBL, RD (gate 1.2 V for weight 1, 0 V for weight 0) to VSS |
 | RA and RD | sg13_lv_nmos, W = 0.30 um, L = 0.50 um, kit default diffusion areas |
-| RA and RD, drawn (`zero_products_drawn.cir`) | as above, with the junctions of the drawn stack from the bitcell floorplan: 0.027 um2 and 0.48 um on each side of the mid node, 0.102 um2 and 1.28 um at RBL and VSS |
+| RA and RD, drawn (`zero_products_drawn.cir`) | as above, with the junctions of the drawn stack from the bitcell floorplan: 0.027 um2 and 0.48 um for each of RA's source and RD's drain on the mid node, 0.102 um2 and 1.28 um at RBL and VSS |
 | RBL capacitance | one cap_cmim, 10 um by 10 um (151.6 fF from the kit's area and perimeter figures), plus the device junctions on RBL |
 | Precharge | sg13_lv_pmos, 2 um by 0.13 um, PRE_N rises at 0.5 ns |
 | RWL | pulse sources, 1.2 V, 10 ps edges, T_pulse = 120 ps at half height, starting at 0.8 ns |
