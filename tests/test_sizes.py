@@ -11,34 +11,9 @@ import pytest
 from conftest import CASES, ROOT
 from copcolumnsizer import floorplan, kit, sizes
 from copcolumnsizer.circuits import bitcell
+from copcolumnsizer.measure import junction
 
-SUFFIX = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 DEVICE = {"pu_q": "PU", "pu_qb": "PU", "pd_q": "PD", "pd_qb": "PD", "pg_q": "PG", "pg_qb": "PG", "ra": "RA", "rd": "RD"}
-
-
-def metres(text):
-    match = re.fullmatch(r"'?([-+0-9.eE]+)([munp]?)'?", text.strip())
-    assert match, f"unreadable size {text!r}"
-    return float(match.group(1)) * SUFFIX[match.group(2)]
-
-
-def instances(netlist):
-    """{instance: (model, {param: value})} from SPICE with + continuations."""
-    lines = []
-    for line in netlist.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
-    found = {}
-    for line in lines:
-        if line[0].lower() != "x":
-            continue
-        words = line.split()
-        params = dict(word.split("=", 1) for word in words if "=" in word)
-        model = [word for word in words if "=" not in word][-1]
-        found[words[0][1:]] = (model, params)
-    return found
 
 
 # ------------------------------------------------------------------------------
@@ -52,13 +27,13 @@ JUNCTIONS = {"RA": floorplan.Junction(27000, 102000, 480, 1280), "RD": floorplan
 @pytest.mark.parametrize("path", [ROOT / "design" / "sizes.toml", CASES / "sizes_distinct.toml"])
 def test_netlisted_sizes_match_file(path, rules):
     table = sizes.load(path, rules)
-    found = instances(bitcell.netlist(table, JUNCTIONS))
+    found = {name[1:]: instance for name, instance in junction.instances(bitcell.netlist(table, JUNCTIONS), "cim_bitcell").items()}
     assert set(found) == set(DEVICE)
-    for name, (model, params) in found.items():
+    for name, instance in found.items():
         want = table[DEVICE[name]]
-        assert model == ("sg13_lv_pmos" if name.startswith("pu") else "sg13_lv_nmos")
-        assert metres(params["w"]) == pytest.approx(want.w * 1e-6, rel=1e-9), name
-        assert metres(params["l"]) == pytest.approx(want.l * 1e-6, rel=1e-9), name
+        assert instance.model == ("sg13_lv_pmos" if name.startswith("pu") else "sg13_lv_nmos")
+        assert junction.value(instance.params["w"]) == pytest.approx(want.w * 1e-6, rel=1e-9), name
+        assert junction.value(instance.params["l"]) == pytest.approx(want.l * 1e-6, rel=1e-9), name
 
 
 def test_netlist_ports_in_table_order(rules):

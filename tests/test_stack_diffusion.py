@@ -8,7 +8,7 @@ import subprocess
 import pytest
 
 from conftest import CASES, ROOT, draw
-from copcolumnsizer import floorplan, kit, sizes
+from copcolumnsizer import floorplan, sizes
 from copcolumnsizer.circuits import bitcell
 from copcolumnsizer.measure import junction
 
@@ -56,6 +56,8 @@ def test_drain_and_source_read_from_their_own_keys():
     (CASE.replace("X7 stack q VSS VSS sg13_lv_nmos", "X7 stack q VSS VSS other_device"), "not a kit MOS device"),
     ("", "no subcircuit cim_bitcell"),
     ("+ w=1\n" + CASE, "continuation with nothing to continue"),
+    (CASE.replace("Cw6 RBL stack 2.22e-18", "X9 w=1"), "X9 names no subcircuit"),
+    (CASE.replace("X7 stack", "X1 stack"), "X1 appears twice"),
 ])
 def test_garbled_or_missing_netlist_refused(text, message):
     with pytest.raises(junction.JunctionError, match=message):
@@ -70,17 +72,27 @@ def test_equal_figures_agree():
     assert junction.compare(DRAWN, middle(CASE)) == []
 
 
-@pytest.mark.parametrize("area", ["22.2f", "32.9f"])
-def test_area_just_inside_tolerance_agrees(area):
-    # 54 aF drawn is 9.8% from 49.2 and 9.8% from 59.9 extracted
-    assert junction.compare(DRAWN, middle(CASE.replace("as=27f", f"as={area}"))) == []
+# The case's RA source is 0.027 um2 and 0.48 um of the node's 0.054 um2 and 0.96 um, and a
+# departure is taken against the extracted figure.
+@pytest.mark.parametrize("old, new, name", [
+    ("as=27f", "as=22.2f", "area"),         # 0.054 drawn, 0.0492 extracted, 9.8%
+    ("as=27f", "as=32.9f", "area"),         # 0.0599 extracted, 9.8%
+    ("ps=0.48u", "ps=0.393u", "perimeter"), # 0.96 drawn, 0.873 extracted, 9.97%
+    ("ps=0.48u", "ps=0.586u", "perimeter"), # 1.066 extracted, 9.94%
+])
+def test_just_inside_tolerance_agrees(old, new, name):
+    assert junction.compare(DRAWN, middle(changed(old, new))) == []
 
 
-@pytest.mark.parametrize("area", ["22f", "33.1f"])
-def test_area_just_past_tolerance_fails(area):
-    # 54 aF drawn is 10.2% from 49 and 10.1% from 60.1 extracted
-    problems = junction.compare(DRAWN, middle(CASE.replace("as=27f", f"as={area}")))
-    assert len(problems) == 1 and problems[0].startswith("area")
+@pytest.mark.parametrize("old, new, name", [
+    ("as=27f", "as=22f", "area"),           # 0.049 extracted, 10.2%
+    ("as=27f", "as=33.1f", "area"),         # 0.0601 extracted, 10.1%
+    ("ps=0.48u", "ps=0.392u", "perimeter"), # 0.872 extracted, 10.09%
+    ("ps=0.48u", "ps=0.588u", "perimeter"), # 1.068 extracted, 10.11%
+])
+def test_just_past_tolerance_fails(old, new, name):
+    problems = junction.compare(DRAWN, middle(changed(old, new)))
+    assert len(problems) == 1 and problems[0].startswith(name)
 
 
 def test_factor_of_two_fails_both_ways():

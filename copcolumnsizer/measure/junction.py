@@ -24,7 +24,15 @@ class Diffusion:
     terminals: int
 
 
-def _number(text):
+@dataclass(frozen=True)
+class Instance:
+    nodes: tuple
+    model: str
+    params: dict
+
+
+def value(text):
+    """A SPICE number with an optional scale suffix and quotes, such as '0.3u' or 57f."""
     match = re.fullmatch(r"'?([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)([a-zA-Z]?)'?", text)
     if not match or match.group(2).lower() not in SUFFIX:
         raise JunctionError(f"unreadable value {text!r}")
@@ -60,10 +68,9 @@ def _statements(text, cell):
     return statements
 
 
-def node(text, cell, net):
-    """Drain and source diffusion that the MOS devices of cell put on net."""
-    area = perimeter = 0.0
-    terminals = 0
+def instances(text, cell):
+    """{name: Instance} of the subcircuit instances in cell; wiring capacitors and resistors are passed over."""
+    found = {}
     for statement in _statements(text, cell):
         words = statement.split()
         letter = words[0][0].lower()
@@ -72,22 +79,36 @@ def node(text, cell, net):
         if letter != "x":
             raise JunctionError(f"unparsed line in {cell}: {statement!r}")
         nodes = [word for word in words[1:] if "=" not in word]
+        if not nodes:
+            raise JunctionError(f"{words[0]} names no subcircuit")
+        if words[0] in found:
+            raise JunctionError(f"{words[0]} appears twice in {cell}")
         params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-        if not nodes or nodes[-1] not in MODELS:
-            if net.lower() in (name.lower() for name in nodes[:-1]):
-                raise JunctionError(f"{words[0]} on {net} is not a kit MOS device")
+        found[words[0]] = Instance(tuple(nodes[:-1]), nodes[-1], params)
+    return found
+
+
+def node(text, cell, net):
+    """Drain and source diffusion that the MOS devices of cell put on net."""
+    area = perimeter = 0.0
+    terminals = 0
+    for name, instance in instances(text, cell).items():
+        nodes = [terminal.lower() for terminal in instance.nodes]
+        if instance.model not in MODELS:
+            if net.lower() in nodes:
+                raise JunctionError(f"{name} on {net} is not a kit MOS device")
             continue
-        if len(nodes) != 5:
-            raise JunctionError(f"{words[0]} has {len(nodes) - 1} terminals, not 4")
-        drain, _, source, _ = (name.lower() for name in nodes[:4])
+        if len(nodes) != 4:
+            raise JunctionError(f"{name} has {len(nodes)} terminals, not 4")
+        drain, _, source, _ = nodes
         for terminal, area_key, perimeter_key in ((drain, "ad", "pd"), (source, "as", "ps")):
             if terminal != net.lower():
                 continue
             for key in (area_key, perimeter_key):
-                if key not in params:
-                    raise JunctionError(f"{words[0]} has no {key} on {net}")
-            area += _number(params[area_key]) * 1e12
-            perimeter += _number(params[perimeter_key]) * 1e6
+                if key not in instance.params:
+                    raise JunctionError(f"{name} has no {key} on {net}")
+            area += value(instance.params[area_key]) * 1e12
+            perimeter += value(instance.params[perimeter_key]) * 1e6
             terminals += 1
     if not terminals:
         raise JunctionError(f"no MOS drain or source on {net} in {cell}")
