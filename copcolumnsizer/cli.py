@@ -5,8 +5,10 @@
 import argparse
 import json
 import sys
+from pathlib import Path
 
-from . import floorplan, kit, sizes
+from . import benches, floorplan, kit, simulate, sizes, spec
+from .measure import butterfly, noise_injection
 
 
 def _netlist(arguments):
@@ -25,6 +27,36 @@ def _floorplan(arguments):
                       "width_um": plan.width_um, "height_um": plan.height_um, "area_um2": round(plan.area_um2, 6)}))
 
 
+def _bench(arguments):
+    context = benches.Context.from_signoff()
+    print(benches.report(benches.COMMANDS[arguments.bench](context)))
+
+
+def _simulate(arguments):
+    corner = spec.load(arguments.limits).corner(arguments.corner, arguments.temp)
+    folder = Path(arguments.folder or f"build/simulate/{arguments.bench}/{corner.name}_{corner.temp:g}")
+    folder.mkdir(parents=True, exist_ok=True)
+    if arguments.netlist:
+        netlist = Path(arguments.netlist)
+        if not netlist.is_file():
+            raise simulate.SimulationError(f"no netlist {netlist}")
+    else:
+        from .circuits import bitcell
+
+        rules = kit.rules(arguments.kit)
+        netlist = bitcell.write(sizes.load(arguments.sizes, rules), rules, folder / "schematic.spice")
+
+    if arguments.bench in benches.DECKS:
+        text = simulate.deck(benches.DECKS[arguments.bench].read_text(), corner, "cells.spice")
+        figures = simulate.run(text, folder, {"cells.spice": netlist}).values
+    else:
+        (folder / "header.spice").write_text(simulate.header(corner))
+        context = benches.Context(folder, folder / "header.spice", netlist, corner.vdd)
+        figures = benches.COMMANDS[arguments.bench](context)
+    print(f"{arguments.bench} at {corner.name}, {corner.temp:g} C, on {netlist}")
+    print(benches.report(figures))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="copcolumnsizer")
     parser.add_argument("--kit", default=kit.KIT)
@@ -39,10 +71,25 @@ def main(argv=None):
     plan.add_argument("--sizes", default="design/sizes.toml")
     plan.set_defaults(run=_floorplan)
 
+    bench = commands.add_parser("bench", help="run a command bench for signoff, from its SIGNOFF_ variables")
+    bench.add_argument("bench", choices=sorted(benches.COMMANDS))
+    bench.set_defaults(run=_bench)
+
+    run = commands.add_parser("simulate", help="run a bench on the schematic netlist, outside signoff")
+    run.add_argument("bench", choices=sorted({*benches.COMMANDS, *benches.DECKS}))
+    run.add_argument("--corner", default="tt")
+    run.add_argument("--temp", type=float)
+    run.add_argument("--sizes", default="design/sizes.toml")
+    run.add_argument("--netlist", help="simulate this netlist instead of the schematic from --sizes")
+    run.add_argument("--limits", default=spec.LIMITS)
+    run.add_argument("--folder")
+    run.set_defaults(run=_simulate)
+
     arguments = parser.parse_args(argv)
     try:
         arguments.run(arguments)
-    except (kit.KitError, sizes.SizesError, floorplan.FloorplanError) as problem:
+    except (kit.KitError, sizes.SizesError, floorplan.FloorplanError, spec.SpecError, simulate.SimulationError,
+            butterfly.ButterflyError, noise_injection.InjectionError, benches.BenchError) as problem:
         print(f"copcolumnsizer: {problem}", file=sys.stderr)
         return 2
     return 0

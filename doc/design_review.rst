@@ -164,17 +164,20 @@ signoff does not judge.
        unbuilt:fault:half_width_pulldown and
        unbuilt:fault:half_width_pulldown_rows.
    * - R3
-     - bitcell_write
-     - Open. The bench is not built yet (unbuilt:bench:bitcell_write) and
-       will be built in the issue "Bitcell benches after extraction".
+     - bitcell_write at every corner, 27 and 85 C, on the extracted cell;
+       tests/test_bitcell_benches.py (each side lower in turn, a cell with no
+       crossing, a transient write at sf 27 C)
+     - Fixed. Both states are swept and the lower trip is printed. The worst
+       trip is 369.6 mV at sf 27 C (section 4).
    * - R4
-     - The fault wide_pullup
-     - Open. It is listed as unbuilt:fault:wide_pullup and will come with the
-       same issue.
+     - The fault wide_pullup (PU at 1.0 um)
+     - Fixed. signoff catches it on write_trip at 105.7 mV (sf 85 C).
    * - R5
-     - bitcell_leakage, and the sizer report of leakage against stack L
-     - Open. The bench is listed as unbuilt:bench:bitcell_leakage and will
-       come with the same issue.
+     - bitcell_leakage, tests/test_bitcell_benches.py (the bench against the
+       current returned through VSS at ff 85 C), and the sizer report of
+       leakage against stack L
+     - Bench fixed. The 100 pA stretch row is missed at 8 of 10 points
+       (section 4). The sizer report waits for the issue "The cell sizer".
    * - R6
      - The signoff run in .ci/run, which ends SIGNOFF OPEN and not FAIL
      - Fixed.
@@ -278,3 +281,100 @@ stack's middle node in the schematic netlist with those of the same node in
 the netlist that ``signoff extract`` writes, within 10%. The drc, lvs and pex
 rows of cim_bitcell and the bitcell_area row are judged by
 ``signoff run signoff/cim.toml``.
+
+The measurements behind the bitcell benches have tests of their own.
+tests/test_butterfly.py holds the largest square to hand-worked cases (linear
+inverters with a knee at 400 mV, 199 mV and 201 mV give squares of exactly
+that side, and two steps at 500 mV and 400 mV give those two eyes), with the
+curves exchanged and reversed, a pair with one crossing, a pair with one eye
+closed, and garbled, short and missing files. tests/test_noise_injection.py
+edits a hand-written netlist in the RC form of ``signoff extract`` (storage
+nets in NET__N pieces), the schematic, and the netlist that ``signoff
+extract`` writes during the test, and refuses netlists with no latch, five
+latch devices, no ``.ends`` or no cell. tests/test_bitcell_benches.py compares
+the write trip at sf 27 C with a transient write 20 mV on each side of it, the
+leakage at ff 85 C with the current returned through VSS, and the schematic
+runs of ``python -m copcolumnsizer simulate`` with signoff's figures for the
+extracted cell at tt 27 C (within 1%). It also gives each side of the write
+trip and each state of the leakage the worse figure in turn, and fails a
+write that never crosses.
+
+4 Bitcell benches
+=================
+
+The four bitcell benches run on the extracted cell at the five corners and at
+27 and 85 C. The hold SNM is the smaller eye of the butterfly, taken as the
+largest square by the 45 degree rotation of "A Robust Low Power Static Random
+Access Memory Cell Design", section 3.2.1. The same margin is found a second
+way, with two series noise sources in the latch as in Seevinck, List and
+Lohstroh, "Static-noise margin analysis of MOS SRAM cells", raised by bisection
+until the cell flips. The write trip lowers the bitline on the side that holds
+1 with WWL high, for both stored states, and the lower trip is reported. The
+retention voltage follows Qin et al., "SRAM Leakage Suppression by Minimizing
+Standby Supply Voltage", and is the lowest supply at which both hold eyes are
+at least 1 mV wide, found to 5 mV.
+
+The range of each figure over the ten corner and temperature pairs is listed in
+the following table, from ``signoff run signoff/cim.toml`` with the committed
+sizes (PU 0.15/0.13, PD and PG 0.30/0.13, RD and RA 0.30/0.50).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - Worst
+     - Best
+     - Row
+   * - Hold SNM
+     - 437.9 mV (ff, 85 C)
+     - 511.9 mV (ss, 27 C)
+     - at least 200 mV, met
+   * - Butterfly against noise sources
+     - 0.061% (fs, 85 C)
+     - 0.005% (ff, 27 C)
+     - at most 10%, met
+   * - Write trip
+     - 369.6 mV (sf, 27 C)
+     - 501.6 mV (fs, 85 C)
+     - at least 240 mV, met
+   * - Leakage, worse state
+     - 7514 pA (ff, 85 C)
+     - 32.9 pA (ss, 27 C)
+     - at most 100 pA (stretch), missed at 8 of 10 points
+   * - Retention voltage
+     - 139.8 mV (fs, 27 C)
+     - 66.1 mV (ff, 27 C)
+     - at most 600 mV (stretch), met
+
+The stored 1 leaks more, because RD is then on and the read stack's RA carries
+the current from RBL. The read stack's leakage against its length was run on
+the schematic netlist, with the floorplan's drawn junctions, by
+``python -m copcolumnsizer simulate bitcell_leakage`` with RA and RD both at
+each length. The results are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Stack L
+     - Cell, tt 27 C
+     - Cell, ff 85 C
+     - From RBL, ff 85 C
+   * - 0.13 um
+     - 31.6 pA
+     - 2204 pA
+     - 498 pA
+   * - 0.50 um
+     - 180.9 pA
+     - 7522 pA
+     - 5329 pA
+   * - 1.00 um
+     - 301.3 pA
+     - 8162 pA
+     - 5406 pA
+
+The stack leaks more as it grows longer, as finding R5 states, so a shorter
+stack is the only lever on this row within the cell, and it conflicts with the
+column's unit step. The row stays printed as missed. The locked pending list
+has no row for a stretch row, and signoff prints the miss on every run.

@@ -1,0 +1,134 @@
+# ==============================================================================
+# benches.py : bitcell benches that signoff runs as commands
+# ==============================================================================
+
+import math
+import os
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import simulate
+from .measure import butterfly, noise_injection
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+
+# deck benches, run by signoff as they are
+DECKS = {"bitcell_write": BENCHES / "bitcell_write.sp", "bitcell_leakage": BENCHES / "bitcell_leakage.sp"}
+
+STEP_V = 0.001
+RETENTION_STEP_V = 0.005
+RETENTION_FLOOR_V = 0.02
+# An eye narrower than one sweep step is taken as closed.
+OPEN_EYE_V = STEP_V
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Context:
+    """Where a command bench works and what it simulates: one corner, one temperature."""
+    folder: Path
+    header: Path
+    netlist: Path
+    vdd: float
+
+    @classmethod
+    def from_signoff(cls, environment=os.environ):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD") if not environment.get(name)]
+        if missing:
+            raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+        try:
+            vdd = float(environment["SIGNOFF_VDD"])
+        except ValueError:
+            raise BenchError(f"SIGNOFF_VDD is not a number: {environment['SIGNOFF_VDD']!r}") from None
+        return cls(Path(environment["SIGNOFF_DIR"]), Path(environment["SIGNOFF_HEADER"]),
+                   Path(environment["SIGNOFF_NETLIST"]), vdd)
+
+
+def _fill(template, **fields):
+    text = Path(template).read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    if "@" in text.replace("$&", ""):
+        leftover = sorted({word for word in text.split() if word.startswith("@")})
+        raise BenchError(f"{template} has unfilled fields {leftover}")
+    return text
+
+
+def eyes(context, supply, folder):
+    """The hold butterfly at one supply."""
+    # The sweep must end on the supply, or a curve stops short of the stable point and its eye looks open-ended.
+    # ngspice can drop the last step to rounding, so the stop lies half a step beyond it.
+    step = supply / math.ceil(supply / STEP_V - 1e-9)
+    text = _fill(BENCHES / "bitcell_butterfly.sp", header=context.header.resolve(), netlist=context.netlist.resolve(),
+                 supply=f"{supply:.9g}", stop=f"{supply + step / 2:.9g}", step=f"{step:.9g}", output="butterfly.txt")
+    simulate.run(text, folder, name="butterfly.sp")
+    sweep, qb_response, q_response = butterfly.read(Path(folder) / "butterfly.txt")
+    if abs(sweep[-1] - supply) > step / 100:
+        raise BenchError(f"the butterfly sweep ended at {sweep[-1]:.6g} V, not on the supply {supply:.6g} V")
+    return butterfly.eyes(sweep, qb_response, q_response)
+
+
+def noise_margins(context, folder):
+    """Series noise source, bisected to one sweep step, that flips each stored state: (Q high, Q low) in V."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    noise_injection.write(context.netlist, folder / "noisy.spice")
+    top = context.vdd / 2
+    steps = math.ceil(math.log2(top / STEP_V))
+    text = _fill(BENCHES / "bitcell_noise.sp", header=context.header.resolve(), netlist="noisy.spice",
+                 supply=f"{context.vdd:.6g}", top=f"{top:.6g}", steps=steps)
+    values = simulate.run(text, folder, name="noise.sp").values
+
+    missing = [name for name in ("hold_one", "hold_zero", "flip_one", "flip_zero", "noise_one_mv", "noise_zero_mv")
+               if name not in values]
+    if missing:
+        raise BenchError(f"the noise deck printed no {', '.join(missing)}; see {folder / 'noise.log'}")
+    for state in ("one", "zero"):
+        if values[f"hold_{state}"] <= 0:
+            raise BenchError(f"the cell does not hold Q {state} with no noise, so the bisection has no lower end")
+        if values[f"flip_{state}"] <= 0:
+            raise BenchError(f"Q {state} still holds with {top:.3f} V of noise, so the bisection has no upper end")
+    return values["noise_one_mv"] / 1000, values["noise_zero_mv"] / 1000
+
+
+def bitcell_snm(context):
+    found = eyes(context, context.vdd, context.folder / "butterfly")
+    one, zero = noise_margins(context, context.folder / "noise")
+    noise = min(one, zero)
+    figures = {"hold_snm_mv": 1000 * found.snm, "eye_one_mv": 1000 * found.one, "eye_zero_mv": 1000 * found.zero,
+               "noise_one_mv": 1000 * one, "noise_zero_mv": 1000 * zero}
+    if found.snm <= 0:
+        raise BenchError("the hold butterfly has a closed eye, so the two methods cannot be compared")
+    figures["disagreement_pct"] = 100 * abs(found.snm - noise) / found.snm
+    return figures
+
+
+def bitcell_retention(context):
+    """Lowest supply, to 5 mV, at which both hold eyes stay open."""
+    def is_open(supply):
+        label = f"{1000 * supply:.0f}mv"
+        return eyes(context, supply, context.folder / "retention" / label).snm >= OPEN_EYE_V
+
+    low, high = RETENTION_FLOOR_V, context.vdd
+    if not is_open(high):
+        raise BenchError(f"an eye is closed at {high} V, so there is no retention voltage below it")
+    if is_open(low):
+        raise BenchError(f"both eyes are open at {low} V, below any retention voltage that the models can give")
+    while high - low > RETENTION_STEP_V:
+        middle = (low + high) / 2
+        if is_open(middle):
+            high = middle
+        else:
+            low = middle
+    return {"drv_mv": 1000 * high}
+
+
+COMMANDS = {"bitcell_snm": bitcell_snm, "bitcell_retention": bitcell_retention}
+
+
+def report(figures):
+    return "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())

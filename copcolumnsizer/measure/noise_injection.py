@@ -1,0 +1,105 @@
+# ==============================================================================
+# noise_injection.py : latch gates behind series noise sources
+# ==============================================================================
+
+import re
+from pathlib import Path
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+STORAGE = ("q", "qb")
+RAILS = ("vdd", "vss")
+
+# source in series with the input of the inverter that drives each storage node
+SOURCES = {"q": "vnoise_q", "qb": "vnoise_qb"}
+
+
+class InjectionError(ValueError):
+    pass
+
+
+def _base(net):
+    """The net a piece belongs to: an RC extraction names the other pieces NET__N."""
+    return net.split("__")[0].lower()
+
+
+def _joined(text):
+    """Netlist lines with continuation lines joined, as (first line number, text)."""
+    lines = []
+    for number, line in enumerate(text.split("\n"), start=1):
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+        else:
+            lines.append((number, line))
+    return lines
+
+
+def _device(line):
+    """(name, nets, model) of a MOS instance line, or None for any other line."""
+    words = line.split()
+    if not words or words[0][0].lower() not in "xm":
+        return None
+    positional = []
+    for word in words[1:]:
+        if "=" in word:
+            break
+        positional.append(word)
+    if len(positional) != 5 or positional[-1].lower() not in MOS_MODELS:
+        return None
+    return words[0], positional[:4], positional[-1].lower()
+
+
+def inject(text, cell="cim_bitcell"):
+    """The netlist with the four latch gates of cell moved behind two series sources.
+
+    vnoise_q lies between the gate net of the inverter that drives Q and the node QB, so that inverter sees
+    QB + V(vnoise_q); vnoise_qb does the same for the inverter that drives QB. Both are 0 V until altered.
+    """
+    lines = _joined(text)
+    start = [index for index, (_, line) in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)]
+    if len(start) != 1:
+        raise InjectionError(f"the netlist defines subcircuit {cell} {len(start)} times, not once")
+    end = next((index for index in range(start[0] + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index][1], re.I)), None)
+    if end is None:
+        raise InjectionError(f"subcircuit {cell} has no .ends")
+
+    latch = {}
+    for index in range(start[0] + 1, end):
+        device = _device(lines[index][1])
+        if device is None:
+            continue
+        name, (drain, gate, source, _), model = device
+        gate_net = _base(gate)
+        if gate_net not in STORAGE:
+            continue
+        other = STORAGE[1 - STORAGE.index(gate_net)]
+        if sorted([_base(drain), _base(source)]) == sorted([other, RAILS[model.endswith("nmos")]]):
+            latch[index] = (name, other, gate)
+
+    if len(latch) != 4:
+        found = ", ".join(name for name, _, _ in latch.values()) or "none"
+        raise InjectionError(f"subcircuit {cell} has {len(latch)} latch devices ({found}), not four")
+    driven = sorted(node for _, node, _ in latch.values())
+    if driven != ["q", "q", "qb", "qb"]:
+        raise InjectionError(f"the latch devices of {cell} drive {driven}, not two inverters")
+
+    # gates of each inverter onto one new node, fed from the first piece of its input net
+    edited = [line for _, line in lines]
+    feeds = {}
+    for index, (name, node, gate) in latch.items():
+        words = edited[index].split()
+        words[2] = f"noise_{node}"
+        edited[index] = " ".join(words)
+        feeds.setdefault(node, gate)
+    sources = [f"{SOURCES[node]} noise_{node} {feeds[node]} dc 0" for node in STORAGE]
+    edited[end:end] = sources
+    return "\n".join(edited) + ("\n" if not edited[-1] == "" else "")
+
+
+def write(source, target, cell="cim_bitcell"):
+    source, target = Path(source), Path(target)
+    try:
+        text = source.read_text()
+    except OSError as problem:
+        raise InjectionError(f"cannot read netlist {source}: {problem.strerror}") from None
+    target.write_text(inject(text, cell))
+    return target

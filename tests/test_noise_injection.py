@@ -1,0 +1,103 @@
+# ==============================================================================
+# test_noise_injection.py : latch gates behind the series noise sources
+# ==============================================================================
+
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import CASES, ROOT
+from copcolumnsizer import kit, sizes
+from copcolumnsizer.circuits import bitcell
+from copcolumnsizer.measure import noise_injection
+
+
+def devices(text):
+    """Instance name to its four nets, for every MOS line of a flat netlist."""
+    found = {}
+    for _, line in noise_injection._joined(text):
+        device = noise_injection._device(line)
+        if device:
+            found[device[0]] = device[1]
+    return found
+
+
+def sources(text):
+    return sorted(line.split()[:3] for line in text.split("\n") if line.lower().startswith("vnoise"))
+
+
+# ------------------------------------------------------------------------------
+# Netlists in extraction and schematic form
+# ------------------------------------------------------------------------------
+
+def test_rc_pieces_are_traced_to_their_nets():
+    before = (CASES / "noise_flat_rc.spice").read_text()
+    after = noise_injection.inject(before)
+    moved, kept = devices(after), devices(before)
+
+    # the inverter that drives Q (X2, X6) listens to noise_q, the one that drives QB (X0, X3) to noise_qb
+    assert [moved[name][1] for name in ("X0", "X2", "X3", "X6")] == ["noise_qb", "noise_q", "noise_qb", "noise_q"]
+    for name in ("X1", "X4", "X5", "X7"):
+        assert moved[name] == kept[name]
+    for name in ("X0", "X2", "X3", "X6"):
+        assert [moved[name][index] for index in (0, 2, 3)] == [kept[name][index] for index in (0, 2, 3)]
+
+    # each source hangs from the first piece of the inverter's input, inside the subcircuit
+    assert sources(after) == [["vnoise_q", "noise_q", "qb__2"], ["vnoise_qb", "noise_qb", "q__1"]]
+    assert after.index("vnoise_q ") < after.lower().index(".ends")
+    assert "R0 q q__1 12.5" in after
+
+
+def test_schematic_with_continuation_lines(rules):
+    text = bitcell.netlist(sizes.load(ROOT / "design" / "sizes.toml", rules), {"RA": None, "RD": None})
+    after = devices(noise_injection.inject(text))
+    assert after["xpu_q"][1] == after["xpd_q"][1] == "noise_q"
+    assert after["xpu_qb"][1] == after["xpd_qb"][1] == "noise_qb"
+    assert after["xrd"][1] == "q"
+
+
+def test_netlist_that_signoff_extracts(tmp_path):
+    # signoff extract writes build/extracted from the views that make built
+    for view in ("build/gds/cim_bitcell.gds", "build/netlist/cim_bitcell.spice"):
+        assert (ROOT / view).is_file(), f"{view} is missing; run make views first"
+    assert shutil.which("signoff"), "the signoff command is not installed"
+    done = subprocess.run(["signoff", "extract", "signoff/cim.toml", "cim_bitcell"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=600)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+    target = noise_injection.write(ROOT / "build" / "extracted" / "cim_bitcell.spice", tmp_path / "noisy.spice")
+    text = target.read_text()
+    gates = sorted(nets[1] for nets in devices(text).values() if nets[1].startswith("noise"))
+    assert gates == ["noise_q", "noise_q", "noise_qb", "noise_qb"]
+    assert [source[0] for source in sources(text)] == ["vnoise_q", "vnoise_qb"]
+
+
+# ------------------------------------------------------------------------------
+# Netlists that the edit must refuse
+# ------------------------------------------------------------------------------
+
+def test_no_latch_device_fails():
+    with pytest.raises(noise_injection.InjectionError, match="0 latch devices"):
+        noise_injection.inject((CASES / "noise_no_latch.spice").read_text())
+
+
+def test_five_latch_devices_fail():
+    with pytest.raises(noise_injection.InjectionError, match="5 latch devices"):
+        noise_injection.inject((CASES / "noise_five_latch.spice").read_text())
+
+
+def test_garbled_netlist_fails():
+    with pytest.raises(noise_injection.InjectionError, match="0 times"):
+        noise_injection.inject((CASES / "noise_garbled.spice").read_text())
+
+
+def test_subcircuit_without_end_fails():
+    text = (CASES / "noise_flat_rc.spice").read_text().replace(".ends cim_bitcell", "")
+    with pytest.raises(noise_injection.InjectionError, match="no .ends"):
+        noise_injection.inject(text)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(noise_injection.InjectionError, match="cannot read"):
+        noise_injection.write(tmp_path / "absent.spice", tmp_path / "noisy.spice")

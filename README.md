@@ -51,6 +51,7 @@ sources are committed.
 | netlist | `python -m copcolumnsizer netlist` | `design/sizes.toml` | `build/netlist/cim_bitcell.spice` |
 | layout | `klayout -zz -r layout/cim_bitcell.py` | `design/sizes.toml` | `build/gds/cim_bitcell.gds` |
 | sign-off | `signoff run signoff/cim.toml` | the built views | `build/signoff/cim/report.json` |
+| bench outside sign-off | `python -m copcolumnsizer simulate BENCH --corner NAME --temp T` | `design/sizes.toml` | `build/simulate/BENCH/` |
 
 The netlist is written with Hdl21. The layout script places the kit's nmos,
 pmos and ptap1 PCells and draws the read stack and the N-well tap from plain
@@ -82,3 +83,26 @@ them, so the node between RD and RA stays small. The cell ties its own NWell,
 with Activ, Cont and Metal1 and no nBuLay as in the kit's standard cells, and
 its own substrate. The sizes in `design/sizes.toml` are a hand-chosen starting point
 until the sizer exists.
+
+## 5 Benches
+
+The bitcell's benches are listed in the following table. signoff runs each on
+the extracted cell at every corner, at 27 and 85 C. The decks lie in
+`benches/`, and the two command benches call `python -m copcolumnsizer bench
+NAME` from the venv, which runs its decks through the project's batch runner
+(`copcolumnsizer/simulate.py`).
+
+| Bench | Kind | Prints | Method |
+|---|---|---|---|
+| bitcell_snm | command | hold_snm_mv, disagreement_pct | butterfly with a source on the inner node, largest square by 45 degree rotation; series noise sources in the latch, bisected to 1 mV |
+| bitcell_write | deck | write_trip_mv | WWL high, the bitline on the side that holds 1 swept down from VDD; the lower trip of the two states |
+| bitcell_leakage | deck | leakage_pa | current from VDD, WBL, WBLB and RBL in hold, the worse state |
+| bitcell_retention | command | drv_mv | lowest supply, to 5 mV, at which both hold eyes stay at least 1 mV wide |
+
+`python -m copcolumnsizer simulate BENCH --corner NAME --temp T` runs the
+same deck on the schematic netlist written from `design/sizes.toml` (or on
+`--netlist PATH`), with the kit's `.spiceinit` beside it, and prints the same
+figures. The corners are read from `signoff/cim.limits.toml`.
+
+The fault wide_pullup (`signoff/faults/wide_pullup.patch`) widens PU to
+1.0 um, and signoff must see it fail the write_trip row.
