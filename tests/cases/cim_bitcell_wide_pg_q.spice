@@ -1,4 +1,4 @@
-* cim_bitcell with the write access device on Q widened to 5 um, written by hand
+* cim_bitcell with the write access device on Q widened to 5 um
 .subckt cim_bitcell WWL WBL WBLB RWL RBL VDD VSS
 xpu_q q qb VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 xpu_qb qb q VDD VDD sg13_lv_pmos w=0.15u l=0.13u

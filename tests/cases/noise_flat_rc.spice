@@ -1,4 +1,4 @@
-* cim_bitcell in the flat form of signoff extract with "rc": the storage nets in pieces NET__N, written by hand
+* cim_bitcell in the flat form of signoff extract with "rc": the storage nets in pieces NET__N
 .subckt cim_bitcell WWL WBL WBLB RWL RBL VDD VSS
 X0 qb q__1 VDD VDD sg13_lv_pmos ad=0.1005p pd=1.34u as=55.5f ps=0.74u w=0.15u l=0.13u pre_layout=0
 X1 RBL RWL stack VSS sg13_lv_nmos ad=0.102p pd=1.28u as=27f ps=0.48u w=0.3u l=0.5u pre_layout=0

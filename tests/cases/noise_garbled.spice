@@ -1,3 +1,3 @@
-* a garbled netlist, written by hand
+* a garbled netlist
 XX this line is not a device
 .subckt cim_bitcel WWL
