@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -52,9 +53,9 @@ def _fill(template, **fields):
     text = Path(template).read_text()
     for key, value in fields.items():
         text = text.replace(f"@{key}@", str(value))
-    if "@" in text.replace("$&", ""):
-        leftover = sorted({word for word in text.split() if word.startswith("@")})
-        raise BenchError(f"{template} has unfilled fields {leftover}")
+    leftover = sorted(set(re.findall(r"@\w+@", text)))
+    if leftover:
+        raise BenchError(f"{template} has unfilled fields {', '.join(leftover)}")
     return text
 
 
@@ -97,30 +98,32 @@ def noise_margins(context, folder):
 
 def bitcell_snm(context):
     found = eyes(context, context.vdd, context.folder / "butterfly")
-    one, zero = noise_margins(context, context.folder / "noise")
-    noise = min(one, zero)
-    figures = {"hold_snm_mv": 1000 * found.snm, "eye_one_mv": 1000 * found.one, "eye_zero_mv": 1000 * found.zero,
-               "noise_one_mv": 1000 * one, "noise_zero_mv": 1000 * zero}
     if found.snm <= 0:
         raise BenchError("the hold butterfly has a closed eye, so the two methods cannot be compared")
-    figures["disagreement_pct"] = 100 * abs(found.snm - noise) / found.snm
-    return figures
+    one, zero = noise_margins(context, context.folder / "noise")
+    noise = min(one, zero)
+    return {"hold_snm_mv": 1000 * found.snm, "eye_one_mv": 1000 * found.one, "eye_zero_mv": 1000 * found.zero,
+            "noise_one_mv": 1000 * one, "noise_zero_mv": 1000 * zero,
+            "disagreement_pct": 100 * abs(found.snm - noise) / found.snm}
+
+
+def is_open(found):
+    return found.snm >= OPEN_EYE_V
 
 
 def bitcell_retention(context):
     """Lowest supply, to 5 mV, at which both hold eyes stay open."""
-    def is_open(supply):
-        label = f"{1000 * supply:.0f}mv"
-        return eyes(context, supply, context.folder / "retention" / label).snm >= OPEN_EYE_V
+    def open_at(supply):
+        return is_open(eyes(context, supply, context.folder / "retention" / f"{1000 * supply:.0f}mv"))
 
     low, high = RETENTION_FLOOR_V, context.vdd
-    if not is_open(high):
+    if not open_at(high):
         raise BenchError(f"an eye is closed at {high} V, so there is no retention voltage below it")
-    if is_open(low):
+    if open_at(low):
         raise BenchError(f"both eyes are open at {low} V, below any retention voltage that the models can give")
     while high - low > RETENTION_STEP_V:
         middle = (low + high) / 2
-        if is_open(middle):
+        if open_at(middle):
             high = middle
         else:
             low = middle

@@ -152,3 +152,64 @@ def test_schematic_run_against_signoff(bench, figure, tmp_path):
     extracted = signoff_figures(bench)[figure]
     schematic = own_figures(bench, tmp_path)[figure]
     assert schematic == pytest.approx(extracted, rel=0.01)
+
+
+# ------------------------------------------------------------------------------
+# Retention
+# ------------------------------------------------------------------------------
+
+STATIC_HOLD = """operating points of two cells started in opposite states at one supply
+.include cells.spice
+xone 0 vdd vdd 0 vdd vdd 0 cim_bitcell
+xzero 0 vdd vdd 0 vdd vdd 0 cim_bitcell
+.nodeset v(xone.q)=SUPPLY v(xone.qb)=0 v(xzero.q)=0 v(xzero.qb)=SUPPLY
+vvdd vdd 0 SUPPLY
+.control
+op
+let one_end = v(xone.q) - v(xone.qb)
+let zero_end = v(xzero.q) - v(xzero.qb)
+print one_end zero_end
+.endc
+"""
+
+
+def test_retention_against_the_operating_points(schematic, tmp_path):
+    # A transient is no check here: near the retention voltage a cell leaves its state so slowly that
+    # 20 us still showed both states 10 mV below it. The operating points have no such delay.
+    corner = LIMITS.corner("tt", 27)
+    (tmp_path / "header.spice").write_text(simulate.header(corner))
+    context = benches.Context(tmp_path, tmp_path / "header.spice", schematic, corner.vdd)
+    drv = benches.bitcell_retention(context)["drv_mv"] / 1000
+
+    # at the retention voltage the cell has two stable points; 10 mV below it both starts end in one
+    ends = {}
+    for label, supply in (("at", drv), ("below", drv - 0.010)):
+        text = simulate.deck(STATIC_HOLD.replace("SUPPLY", f"{supply:.4f}"), corner)
+        ends[label] = simulate.run(text, tmp_path / label, {"cells.spice": schematic}).values
+    assert ends["at"]["one_end"] > 0.005 and ends["at"]["zero_end"] < -0.005
+    assert abs(ends["below"]["one_end"] - ends["below"]["zero_end"]) < 0.001
+
+
+@pytest.mark.parametrize("eyes, wide", [((0.001, 0.0009999), False), ((0.0009999, 0.001), False), ((0.001, 0.001), True)])
+def test_eye_width_that_counts_as_open(eyes, wide):
+    from copcolumnsizer.measure import butterfly
+
+    assert benches.is_open(butterfly.Eyes(*eyes)) is wide
+
+
+def test_cell_with_no_latch_fails(tmp_path):
+    # the inverters' gates tied to their own outputs: no eye at any supply
+    corner = LIMITS.corner("tt", 27)
+    (tmp_path / "header.spice").write_text(simulate.header(corner))
+    context = benches.Context(tmp_path, tmp_path / "header.spice", CASES / "cim_bitcell_no_feedback.spice", corner.vdd)
+    with pytest.raises(benches.BenchError, match="closed"):
+        benches.bitcell_retention(context)
+    with pytest.raises(benches.BenchError, match="closed eye"):
+        benches.bitcell_snm(context)
+
+
+def test_unfilled_deck_field_fails(tmp_path):
+    template = tmp_path / "deck.sp"
+    template.write_text("title\nvvdd vdd 0 @supply@\n.include @netlist@\n")
+    with pytest.raises(benches.BenchError, match="@netlist@"):
+        benches._fill(template, supply=1.2)

@@ -16,7 +16,7 @@ from copcolumnsizer.measure import noise_injection
 def devices(text):
     """Instance name to its four nets, for every MOS line of a flat netlist."""
     found = {}
-    for _, line in noise_injection._joined(text):
+    for line in noise_injection._joined(text):
         device = noise_injection._device(line)
         if device:
             found[device[0]] = device[1]

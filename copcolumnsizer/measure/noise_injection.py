@@ -23,13 +23,13 @@ def _base(net):
 
 
 def _joined(text):
-    """Netlist lines with continuation lines joined, as (first line number, text)."""
+    """Netlist lines with continuation lines joined."""
     lines = []
-    for number, line in enumerate(text.split("\n"), start=1):
+    for line in text.split("\n"):
         if line.startswith("+") and lines:
-            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:].strip())
+            lines[-1] += " " + line[1:].strip()
         else:
-            lines.append((number, line))
+            lines.append(line)
     return lines
 
 
@@ -55,16 +55,16 @@ def inject(text, cell="cim_bitcell"):
     QB + V(vnoise_q); vnoise_qb does the same for the inverter that drives QB. Both are 0 V until altered.
     """
     lines = _joined(text)
-    start = [index for index, (_, line) in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)]
+    start = [index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)]
     if len(start) != 1:
         raise InjectionError(f"the netlist defines subcircuit {cell} {len(start)} times, not once")
-    end = next((index for index in range(start[0] + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index][1], re.I)), None)
+    end = next((index for index in range(start[0] + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)), None)
     if end is None:
         raise InjectionError(f"subcircuit {cell} has no .ends")
 
     latch = {}
     for index in range(start[0] + 1, end):
-        device = _device(lines[index][1])
+        device = _device(lines[index])
         if device is None:
             continue
         name, (drain, gate, source, _), model = device
@@ -83,7 +83,7 @@ def inject(text, cell="cim_bitcell"):
         raise InjectionError(f"the latch devices of {cell} drive {driven}, not two inverters")
 
     # gates of each inverter onto one new node, fed from the first piece of its input net
-    edited = [line for _, line in lines]
+    edited = list(lines)
     feeds = {}
     for index, (name, node, gate) in latch.items():
         words = edited[index].split()
@@ -92,7 +92,7 @@ def inject(text, cell="cim_bitcell"):
         feeds.setdefault(node, gate)
     sources = [f"{SOURCES[node]} noise_{node} {feeds[node]} dc 0" for node in STORAGE]
     edited[end:end] = sources
-    return "\n".join(edited) + ("\n" if not edited[-1] == "" else "")
+    return "\n".join(edited)
 
 
 def write(source, target, cell="cim_bitcell"):
