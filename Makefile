@@ -15,7 +15,7 @@ SOURCES := $(wildcard copcolumnsizer/*.py copcolumnsizer/circuits/*.py)
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: venv netlist layout views signoff test clean
+.PHONY: venv size netlist layout views signoff test clean
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -29,6 +29,14 @@ $(VENV)/installed: pyproject.toml
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
+
+# ------------------------------------------------------------------------------
+# Sizing
+# ------------------------------------------------------------------------------
+
+# Writes design/sizes.toml and build/sizing/report.md; TPE and random search, seed 1, 40 trials each.
+size: $(VENV)/installed
+	$(PYTHON) -m copcolumnsizer size-cell
 
 # ------------------------------------------------------------------------------
 # Views

@@ -14,8 +14,9 @@ from .measure import butterfly, noise_injection
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
-# deck benches, run by signoff as they are
-DECKS = {"bitcell_write": BENCHES / "bitcell_write.sp", "bitcell_leakage": BENCHES / "bitcell_leakage.sp"}
+# decks that run as they are; signoff runs the first two, the sizer all three
+DECKS = {"bitcell_write": BENCHES / "bitcell_write.sp", "bitcell_leakage": BENCHES / "bitcell_leakage.sp",
+         "bitcell_read": BENCHES / "bitcell_read.sp"}
 
 STEP_V = 0.001
 RETENTION_STEP_V = 0.005

@@ -57,6 +57,21 @@ def _simulate(arguments):
     print(benches.report(figures))
 
 
+def _size_cell(arguments):
+    from . import sizer
+
+    try:
+        final, comparison = sizer.size_cell(arguments.limits, arguments.sizes, arguments.report, arguments.work,
+                                            arguments.trials, arguments.seed, not arguments.no_compare)
+    except sizer.SizerError as problem:
+        print(f"copcolumnsizer size-cell: {problem}", file=sys.stderr)
+        return 1
+    for name, (first, runs, area) in comparison.items():
+        found = "no design met every row" if first is None else f"first design meeting every row at trial {first}, after {runs} ngspice runs"
+        print(f"{name}: {found}; best area {'-' if area is None else f'{area:.3f} um2'}")
+    print(f"chosen: {final.area_um2:.3f} um2 -> {arguments.sizes}, report {arguments.report}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="copcolumnsizer")
     parser.add_argument("--kit", default=kit.KIT)
@@ -85,11 +100,21 @@ def main(argv=None):
     run.add_argument("--folder")
     run.set_defaults(run=_simulate)
 
+    size = commands.add_parser("size-cell", help="size the bitcell from the limits file with optuna")
+    size.add_argument("--limits", default=spec.LIMITS)
+    size.add_argument("--sizes", default="design/sizes.toml", help="where the chosen sizes are written")
+    size.add_argument("--report", default="build/sizing/report.md")
+    size.add_argument("--work", default="build/sizing/runs")
+    size.add_argument("--trials", type=int, default=40)
+    size.add_argument("--seed", type=int, default=1)
+    size.add_argument("--no-compare", action="store_true", help="skip the random search run beside TPE")
+    size.set_defaults(run=_size_cell)
+
     arguments = parser.parse_args(argv)
     try:
-        arguments.run(arguments)
+        code = arguments.run(arguments)
     except (kit.KitError, sizes.SizesError, floorplan.FloorplanError, spec.SpecError, simulate.SimulationError,
             butterfly.ButterflyError, noise_injection.InjectionError, benches.BenchError) as problem:
         print(f"copcolumnsizer: {problem}", file=sys.stderr)
         return 2
-    return 0
+    return code or 0

@@ -6,6 +6,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -24,6 +25,15 @@ _ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too
 
 class SimulationError(RuntimeError):
     pass
+
+
+_runs = 0
+_lock = threading.Lock()
+
+
+def run_count():
+    """ngspice runs started by this process so far."""
+    return _runs
 
 
 @dataclass(frozen=True)
@@ -85,6 +95,9 @@ def run(text, folder, files=None, name="run.sp"):
             (folder / target).write_text(source)
     (folder / name).write_text(text)
 
+    global _runs
+    with _lock:
+        _runs += 1
     environment = dict(os.environ, PDK=kit.KIT, OMP_NUM_THREADS="1")
     try:
         done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, capture_output=True, text=True,

@@ -1,0 +1,290 @@
+# ==============================================================================
+# sizer.py : bitcell device sizes by optuna over the bench decks
+# ==============================================================================
+
+import shutil
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import optuna
+
+from . import benches, floorplan, kit, simulate, spec
+from .circuits import bitcell
+from .measure import worst
+from .sizes import Size
+
+SEED = 1
+TRIALS = 40
+MARGIN = 0.25
+
+# figure of each bitcell row; the binding ones need MARGIN, the acceptance row must be met
+FIGURES = {"hold_snm": "hold_snm_mv", "write_trip": "write_trip_mv", "hold_snm_agreement": "disagreement_pct",
+           "leakage_per_cell": "leakage_pa", "retention_voltage": "drv_mv"}
+BINDING = ("hold_snm", "write_trip")
+MET = ("hold_snm_agreement",)
+AREA_ROW = "bitcell_area"
+
+# Read stack window from the planning column (architecture, section 1.4). The 0.30/0.50 stack drew 36 uA
+# at tt 27 C for a unit step near 25 mV with the 25 um switch and 140 ps, and its 42.1 uA at ff 27 C gave
+# the largest LSB of 29.6 mV, so a 0.6 V full scale at ff allows 42.1 * 600 / (16 * 29.6) uA.
+READ_TARGET_UA = 36.0
+READ_WINDOW = 0.10
+READ_FULL_SCALE_UA = 53.3
+READ_POINTS = (("tt", 27.0), ("ff", 27.0))
+
+# Ties in area are broken towards the target read current, by at most this many um2.
+TIE_UM2 = 0.01
+
+# The floorplan draws PD and PG on one strip and RD and RA on one diffusion, so each pair has one width.
+STEP_UM = 0.01
+SPACE = {"PU.w": (0.15, 0.60), "PU.l": (0.13, 0.30), "strip.w": (0.30, 0.60), "PD.l": (0.13, 0.30),
+         "PG.l": (0.13, 0.30), "stack.w": (0.30, 0.60), "RD.l": (0.13, 1.00), "RA.l": (0.13, 1.00)}
+STACK_LENGTHS = (0.13, 0.50, 1.00)
+
+
+class SizerError(RuntimeError):
+    pass
+
+
+@dataclass
+class Outcome:
+    """What one design gave: its area, each row's worst point, and whether it meets every row."""
+    sizes: dict
+    area_um2: float = float("nan")
+    rows: dict = field(default_factory=dict)
+    read_ua: dict = field(default_factory=dict)
+    runs: int = 0
+    failure: str = ""
+
+    @property
+    def constraints(self):
+        """Each at most 0 when met: binding margins, acceptance rows, area row, read window."""
+        if self.failure:
+            return [1.0] * (len(BINDING) + len(MET) + 3)
+        values = [MARGIN - self.rows[name][2] for name in BINDING]
+        values += [-self.rows[name][2] for name in MET]
+        values.append(-self.rows[AREA_ROW][2])
+        values.append(abs(self.read_ua["tt"] / READ_TARGET_UA - 1) - READ_WINDOW)
+        values.append(self.read_ua["ff"] / READ_FULL_SCALE_UA - 1)
+        return values
+
+    @property
+    def feasible(self):
+        return all(value <= 0 for value in self.constraints)
+
+    @property
+    def score(self):
+        if self.failure:
+            return 1e3
+        return self.area_um2 + TIE_UM2 * min(1.0, abs(self.read_ua["tt"] / READ_TARGET_UA - 1))
+
+    def misses(self):
+        """Plain words for every constraint that this design misses."""
+        if self.failure:
+            return [self.failure]
+        words = []
+        for name in BINDING:
+            point, value, margin = self.rows[name]
+            if margin < MARGIN:
+                words.append(f"{name} {value:.1f} at {point}, margin {100 * margin:.1f}% below {100 * MARGIN:.0f}%")
+        for name in (*MET, AREA_ROW):
+            point, value, margin = self.rows[name]
+            if margin < 0:
+                words.append(f"{name} {value:.3g} at {point} misses its limit")
+        if abs(self.read_ua["tt"] / READ_TARGET_UA - 1) > READ_WINDOW:
+            words.append(f"read current {self.read_ua['tt']:.1f} uA at tt outside {READ_TARGET_UA:g} uA +-{100 * READ_WINDOW:.0f}%")
+        if self.read_ua["ff"] > READ_FULL_SCALE_UA:
+            words.append(f"read current {self.read_ua['ff']:.1f} uA at ff above {READ_FULL_SCALE_UA:g} uA")
+        return words
+
+
+def sizes_of(parameters):
+    """Device sizes from the search parameters, rounded to the step."""
+    value = {key: round(parameters[key] / STEP_UM) * STEP_UM for key in SPACE}
+    value = {key: round(number, 3) for key, number in value.items()}
+    return {"PU": Size(value["PU.w"], value["PU.l"]), "PD": Size(value["strip.w"], value["PD.l"]),
+            "PG": Size(value["strip.w"], value["PG.l"]), "RD": Size(value["stack.w"], value["RD.l"]),
+            "RA": Size(value["stack.w"], value["RA.l"])}
+
+
+BENCHES = ("bitcell_snm", "bitcell_retention", "bitcell_write", "bitcell_leakage", "bitcell_read")
+
+
+def _bench(name, netlist, corner, folder):
+    """One bench at one corner and temperature, in its own folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    if name in benches.COMMANDS:
+        (folder / "header.spice").write_text(simulate.header(corner))
+        return benches.COMMANDS[name](benches.Context(folder, folder / "header.spice", netlist, corner.vdd))
+    text = simulate.deck(benches.DECKS[name].read_text(), corner)
+    return simulate.run(text, folder, {"cells.spice": netlist}).values
+
+
+def evaluate(sizes, limits, rules, folder, keep=False):
+    """Area and every bitcell row of one design, from the schematic at each corner and temperature."""
+    outcome = Outcome(sizes)
+    try:
+        outcome.area_um2 = floorplan.bitcell(sizes, rules).area_um2
+    except floorplan.FloorplanError as problem:
+        outcome.failure = f"floorplan: {problem}"
+        return outcome
+
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    netlist = bitcell.write(sizes, rules, folder / "cim_bitcell.spice")
+    points = {(corner.name, corner.temp): corner for name in FIGURES for corner in limits.points(name)}
+    started = simulate.run_count()
+    try:
+        # the longest benches first, so the last ones to start are short
+        with ThreadPoolExecutor(max_workers=simulate.workers()) as pool:
+            jobs = {(key, name): pool.submit(_bench, name, netlist, corner, folder / f"{key[0]}_{key[1]:g}" / name)
+                    for name in BENCHES for key, corner in sorted(points.items())}
+            figures = {key: {} for key in points}
+            for (key, name), job in jobs.items():
+                figures[key] |= job.result()
+    except (simulate.SimulationError, benches.BenchError) as problem:
+        outcome.failure = f"simulation: {problem}"
+        return outcome
+    finally:
+        outcome.runs = simulate.run_count() - started
+        if not keep:
+            shutil.rmtree(folder, ignore_errors=True)
+
+    for name, figure in FIGURES.items():
+        values = {f"{corner.name} {corner.temp:g} C": figures[(corner.name, corner.temp)][figure]
+                  for corner in limits.points(name)}
+        outcome.rows[name] = worst.judge(limits.row(name), values)
+    outcome.rows[AREA_ROW] = ("layout", outcome.area_um2, worst.margin(outcome.area_um2, *worst.bound(limits.row(AREA_ROW))))
+    for corner, temp in READ_POINTS:
+        if (corner, temp) not in figures:
+            raise SizerError(f"the limits file gives no {corner} {temp:g} C point for the read current")
+        outcome.read_ua[corner] = figures[(corner, temp)]["read_ua"]
+    return outcome
+
+
+def best(outcomes):
+    """The feasible design of least score; the earlier one on a tie, so the order of equal trials counts."""
+    feasible = [outcome for outcome in outcomes if outcome.feasible]
+    if not feasible:
+        return None
+    return min(feasible, key=lambda outcome: outcome.score)
+
+
+def search(limits, rules, folder, sampler_name="tpe", trials=TRIALS, seed=SEED):
+    """One optuna study over SPACE; returns the Outcome of every trial in order."""
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    if sampler_name == "tpe":
+        sampler = optuna.samplers.TPESampler(seed=seed)
+    elif sampler_name == "random":
+        sampler = optuna.samplers.RandomSampler(seed=seed)
+    else:
+        raise SizerError(f"unknown sampler {sampler_name!r}")
+    outcomes = []
+
+    def objective(trial):
+        parameters = {key: trial.suggest_float(key, low, high, step=STEP_UM) for key, (low, high) in SPACE.items()}
+        outcome = evaluate(sizes_of(parameters), limits, rules, Path(folder) / sampler_name / f"trial_{trial.number:03d}")
+        outcomes.append(outcome)
+        for number, value in enumerate(outcome.constraints):
+            trial.set_constraint(f"c{number}", value)
+        return outcome.score
+
+    study = optuna.create_study(direction="minimize", sampler=sampler)
+    study.optimize(objective, n_trials=trials)
+    return outcomes
+
+
+def first_feasible(outcomes):
+    """(trial number, ngspice runs up to and including it) of the first design that meets every row."""
+    runs = 0
+    for number, outcome in enumerate(outcomes):
+        runs += outcome.runs
+        if outcome.feasible:
+            return number, runs
+    return None, runs
+
+
+# ------------------------------------------------------------------------------
+# Outputs
+# ------------------------------------------------------------------------------
+
+def sizes_text(sizes, command, sampler_name, trials, seed):
+    lines = ["# " + "=" * 78, "# sizes.toml : bitcell device sizes in um", "# " + "=" * 78,
+             f"# Generated by `{command}` from signoff/cim.limits.toml, optuna {sampler_name.upper()} sampler,",
+             f"# seed {seed}, {trials} trials. Change the sizer, not this file.", ""]
+    for device in ("PU", "PD", "PG", "RD", "RA"):
+        lines += [f"[{device}]", f"w = {sizes[device].w:.2f}", f"l = {sizes[device].l:.2f}", ""]
+    return "\n".join(lines)
+
+
+def leakage_against_length(sizes, limits, rules, folder):
+    """Worse-state leakage in pA with RD and RA both at each of STACK_LENGTHS, at tt 27 C and ff 85 C."""
+    table = {}
+    for length in STACK_LENGTHS:
+        variant = dict(sizes, RD=Size(sizes["RD"].w, length), RA=Size(sizes["RA"].w, length))
+        netlist = bitcell.write(variant, rules, Path(folder) / f"l_{length:.2f}" / "cim_bitcell.spice")
+        for corner, temp in (("tt", 27), ("ff", 85)):
+            text = simulate.deck(benches.DECKS["bitcell_leakage"].read_text(), limits.corner(corner, temp))
+            run = simulate.run(text, netlist.parent / f"{corner}_{temp}", {"cells.spice": netlist})
+            table[(length, corner, temp)] = (run.values["leakage_pa"], run.values["rbl_one_pa"])
+    return table
+
+
+def report_text(chosen, comparison, leakage, command, trials, seed):
+    lines = ["# Cell sizing report", "",
+             f"Written by `{command}` (optuna TPE against random search, seed {seed}, {trials} trials each).", "",
+             "## Chosen sizes", "", "| Device | W (um) | L (um) |", "|---|---|---|"]
+    lines += [f"| {device} | {chosen.sizes[device].w:.2f} | {chosen.sizes[device].l:.2f} |" for device in ("PU", "PD", "PG", "RD", "RA")]
+    lines += ["", "## Rows", "", "Every figure is the worst over the corners and temperatures of the row, on the schematic netlist.",
+              "", "| Row | Kind | Worst at | Figure | Margin |", "|---|---|---|---|---|"]
+    for name in (*BINDING, *MET, AREA_ROW, "leakage_per_cell", "retention_voltage"):
+        point, value, margin = chosen.rows[name]
+        kind = "binding" if name in (*BINDING, AREA_ROW) else "acceptance" if name in MET else "stretch"
+        lines.append(f"| {name} | {kind} | {point} | {value:.4g} | {100 * margin:.1f}% |")
+    lines += ["", f"Read current: {chosen.read_ua['tt']:.1f} uA at tt 27 C (target {READ_TARGET_UA:g} uA +-{100 * READ_WINDOW:.0f}%), "
+              f"{chosen.read_ua['ff']:.1f} uA at ff 27 C (at most {READ_FULL_SCALE_UA:g} uA).", "",
+              "## Leakage against the read stack's length", "",
+              f"RD and RA at W = {chosen.sizes['RD'].w:.2f} um, both at each length, the rest as chosen.", "",
+              "| Stack L (um) | tt 27 C (pA) | ff 85 C (pA) | from RBL, ff 85 C (pA) |", "|---|---|---|---|"]
+    for length in STACK_LENGTHS:
+        typical, fast = leakage[(length, "tt", 27)], leakage[(length, "ff", 85)]
+        lines.append(f"| {length:.2f} | {typical[0]:.1f} | {fast[0]:.0f} | {fast[1]:.0f} |")
+    lines += ["", "## Search against random search", "", "| Sampler | First design meeting every row | ngspice runs to it | Best area (um2) |",
+              "|---|---|---|---|"]
+    for name, (first, runs, area) in comparison.items():
+        lines.append(f"| {name} | {'none' if first is None else f'trial {first}'} | {runs} | {'-' if area is None else f'{area:.3f}'} |")
+    return "\n".join(lines) + "\n"
+
+
+def size_cell(limits_path, sizes_path, report_path, folder, trials=TRIALS, seed=SEED, compare=True,
+              command="copcolumnsizer size-cell"):
+    """Searches, writes the sizes and the report; raises SizerError when no design meets every row."""
+    limits = spec.load(limits_path)
+    rules = kit.rules()
+    folder = Path(folder)
+    samplers = ("tpe", "random") if compare else ("tpe",)
+    results = {name: search(limits, rules, folder, name, trials, seed) for name in samplers}
+
+    comparison = {}
+    for name, outcomes in results.items():
+        first, runs = first_feasible(outcomes)
+        chosen = best(outcomes)
+        comparison[name] = (first, runs, None if chosen is None else chosen.area_um2)
+
+    chosen = best(results["tpe"])
+    if chosen is None:
+        nearest = min(results["tpe"], key=lambda outcome: sum(max(0, value) for value in outcome.constraints))
+        raise SizerError("no design met every bitcell row in "
+                         f"{trials} trials; the nearest missed: " + "; ".join(nearest.misses()))
+
+    final = evaluate(chosen.sizes, limits, rules, folder / "chosen", keep=True)
+    if not final.feasible:
+        raise SizerError("the chosen design misses on a second run: " + "; ".join(final.misses()))
+    leakage = leakage_against_length(chosen.sizes, limits, rules, folder / "leakage")
+
+    Path(sizes_path).write_text(sizes_text(chosen.sizes, command, "tpe", trials, seed))
+    Path(report_path).parent.mkdir(parents=True, exist_ok=True)
+    Path(report_path).write_text(report_text(final, comparison, leakage, command, trials, seed))
+    return final, comparison

@@ -8,12 +8,12 @@ built yet.
 
 ## 1 Set-up
 
-The two commands below run the main job on the committed sizes and run the
-tests. Until the sizer exists the main job is `make views signoff`.
+The two commands below run the main job, which sizes the bitcell from the
+specification, and then build every view and run the tests.
 
 ```sh
-make views signoff      # netlist and layout of cim_bitcell, then sign-off
-make test               # pytest, then signoff run signoff/cim.toml whole
+make size               # design/sizes.toml and build/sizing/report.md from signoff/cim.limits.toml
+make test               # netlist and layout from the sizes, pytest, then signoff run signoff/cim.toml
 ```
 
 Both need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`. `make venv`
@@ -48,6 +48,7 @@ sources are committed.
 
 | Step | Command | Input | Output |
 |---|---|---|---|
+| size | `python -m copcolumnsizer size-cell` (`make size`) | `signoff/cim.limits.toml` | `design/sizes.toml`, `build/sizing/report.md` |
 | netlist | `python -m copcolumnsizer netlist` | `design/sizes.toml` | `build/netlist/cim_bitcell.spice` |
 | layout | `klayout -zz -r layout/cim_bitcell.py` | `design/sizes.toml` | `build/gds/cim_bitcell.gds` |
 | sign-off | `signoff run signoff/cim.toml` | the built views | `build/signoff/cim/report.json` |
@@ -81,8 +82,7 @@ long gates run across the cell on the right. Its two gates sit over one
 diffusion at the kit's gate space (Gat.b, 0.18 um) with no contact between
 them, so the node between RD and RA stays small. The cell ties its own NWell,
 with Activ, Cont and Metal1 and no nBuLay as in the kit's standard cells, and
-its own substrate. The sizes in `design/sizes.toml` are a hand-chosen starting point
-until the sizer exists.
+its own substrate.
 
 ## 5 Benches
 
@@ -106,3 +106,18 @@ figures. The corners are read from `signoff/cim.limits.toml`.
 
 The fault wide_pullup (`signoff/faults/wide_pullup.patch`) widens PU to
 1.0 um, and signoff must see it fail the write_trip row.
+
+## 6 Sizing
+
+`make size` runs `python -m copcolumnsizer size-cell`. It searches W and L of
+PU, PD, PG, RD and RA with optuna's TPE sampler (seed 1, 40 trials, no time
+limit), and runs every trial's four bench decks and a read-current deck on the
+schematic netlist at every corner and temperature of the specification. The
+floorplan draws PD and PG on one diffusion strip and RD and RA on another, so
+each pair shares one width. The chosen design has the least area among those
+whose hold SNM and write trip keep 25% of margin at their worst corner, whose
+hold SNM agreement and area rows are met, and whose read current suits the
+column's planning target (36 uA within 10% at tt 27 C, at most 53.3 uA at ff
+27 C). The same search is also run with a random sampler for comparison.
+`doc/sizing.rst` gives the results, and a search in which no design meets every
+row ends with exit status 1, the nearest design's misses, and no sizes file.
