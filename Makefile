@@ -34,7 +34,7 @@ $(VENV)/installed: pyproject.toml
 # Sizing
 # ------------------------------------------------------------------------------
 
-# Writes design/sizes.toml and build/sizing/report.md; TPE and random search, seed 1, 40 trials each.
+# Writes design/sizes.toml and build/sizing/report.md; TPE and random search, seed 1, 150 trials each.
 size: $(VENV)/installed
 	$(PYTHON) -m copcolumnsizer size-cell
 

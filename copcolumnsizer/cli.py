@@ -105,7 +105,7 @@ def main(argv=None):
     size.add_argument("--sizes", default="design/sizes.toml", help="where the chosen sizes are written")
     size.add_argument("--report", default="build/sizing/report.md")
     size.add_argument("--work", default="build/sizing/runs")
-    size.add_argument("--trials", type=int, default=40)
+    size.add_argument("--trials", type=int, default=150)
     size.add_argument("--seed", type=int, default=1)
     size.add_argument("--no-compare", action="store_true", help="skip the random search run beside TPE")
     size.set_defaults(run=_size_cell)

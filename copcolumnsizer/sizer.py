@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import shutil
+import warnings
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -15,7 +16,7 @@ from .measure import worst
 from .sizes import Size
 
 SEED = 1
-TRIALS = 40
+TRIALS = 150
 MARGIN = 0.25
 
 # figure of each bitcell row; the binding ones need MARGIN, the acceptance row must be met
@@ -49,54 +50,71 @@ class SizerError(RuntimeError):
 
 @dataclass
 class Outcome:
-    """What one design gave: its area, each row's worst point, and whether it meets every row."""
+    """What one design gave: its area, each row's worst point, and whether it meets every row.
+
+    A screened design was stopped after its area or its read current, before the other benches ran, so
+    only the figures that were measured count towards its constraints.
+    """
     sizes: dict
     area_um2: float = float("nan")
     rows: dict = field(default_factory=dict)
     read_ua: dict = field(default_factory=dict)
     runs: int = 0
     failure: str = ""
+    screened: str = ""
+
+    def _checks(self):
+        """(constraint value, words) in a fixed order, with None for a figure not measured."""
+        checks = []
+        for name in BINDING:
+            if name not in self.rows:
+                checks.append(None)
+                continue
+            point, value, margin = self.rows[name]
+            checks.append((MARGIN - margin, f"{name} {value:.1f} at {point}, margin {100 * margin:.1f}% below {100 * MARGIN:.0f}%"))
+        for name in (*MET, AREA_ROW):
+            if name not in self.rows:
+                checks.append(None)
+                continue
+            point, value, margin = self.rows[name]
+            checks.append((-margin, f"{name} {value:.4g} at {point} misses its limit"))
+        tt, ff = self.read_ua.get("tt"), self.read_ua.get("ff")
+        checks.append(None if tt is None else (abs(tt / READ_TARGET_UA - 1) - READ_WINDOW,
+                      f"read current {tt:.1f} uA at tt 27 C outside {READ_TARGET_UA:g} uA +-{100 * READ_WINDOW:.0f}%"))
+        checks.append(None if ff is None else (ff / READ_FULL_SCALE_UA - 1, f"read current {ff:.1f} uA at ff 27 C above {READ_FULL_SCALE_UA:g} uA"))
+        return checks
 
     @property
     def constraints(self):
-        """Each at most 0 when met: binding margins, acceptance rows, area row, read window."""
+        """Each at most 0 when met, in a fixed order; a figure not measured counts as 0."""
         if self.failure:
-            return [1.0] * (len(BINDING) + len(MET) + 3)
-        values = [MARGIN - self.rows[name][2] for name in BINDING]
-        values += [-self.rows[name][2] for name in MET]
-        values.append(-self.rows[AREA_ROW][2])
-        values.append(abs(self.read_ua["tt"] / READ_TARGET_UA - 1) - READ_WINDOW)
-        values.append(self.read_ua["ff"] / READ_FULL_SCALE_UA - 1)
-        return values
+            return [1.0] * CONSTRAINTS
+        return [0.0 if check is None else check[0] for check in self._checks()]
+
+    @property
+    def complete(self):
+        return not self.failure and not self.screened and None not in self._checks()
 
     @property
     def feasible(self):
-        return all(value <= 0 for value in self.constraints)
+        return self.complete and all(value <= 0 for value in self.constraints)
 
     @property
     def score(self):
         if self.failure:
             return 1e3
-        return self.area_um2 + TIE_UM2 * min(1.0, abs(self.read_ua["tt"] / READ_TARGET_UA - 1))
+        deviation = abs(self.read_ua["tt"] / READ_TARGET_UA - 1) if "tt" in self.read_ua else 1.0
+        return self.area_um2 + TIE_UM2 * min(1.0, deviation)
 
     def misses(self):
         """Plain words for every constraint that this design misses."""
         if self.failure:
             return [self.failure]
-        words = []
-        for name in BINDING:
-            point, value, margin = self.rows[name]
-            if margin < MARGIN:
-                words.append(f"{name} {value:.1f} at {point}, margin {100 * margin:.1f}% below {100 * MARGIN:.0f}%")
-        for name in (*MET, AREA_ROW):
-            point, value, margin = self.rows[name]
-            if margin < 0:
-                words.append(f"{name} {value:.3g} at {point} misses its limit")
-        if abs(self.read_ua["tt"] / READ_TARGET_UA - 1) > READ_WINDOW:
-            words.append(f"read current {self.read_ua['tt']:.1f} uA at tt outside {READ_TARGET_UA:g} uA +-{100 * READ_WINDOW:.0f}%")
-        if self.read_ua["ff"] > READ_FULL_SCALE_UA:
-            words.append(f"read current {self.read_ua['ff']:.1f} uA at ff above {READ_FULL_SCALE_UA:g} uA")
-        return words
+        words = [check[1] for check in self._checks() if check is not None and check[0] > 0]
+        return words + [self.screened] if self.screened and not words else words
+
+
+CONSTRAINTS = len(BINDING) + len(MET) + 3
 
 
 def sizes_of(parameters):
@@ -108,7 +126,7 @@ def sizes_of(parameters):
             "RA": Size(value["stack.w"], value["RA.l"])}
 
 
-BENCHES = ("bitcell_snm", "bitcell_retention", "bitcell_write", "bitcell_leakage", "bitcell_read")
+BENCHES = ("bitcell_retention", "bitcell_snm", "bitcell_write", "bitcell_leakage")
 
 
 def _bench(name, netlist, corner, folder):
@@ -121,13 +139,25 @@ def _bench(name, netlist, corner, folder):
     return simulate.run(text, folder, {"cells.spice": netlist}).values
 
 
-def evaluate(sizes, limits, rules, folder, keep=False):
-    """Area and every bitcell row of one design, from the schematic at each corner and temperature."""
+def evaluate(sizes, limits, rules, folder, keep=False, ceiling=None):
+    """Area and every bitcell row of one design, from the schematic at each corner and temperature.
+
+    The design is screened, so that most of a search's trials cost no more than two runs: it stops when its
+    area is above ceiling (the least area met so far) or above the area row, and when its read current at
+    tt or ff 27 C is outside the window.
+    """
     outcome = Outcome(sizes)
     try:
         outcome.area_um2 = floorplan.bitcell(sizes, rules).area_um2
     except floorplan.FloorplanError as problem:
         outcome.failure = f"floorplan: {problem}"
+        return outcome
+    outcome.rows[AREA_ROW] = ("layout", outcome.area_um2, worst.margin(outcome.area_um2, *worst.bound(limits.row(AREA_ROW))))
+    if outcome.rows[AREA_ROW][2] < 0:
+        outcome.screened = "area above the area row"
+        return outcome
+    if ceiling is not None and outcome.area_um2 > ceiling + 1e-9:
+        outcome.screened = f"area {outcome.area_um2:.3f} um2 above {ceiling:.3f} um2, the least met so far"
         return outcome
 
     folder = Path(folder)
@@ -137,6 +167,14 @@ def evaluate(sizes, limits, rules, folder, keep=False):
     points = {(corner.name, corner.temp): corner for name in FIGURES for corner in limits.points(name)}
     started = simulate.run_count()
     try:
+        reads = {}
+        for corner, temp in READ_POINTS:
+            reads[corner] = _bench("bitcell_read", netlist, limits.corner(corner, temp), folder / f"read_{corner}_{temp:g}")
+        outcome.read_ua = {corner: values["read_ua"] for corner, values in reads.items()}
+        if any(value > 0 for value in outcome.constraints):
+            outcome.screened = "read current outside its window"
+            return outcome
+
         # the longest benches first, so the last ones to start are short
         with ThreadPoolExecutor(max_workers=simulate.workers()) as pool:
             jobs = {(key, name): pool.submit(_bench, name, netlist, corner, folder / f"{key[0]}_{key[1]:g}" / name)
@@ -156,11 +194,6 @@ def evaluate(sizes, limits, rules, folder, keep=False):
         values = {f"{corner.name} {corner.temp:g} C": figures[(corner.name, corner.temp)][figure]
                   for corner in limits.points(name)}
         outcome.rows[name] = worst.judge(limits.row(name), values)
-    outcome.rows[AREA_ROW] = ("layout", outcome.area_um2, worst.margin(outcome.area_um2, *worst.bound(limits.row(AREA_ROW))))
-    for corner, temp in READ_POINTS:
-        if (corner, temp) not in figures:
-            raise SizerError(f"the limits file gives no {corner} {temp:g} C point for the read current")
-        outcome.read_ua[corner] = figures[(corner, temp)]["read_ua"]
     return outcome
 
 
@@ -172,11 +205,12 @@ def best(outcomes):
     return min(feasible, key=lambda outcome: outcome.score)
 
 
-def search(limits, rules, folder, sampler_name="tpe", trials=TRIALS, seed=SEED):
-    """One optuna study over SPACE; returns the Outcome of every trial in order."""
+def search(limits, rules, folder, sampler_name="tpe", trials=TRIALS, seed=SEED, space=SPACE):
+    """One optuna study over a space like SPACE; returns the Outcome of every trial in order."""
     optuna.logging.set_verbosity(optuna.logging.WARNING)
+    warnings.filterwarnings("ignore", category=optuna.exceptions.ExperimentalWarning)
     if sampler_name == "tpe":
-        sampler = optuna.samplers.TPESampler(seed=seed)
+        sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True)
     elif sampler_name == "random":
         sampler = optuna.samplers.RandomSampler(seed=seed)
     else:
@@ -184,8 +218,10 @@ def search(limits, rules, folder, sampler_name="tpe", trials=TRIALS, seed=SEED):
     outcomes = []
 
     def objective(trial):
-        parameters = {key: trial.suggest_float(key, low, high, step=STEP_UM) for key, (low, high) in SPACE.items()}
-        outcome = evaluate(sizes_of(parameters), limits, rules, Path(folder) / sampler_name / f"trial_{trial.number:03d}")
+        parameters = {key: trial.suggest_float(key, low, high, step=STEP_UM) for key, (low, high) in space.items()}
+        incumbent = best(outcomes)
+        outcome = evaluate(sizes_of(parameters), limits, rules, Path(folder) / sampler_name / f"trial_{trial.number:03d}",
+                           ceiling=None if incumbent is None else incumbent.area_um2)
         outcomes.append(outcome)
         for number, value in enumerate(outcome.constraints):
             trial.set_constraint(f"c{number}", value)
@@ -259,13 +295,13 @@ def report_text(chosen, comparison, leakage, command, trials, seed):
 
 
 def size_cell(limits_path, sizes_path, report_path, folder, trials=TRIALS, seed=SEED, compare=True,
-              command="copcolumnsizer size-cell"):
+              command="copcolumnsizer size-cell", space=SPACE):
     """Searches, writes the sizes and the report; raises SizerError when no design meets every row."""
     limits = spec.load(limits_path)
     rules = kit.rules()
     folder = Path(folder)
     samplers = ("tpe", "random") if compare else ("tpe",)
-    results = {name: search(limits, rules, folder, name, trials, seed) for name in samplers}
+    results = {name: search(limits, rules, folder, name, trials, seed, space) for name in samplers}
 
     comparison = {}
     for name, outcomes in results.items():

@@ -107,11 +107,21 @@ def test_same_seed_same_trials(tmp_path, rules):
 
 
 def test_space_where_every_design_misses(tmp_path):
+    # a space pinned to the committed kind of cell, which passes the screens and then misses a 1000 mV SNM row
+    pinned = {"PU.w": (0.15, 0.15), "PU.l": (0.13, 0.13), "strip.w": (0.3, 0.3), "PD.l": (0.13, 0.13),
+              "PG.l": (0.13, 0.13), "stack.w": (0.3, 0.3), "RD.l": (0.5, 0.5), "RA.l": (0.5, 0.5)}
     target = tmp_path / "sizes.toml"
-    with pytest.raises(sizer.SizerError, match="no design met every bitcell row in 2 trials.*hold_snm"):
+    with pytest.raises(sizer.SizerError, match="no design met every bitcell row in 2 trials.*hold_snm 4.*margin -5"):
         sizer.size_cell(CASES / "limits_impossible_snm.toml", target, tmp_path / "report.md", tmp_path / "runs",
-                        trials=2, seed=1, compare=False)
+                        trials=2, seed=1, compare=False, space=pinned)
     assert not target.exists()
+
+
+def test_screened_design_is_never_chosen():
+    screened = outcome(area=9.0)
+    screened.screened = "read current outside its window"
+    assert sizer.best([screened, outcome()]).area_um2 == 9.852
+    assert not screened.feasible
 
 
 def test_limits_without_a_corner_are_refused(tmp_path):
@@ -127,3 +137,15 @@ def test_limits_of_another_kit_are_refused(tmp_path):
     path.write_text((CASES / "limits_two_corners.toml").read_text().replace(kit.KIT, "nokit"))
     with pytest.raises(kit.KitError, match="nokit"):
         sizer.size_cell(path, tmp_path / "sizes.toml", tmp_path / "report.md", tmp_path / "runs", trials=1, compare=False)
+
+
+def test_screens_stop_early(tmp_path, rules):
+    limits = spec.load(CASES / "limits_two_corners.toml")
+    larger = sizer.evaluate(SIZES, limits, rules, tmp_path / "larger", ceiling=9.0)
+    assert larger.screened.startswith("area 9.852 um2 above 9.000") and larger.runs == 0
+
+    # a 0.30/0.13 stack draws about 61 uA at tt, far outside the read window
+    short = dict(SIZES, RD=Size(0.3, 0.13), RA=Size(0.3, 0.13))
+    fast = sizer.evaluate(short, limits, rules, tmp_path / "fast")
+    assert fast.screened == "read current outside its window" and fast.runs == 2
+    assert fast.read_ua["tt"] > 55 and not fast.feasible
