@@ -61,7 +61,7 @@ def _size_cell(arguments):
     from . import sizer
 
     try:
-        final, comparison = sizer.size_cell(arguments.limits, arguments.sizes, arguments.report, arguments.work,
+        final, comparison, polish = sizer.size_cell(arguments.limits, arguments.sizes, arguments.report, arguments.work,
                                             arguments.trials, arguments.seed, not arguments.no_compare)
     except sizer.SizerError as problem:
         print(f"copcolumnsizer size-cell: {problem}", file=sys.stderr)
@@ -69,6 +69,7 @@ def _size_cell(arguments):
     for name, (first, runs, area) in comparison.items():
         found = "no design met every row" if first is None else f"first design meeting every row at trial {first}, after {runs} ngspice runs"
         print(f"{name}: {found}; best area {'-' if area is None else f'{area:.3f} um2'}")
+    print(f"one parameter at a time: {polish[0]} designs, {polish[1]} ngspice runs, {polish[2]:.3f} um2 to {polish[3]:.3f} um2")
     print(f"chosen: {final.area_um2:.3f} um2 -> {arguments.sizes}, report {arguments.report}")
 
 

@@ -37,10 +37,14 @@ READ_POINTS = (("tt", 27.0), ("ff", 27.0))
 # Ties in area are broken towards the target read current, by at most this many um2.
 TIE_UM2 = 0.01
 
+# The samplers minimise the area plus this many um2 for each whole limit missed, so that a design
+# stopped by a screen still tells the search how far it was from the window.
+PENALTY_UM2 = 10.0
+
 # The floorplan draws PD and PG on one strip and RD and RA on one diffusion, so each pair has one width.
 STEP_UM = 0.01
-SPACE = {"PU.w": (0.15, 0.60), "PU.l": (0.13, 0.30), "strip.w": (0.30, 0.60), "PD.l": (0.13, 0.30),
-         "PG.l": (0.13, 0.30), "stack.w": (0.30, 0.60), "RD.l": (0.13, 1.00), "RA.l": (0.13, 1.00)}
+SPACE = {"PU.w": (0.15, 0.45), "PU.l": (0.13, 0.25), "strip.w": (0.30, 0.50), "PD.l": (0.13, 0.25),
+         "PG.l": (0.13, 0.25), "stack.w": (0.30, 0.50), "RD.l": (0.13, 0.80), "RA.l": (0.13, 0.80)}
 STACK_LENGTHS = (0.13, 0.50, 1.00)
 
 
@@ -56,6 +60,7 @@ class Outcome:
     only the figures that were measured count towards its constraints.
     """
     sizes: dict
+    parameters: dict = field(default_factory=dict)
     area_um2: float = float("nan")
     rows: dict = field(default_factory=dict)
     read_ua: dict = field(default_factory=dict)
@@ -105,6 +110,13 @@ class Outcome:
             return 1e3
         deviation = abs(self.read_ua["tt"] / READ_TARGET_UA - 1) if "tt" in self.read_ua else 1.0
         return self.area_um2 + TIE_UM2 * min(1.0, deviation)
+
+    @property
+    def penalized(self):
+        """The score plus PENALTY_UM2 for each whole part of a limit by which a measured figure misses."""
+        if self.failure:
+            return 1e3
+        return self.score + PENALTY_UM2 * sum(max(0.0, value) for value in self.constraints)
 
     def misses(self):
         """Plain words for every constraint that this design misses."""
@@ -222,14 +234,40 @@ def search(limits, rules, folder, sampler_name="tpe", trials=TRIALS, seed=SEED, 
         incumbent = best(outcomes)
         outcome = evaluate(sizes_of(parameters), limits, rules, Path(folder) / sampler_name / f"trial_{trial.number:03d}",
                            ceiling=None if incumbent is None else incumbent.area_um2)
+        outcome.parameters = parameters
         outcomes.append(outcome)
-        for number, value in enumerate(outcome.constraints):
-            trial.set_constraint(f"c{number}", value)
-        return outcome.score
+        return outcome.penalized
 
     study = optuna.create_study(direction="minimize", sampler=sampler)
     study.optimize(objective, n_trials=trials)
     return outcomes
+
+
+def shrink(start, limits, rules, folder, space=SPACE, passes=3):
+    """Moves one parameter at a time down to its lower bound, or halfway there, while every row still holds.
+
+    The area falls in steps at the floorplan's rule values, and a sampler seldom lands on the lower bounds of
+    several parameters at once, so this pass finishes what the search began. Returns the designs it tried.
+    """
+    current, tried = start, []
+    for number in range(passes):
+        moved = False
+        for key, (low, _) in space.items():
+            value = current.parameters[key]
+            for candidate in sorted({low, round((low + value) / 2 / STEP_UM) * STEP_UM}):
+                if candidate >= value - 1e-9:
+                    continue
+                parameters = dict(current.parameters, **{key: candidate})
+                outcome = evaluate(sizes_of(parameters), limits, rules, Path(folder) / f"pass_{number}_{len(tried):03d}",
+                                   ceiling=current.area_um2)
+                outcome.parameters = parameters
+                tried.append(outcome)
+                if outcome.feasible and outcome.score < current.score:
+                    current, moved = outcome, True
+                    break
+        if not moved:
+            break
+    return tried
 
 
 def first_feasible(outcomes):
@@ -268,7 +306,7 @@ def leakage_against_length(sizes, limits, rules, folder):
     return table
 
 
-def report_text(chosen, comparison, leakage, command, trials, seed):
+def report_text(chosen, comparison, polish, leakage, command, trials, seed):
     lines = ["# Cell sizing report", "",
              f"Written by `{command}` (optuna TPE against random search, seed {seed}, {trials} trials each).", "",
              "## Chosen sizes", "", "| Device | W (um) | L (um) |", "|---|---|---|"]
@@ -291,6 +329,9 @@ def report_text(chosen, comparison, leakage, command, trials, seed):
               "|---|---|---|---|"]
     for name, (first, runs, area) in comparison.items():
         lines.append(f"| {name} | {'none' if first is None else f'trial {first}'} | {runs} | {'-' if area is None else f'{area:.3f}'} |")
+    tried, runs, before, after = polish
+    lines += ["", f"The TPE design was then moved one parameter at a time towards the lower bounds: {tried} designs, "
+              f"{runs} ngspice runs, {before:.3f} um2 to {after:.3f} um2."]
     return "\n".join(lines) + "\n"
 
 
@@ -311,9 +352,13 @@ def size_cell(limits_path, sizes_path, report_path, folder, trials=TRIALS, seed=
 
     chosen = best(results["tpe"])
     if chosen is None:
-        nearest = min(results["tpe"], key=lambda outcome: sum(max(0, value) for value in outcome.constraints))
+        nearest = min(results["tpe"], key=lambda outcome: outcome.penalized)
         raise SizerError("no design met every bitcell row in "
                          f"{trials} trials; the nearest missed: " + "; ".join(nearest.misses()))
+
+    polished = shrink(chosen, limits, rules, folder / "shrink", space)
+    searched, chosen = chosen, best([chosen, *polished])
+    polish = (len(polished), sum(outcome.runs for outcome in polished), searched.area_um2, chosen.area_um2)
 
     final = evaluate(chosen.sizes, limits, rules, folder / "chosen", keep=True)
     if not final.feasible:
@@ -322,5 +367,5 @@ def size_cell(limits_path, sizes_path, report_path, folder, trials=TRIALS, seed=
 
     Path(sizes_path).write_text(sizes_text(chosen.sizes, command, "tpe", trials, seed))
     Path(report_path).parent.mkdir(parents=True, exist_ok=True)
-    Path(report_path).write_text(report_text(final, comparison, leakage, command, trials, seed))
-    return final, comparison
+    Path(report_path).write_text(report_text(final, comparison, polish, leakage, command, trials, seed))
+    return final, comparison, polish
