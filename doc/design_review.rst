@@ -174,10 +174,10 @@ signoff does not judge.
      - Fixed. signoff catches it on write_trip at 105.7 mV (sf 85 C).
    * - R5
      - bitcell_leakage, tests/test_bitcell_benches.py (the bench against the
-       current returned through VSS at ff 85 C), and the sizer report of
-       leakage against stack L
-     - Bench fixed. The 100 pA stretch row is missed at 8 of 10 points
-       (section 4). The sizer report waits for the issue "The cell sizer".
+       current returned through VSS at ff 85 C), and the leakage against
+       stack L in build/sizing/report.md
+     - Fixed. The 100 pA stretch row is missed at 8 of 10 points and printed
+       as missed (section 4).
    * - R6
      - The signoff run in .ci/run, which ends SIGNOFF OPEN and not FAIL
      - Fixed.
@@ -297,7 +297,11 @@ leakage at ff 85 C with the current returned through VSS, and the schematic
 runs of ``python -m copcolumnsizer simulate`` with signoff's figures for the
 extracted cell at tt 27 C (within 1%). It also gives each side of the write
 trip and each state of the leakage the worse figure in turn, and fails a
-write that never crosses.
+write that never crosses. tests/test_worst.py picks the worst corner of unequal
+figures given in both orders for both senses of row, and tests/test_sizer.py
+holds each sizing constraint just within and just past its limit, picks the
+best trial from trials given in both orders, repeats a seeded run, and ends a
+search in which no design meets the hold SNM row with that row named.
 
 4 Bitcell benches
 =================
@@ -315,8 +319,10 @@ Standby Supply Voltage", and is the lowest supply at which both hold eyes are
 at least 1 mV wide, found to 5 mV.
 
 The range of each figure over the ten corner and temperature pairs is listed in
-the following table, from ``signoff run signoff/cim.toml`` with the committed
-sizes (PU 0.15/0.13, PD and PG 0.30/0.13, RD and RA 0.30/0.50).
+the following table, from ``signoff run signoff/cim.toml`` in the CI run of the
+cell sizer's landing (``.ci/run`` on a fresh clone, 8 cores), with the sizes
+that ``make size`` wrote (PU 0.15/0.13, PD and PG 0.30/0.13, RD 0.30/0.69, RA
+0.30/0.22).
 
 .. list-table::
    :header-rows: 1
@@ -331,7 +337,7 @@ sizes (PU 0.15/0.13, PD and PG 0.30/0.13, RD and RA 0.30/0.50).
      - 511.9 mV (ss, 27 C)
      - at least 200 mV, met
    * - Butterfly against noise sources
-     - 0.061% (fs, 85 C)
+     - 0.060% (fs, 85 C)
      - 0.005% (ff, 27 C)
      - at most 10%, met
    * - Write trip
@@ -339,19 +345,23 @@ sizes (PU 0.15/0.13, PD and PG 0.30/0.13, RD and RA 0.30/0.50).
      - 501.6 mV (fs, 85 C)
      - at least 240 mV, met
    * - Leakage, worse state
-     - 7514 pA (ff, 85 C)
-     - 32.9 pA (ss, 27 C)
+     - 4493 pA (ff, 85 C)
+     - 38.6 pA (ss, 27 C)
      - at most 100 pA (stretch), missed at 8 of 10 points
    * - Retention voltage
      - 139.8 mV (fs, 27 C)
      - 66.1 mV (ff, 27 C)
      - at most 600 mV (stretch), met
 
-The stored 1 leaks more, because RD is then on and the read stack's RA carries
-the current from RBL. The read stack's leakage against its length was run on
-the schematic netlist, with the floorplan's drawn junctions, by
-``python -m copcolumnsizer simulate bitcell_leakage`` with RA and RD both at
-each length. The results are listed in the following table.
+The fault wide_pullup, which widens PU to 1.0 um, was caught in the same run
+with a write trip of 105.7 mV at sf and 85 C.
+
+The stored 1 leaks more, because RD is then on and RA carries the current
+from RBL. The read stack's leakage against its length was run on the schematic
+netlist, with the floorplan's drawn junctions, by ``make size`` (RD and RA both
+at each length, W = 0.30 um, the rest as sized). The results, from
+``build/sizing/report.md`` of the run in doc/sizing.rst, are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
@@ -374,7 +384,7 @@ each length. The results are listed in the following table.
      - 8162 pA
      - 5406 pA
 
-The stack leaks more as it grows longer, as finding R5 states, so a shorter
-stack is the only lever on this row within the cell, and it conflicts with the
-column's unit step. The row stays printed as missed. The locked pending list
-has no row for a stretch row, and signoff prints the miss on every run.
+The stack leaks more as it grows longer, as finding R5 states. A stack at
+L = 0.13 um draws about 61 uA at tt, outside the read window of the column
+(doc/sizing.rst), so the 100 pA stretch row stays missed. The locked pending
+list has no row for a stretch row, and signoff prints the miss on every run.

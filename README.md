@@ -109,15 +109,18 @@ The fault wide_pullup (`signoff/faults/wide_pullup.patch`) widens PU to
 
 ## 6 Sizing
 
-`make size` runs `python -m copcolumnsizer size-cell`. It searches W and L of
-PU, PD, PG, RD and RA with optuna's TPE sampler (seed 1, 40 trials, no time
-limit), and runs every trial's four bench decks and a read-current deck on the
-schematic netlist at every corner and temperature of the specification. The
-floorplan draws PD and PG on one diffusion strip and RD and RA on another, so
-each pair shares one width. The chosen design has the least area among those
-whose hold SNM and write trip keep 25% of margin at their worst corner, whose
-hold SNM agreement and area rows are met, and whose read current suits the
-column's planning target (36 uA within 10% at tt 27 C, at most 53.3 uA at ff
-27 C). The same search is also run with a random sampler for comparison.
-`doc/sizing.rst` gives the results, and a search in which no design meets every
-row ends with exit status 1, the nearest design's misses, and no sizes file.
+`make size` runs `python -m copcolumnsizer size-cell`, which takes about 12
+minutes on 8 cores. It searches W and L of PU, PD, PG, RD and RA with optuna's
+TPE sampler (seed 1, 150 trials, no time limit) and runs each promising
+trial's four bench decks and a read-current deck on the schematic netlist at
+every corner and temperature of the specification. The floorplan draws PD and
+PG on one diffusion strip and RD and RA on another, so each pair shares one
+width. The chosen design has the least area among those whose hold SNM and
+write trip keep 25% of margin at their worst corner, whose hold SNM agreement
+and area rows are met, and whose read current suits the column's planning
+target (36 uA within 10% at tt 27 C, at most 53.3 uA at ff 27 C). The best
+design is then moved one parameter at a time towards the lower bounds while
+every row holds. The same search is also run with a random sampler for
+comparison. `doc/sizing.rst` gives the results. A search in which no design
+meets every row ends with exit status 1, the nearest design's misses, and no
+sizes file.
