@@ -10,6 +10,8 @@ VENV_PYTHON ?= $(shell for version in 3.12 3.11; do command -v python$$version >
 PYTHON  := $(VENV)/bin/python
 SIZES   := design/sizes.toml
 NETLIST := build/netlist/cim_bitcell.spice
+COLUMN  := build/netlist/cim_column.spice
+INL     := build/benches/column_inl.sp
 GDS     := build/gds/cim_bitcell.gds
 SOURCES := $(wildcard copcolumnsizer/*.py copcolumnsizer/circuits/*.py)
 
@@ -42,10 +44,16 @@ size: $(VENV)/installed
 # Views
 # ------------------------------------------------------------------------------
 
-netlist: $(NETLIST)
+netlist: $(NETLIST) $(COLUMN) $(INL)
 
 $(NETLIST): $(SIZES) $(SOURCES) $(VENV)/installed
 	$(PYTHON) -m copcolumnsizer netlist --sizes $(SIZES) --output $@
+
+$(COLUMN): $(SIZES) $(SOURCES) $(VENV)/installed
+	$(PYTHON) -m copcolumnsizer netlist --cell cim_column --sizes $(SIZES) --output $@
+
+$(INL): $(SIZES) $(SOURCES) $(VENV)/installed
+	$(PYTHON) -m copcolumnsizer deck column_inl --sizes $(SIZES) --output $@
 
 layout: $(GDS)
 

@@ -1,15 +1,11 @@
-* bitcell_noise : hold SNM by series noise sources in the latch, raised until the cell flips
+* bitcell_noise : SNM by series noise sources in the latch, raised until the cell flips
 .include @header@
 .include @netlist@
 
-* the netlist is the cell with its latch gates behind vnoise_q and vnoise_qb
-xone wwl vdd vdd rwl vdd vdd 0 cim_bitcell
-xzero wwl vdd vdd rwl vdd vdd 0 cim_bitcell
-.nodeset v(xone.q)=@supply@ v(xone.qb)=0 v(xzero.q)=0 v(xzero.qb)=@supply@
-
+* @one@ starts at Q high and @zero@ at Q low, each with its latch gates behind vnoise_q and vnoise_qb
+@duts@
+.nodeset v(@one@.q)=@supply@ v(@one@.qb)=0 v(@zero@.q)=0 v(@zero@.qb)=@supply@
 vvdd vdd 0 @supply@
-vwwl wwl 0 0
-vrwl rwl 0 0
 
 .control
 * bookkeeping vectors live in the const plot, which every later op plot can read
@@ -31,15 +27,15 @@ let count = 0
 
 * both states must hold with no noise and flip at the top of the bracket
 op
-let hold_one = v(xone.q) - v(xone.qb)
-let hold_zero = v(xzero.qb) - v(xzero.q)
-alter v.xone.vnoise_q dc = $&top
-alter v.xone.vnoise_qb dc = $&down
-alter v.xzero.vnoise_q dc = $&down
-alter v.xzero.vnoise_qb dc = $&top
+let hold_one = v(@one@.q) - v(@one@.qb)
+let hold_zero = v(@zero@.qb) - v(@zero@.q)
+alter v.@one@.vnoise_q dc = $&top
+alter v.@one@.vnoise_qb dc = $&down
+alter v.@zero@.vnoise_q dc = $&down
+alter v.@zero@.vnoise_qb dc = $&top
 op
-let flip_one = v(xone.qb) - v(xone.q)
-let flip_zero = v(xzero.q) - v(xzero.qb)
+let flip_one = v(@one@.qb) - v(@one@.q)
+let flip_zero = v(@zero@.q) - v(@zero@.qb)
 print hold_one hold_zero flip_one flip_zero
 
 * bisection, each pair of sources pushing towards the other state
@@ -48,17 +44,17 @@ while count < @steps@
   let mid_zero = (low_zero + high_zero) / 2
   let down_one = -mid_one
   let down_zero = -mid_zero
-  alter v.xone.vnoise_q dc = $&mid_one
-  alter v.xone.vnoise_qb dc = $&down_one
-  alter v.xzero.vnoise_q dc = $&down_zero
-  alter v.xzero.vnoise_qb dc = $&mid_zero
+  alter v.@one@.vnoise_q dc = $&mid_one
+  alter v.@one@.vnoise_qb dc = $&down_one
+  alter v.@zero@.vnoise_q dc = $&down_zero
+  alter v.@zero@.vnoise_qb dc = $&mid_zero
   op
-  if v(xone.q) > v(xone.qb)
+  if v(@one@.q) > v(@one@.qb)
     let low_one = mid_one
   else
     let high_one = mid_one
   end
-  if v(xzero.qb) > v(xzero.q)
+  if v(@zero@.qb) > v(@zero@.q)
     let low_zero = mid_zero
   else
     let high_zero = mid_zero

@@ -30,6 +30,39 @@ class BenchError(RuntimeError):
 
 
 @dataclass(frozen=True)
+class Latch:
+    """The latch under test: the two instances of each deck, their paths to the cell, and the noise edit."""
+    butterfly: str
+    forced_q: str
+    forced_qb: str
+    noise: str
+    starts_one: str
+    starts_zero: str
+    edit: object
+
+
+def _column_duts(names):
+    """Two columns with every RWL high (X and PULSE high), precharge off and the write driver idle."""
+    ports = " ".join(["vdd"] * 16) + " vdd " + " ".join(["0"] * 16) + " 0 0 vdd vdd 0"
+    lines = [f"{name} {ports} vout_{name} dout_{name} vdd 0 cim_column" for name in names]
+    # rows 1 to 15 hold 1; without a start for RBL, which the 16 stacks pull to 0 V, the operating point at sf
+    # fell back to gmin stepping and put every latch at its metastable point
+    lines += [".nodeset " + " ".join(f"v({name}.xrow_{row}.q)={{vdd}} v({name}.xrow_{row}.qb)=0" for row in range(1, 16))
+              + f" v({name}.rbl)=0" for name in names]
+    return "\n".join(lines)
+
+
+BITCELL = Latch(butterfly="xq 0 vdd vdd 0 vdd vdd 0 cim_bitcell\nxqb 0 vdd vdd 0 vdd vdd 0 cim_bitcell",
+                forced_q="xq", forced_qb="xqb",
+                noise="xone 0 vdd vdd 0 vdd vdd 0 cim_bitcell\nxzero 0 vdd vdd 0 vdd vdd 0 cim_bitcell",
+                starts_one="xone", starts_zero="xzero", edit=noise_injection.inject)
+
+COLUMN = Latch(butterfly=_column_duts(("xq", "xqb")), forced_q="xq.xrow_0", forced_qb="xqb.xrow_0",
+               noise=_column_duts(("xone", "xzero")), starts_one="xone.xrow_0", starts_zero="xzero.xrow_0",
+               edit=lambda text: noise_injection.inject_instance(text, "cim_column", "xrow_0"))
+
+
+@dataclass(frozen=True)
 class Context:
     """Where a command bench works and what it simulates: one corner, one temperature."""
     folder: Path
@@ -60,28 +93,36 @@ def _fill(template, **fields):
     return text
 
 
-def eyes(context, supply, folder):
-    """The hold butterfly at one supply."""
+def eyes(context, supply, folder, latch=BITCELL):
+    """The butterfly of one latch at one supply."""
     # The sweep must end on the supply, or a curve stops short of the stable point and its eye looks open-ended.
     # ngspice can drop the last step to rounding, so the stop lies half a step beyond it.
     step = supply / math.ceil(supply / STEP_V - 1e-9)
+    duts = latch.butterfly.replace("{vdd}", f"{supply:.9g}")
     text = _fill(BENCHES / "bitcell_butterfly.sp", header=context.header.resolve(), netlist=context.netlist.resolve(),
-                 supply=f"{supply:.9g}", stop=f"{supply + step / 2:.9g}", step=f"{step:.9g}", output="butterfly.txt")
+                 duts=duts, q=latch.forced_q, qb=latch.forced_qb, supply=f"{supply:.9g}", stop=f"{supply + step / 2:.9g}",
+                 step=f"{step:.9g}", output="butterfly.txt")
     simulate.run(text, folder, name="butterfly.sp")
-    sweep, qb_response, q_response = butterfly.read(Path(folder) / "butterfly.txt")
+    columns = (f"v({latch.forced_q}.qb)", f"v({latch.forced_qb}.q)")
+    sweep, qb_response, q_response = butterfly.read(Path(folder) / "butterfly.txt", columns)
     if abs(sweep[-1] - supply) > step / 100:
         raise BenchError(f"the butterfly sweep ended at {sweep[-1]:.6g} V, not on the supply {supply:.6g} V")
     return butterfly.eyes(sweep, qb_response, q_response)
 
 
-def noise_margins(context, folder):
+def noise_margins(context, folder, latch=BITCELL):
     """Series noise source, bisected to one sweep step, that flips each stored state: (Q high, Q low) in V."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    noise_injection.write(context.netlist, folder / "noisy.spice")
+    try:
+        source = context.netlist.read_text()
+    except OSError as problem:
+        raise BenchError(f"cannot read netlist {context.netlist}: {problem.strerror}") from None
+    (folder / "noisy.spice").write_text(latch.edit(source))
     top = context.vdd / 2
     steps = math.ceil(math.log2(top / STEP_V))
     text = _fill(BENCHES / "bitcell_noise.sp", header=context.header.resolve(), netlist="noisy.spice",
+                 duts=latch.noise.replace("{vdd}", f"{context.vdd:.6g}"), one=latch.starts_one, zero=latch.starts_zero,
                  supply=f"{context.vdd:.6g}", top=f"{top:.6g}", steps=steps)
     values = simulate.run(text, folder, name="noise.sp").values
 
@@ -104,6 +145,18 @@ def bitcell_snm(context):
     one, zero = noise_margins(context, context.folder / "noise")
     noise = min(one, zero)
     return {"hold_snm_mv": 1000 * found.snm, "eye_one_mv": 1000 * found.one, "eye_zero_mv": 1000 * found.zero,
+            "noise_one_mv": 1000 * one, "noise_zero_mv": 1000 * zero,
+            "disagreement_pct": 100 * abs(found.snm - noise) / found.snm}
+
+
+def column_snm(context):
+    """Read SNM of row 0 with all 16 RWL high and rows 1 to 15 holding 1."""
+    found = eyes(context, context.vdd, context.folder / "butterfly", COLUMN)
+    if found.snm <= 0:
+        raise BenchError("the read butterfly has a closed eye, so the two methods cannot be compared")
+    one, zero = noise_margins(context, context.folder / "noise", COLUMN)
+    noise = min(one, zero)
+    return {"read_snm_mv": 1000 * found.snm, "eye_one_mv": 1000 * found.one, "eye_zero_mv": 1000 * found.zero,
             "noise_one_mv": 1000 * one, "noise_zero_mv": 1000 * zero,
             "disagreement_pct": 100 * abs(found.snm - noise) / found.snm}
 
@@ -131,7 +184,7 @@ def bitcell_retention(context):
     return {"drv_mv": 1000 * high}
 
 
-COMMANDS = {"bitcell_snm": bitcell_snm, "bitcell_retention": bitcell_retention}
+COMMANDS = {"bitcell_snm": bitcell_snm, "bitcell_retention": bitcell_retention, "column_snm": column_snm}
 
 
 def report(figures):

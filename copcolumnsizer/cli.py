@@ -4,19 +4,38 @@
 
 import argparse
 import json
+import os
 import sys
 from pathlib import Path
 
-from . import benches, floorplan, kit, simulate, sizes, spec
+from . import benches, column_bench, floorplan, kit, simulate, sizes, spec
 from .measure import butterfly, noise_injection
 
 
 def _netlist(arguments):
-    from .circuits import bitcell
+    from .circuits import bitcell, column
 
     rules = kit.rules(arguments.kit)
-    path = bitcell.write(sizes.load(arguments.sizes, rules), rules, arguments.output)
-    print(f"cim_bitcell netlist -> {path}")
+    devices = sizes.load(arguments.sizes, rules)
+    if arguments.cell == "cim_column":
+        path = column.write(devices, sizes.load_column(arguments.sizes), rules, arguments.output or "build/netlist/cim_column.spice")
+    else:
+        path = bitcell.write(devices, rules, arguments.output or "build/netlist/cim_bitcell.spice")
+    print(f"{arguments.cell} netlist -> {path}")
+
+
+def _deck(arguments):
+    path = Path(arguments.output)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(column_bench.inl_deck(sizes.load_column(arguments.sizes)))
+    print(f"column_inl deck -> {path}")
+
+
+def _post(arguments):
+    folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        raise column_bench.InlError("not run by signoff: SIGNOFF_DIR or SIGNOFF_VDD unset")
+    print(benches.report(column_bench.post(folder, float(vdd))))
 
 
 def _floorplan(arguments):
@@ -41,14 +60,21 @@ def _simulate(arguments):
         if not netlist.is_file():
             raise simulate.SimulationError(f"no netlist {netlist}")
     else:
-        from .circuits import bitcell
+        from .circuits import bitcell, column
 
         rules = kit.rules(arguments.kit)
-        netlist = bitcell.write(sizes.load(arguments.sizes, rules), rules, folder / "schematic.spice")
+        devices = sizes.load(arguments.sizes, rules)
+        if arguments.bench.startswith("column"):
+            netlist = column.write(devices, sizes.load_column(arguments.sizes), rules, folder / "schematic.spice")
+        else:
+            netlist = bitcell.write(devices, rules, folder / "schematic.spice")
 
     if arguments.bench in benches.DECKS:
         text = simulate.deck(benches.DECKS[arguments.bench].read_text(), corner, "cells.spice")
         figures = simulate.run(text, folder, {"cells.spice": netlist}).values
+    elif arguments.bench == "column_inl":
+        text = simulate.deck(column_bench.inl_deck(sizes.load_column(arguments.sizes)), corner, "cells.spice")
+        figures = column_bench.figures(simulate.run(text, folder, {"cells.spice": netlist}).log, corner.vdd)
     else:
         (folder / "header.spice").write_text(simulate.header(corner))
         context = benches.Context(folder, folder / "header.spice", netlist, corner.vdd)
@@ -78,10 +104,21 @@ def main(argv=None):
     parser.add_argument("--kit", default=kit.KIT)
     commands = parser.add_subparsers(dest="command", required=True)
 
-    netlist = commands.add_parser("netlist", help="write the bitcell schematic netlist")
+    netlist = commands.add_parser("netlist", help="write a schematic netlist")
+    netlist.add_argument("--cell", choices=("cim_bitcell", "cim_column"), default="cim_bitcell")
     netlist.add_argument("--sizes", default="design/sizes.toml")
-    netlist.add_argument("--output", default="build/netlist/cim_bitcell.spice")
+    netlist.add_argument("--output")
     netlist.set_defaults(run=_netlist)
+
+    deck = commands.add_parser("deck", help="write the column_inl deck for the [column] table's pulse")
+    deck.add_argument("bench", choices=("column_inl",))
+    deck.add_argument("--sizes", default="design/sizes.toml")
+    deck.add_argument("--output", default="build/benches/column_inl.sp")
+    deck.set_defaults(run=_deck)
+
+    post = commands.add_parser("post", help="the post script of a deck bench, run by signoff")
+    post.add_argument("bench", choices=("column_inl",))
+    post.set_defaults(run=_post)
 
     plan = commands.add_parser("floorplan", help="print the bitcell outline")
     plan.add_argument("--sizes", default="design/sizes.toml")
@@ -92,7 +129,7 @@ def main(argv=None):
     bench.set_defaults(run=_bench)
 
     run = commands.add_parser("simulate", help="run a bench on the schematic netlist, outside signoff")
-    run.add_argument("bench", choices=sorted({*benches.COMMANDS, *benches.DECKS}))
+    run.add_argument("bench", choices=sorted({*benches.COMMANDS, *benches.DECKS, "column_inl"}))
     run.add_argument("--corner", default="tt")
     run.add_argument("--temp", type=float)
     run.add_argument("--sizes", default="design/sizes.toml")
@@ -115,7 +152,8 @@ def main(argv=None):
     try:
         code = arguments.run(arguments)
     except (kit.KitError, sizes.SizesError, floorplan.FloorplanError, spec.SpecError, simulate.SimulationError,
-            butterfly.ButterflyError, noise_injection.InjectionError, benches.BenchError) as problem:
+            butterfly.ButterflyError, noise_injection.InjectionError, benches.BenchError,
+            column_bench.InlError) as problem:
         print(f"copcolumnsizer: {problem}", file=sys.stderr)
         return 2
     return code or 0

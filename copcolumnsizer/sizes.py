@@ -39,7 +39,7 @@ def parse(text, rules=None):
     except tomllib.TOMLDecodeError as problem:
         raise SizesError(f"sizes file is not valid TOML: {problem}") from None
 
-    unknown = sorted(set(table) - set(DEVICES))
+    unknown = sorted(set(table) - set(DEVICES) - {COLUMN})
     if unknown:
         raise SizesError(f"unknown device {', '.join(unknown)}; expected {', '.join(DEVICES)}")
     sizes = {}
@@ -69,6 +69,73 @@ def check_rules(sizes, rules):
         # The kit's MOS PCells draw no contacts on a finger under 0.3 um off the 10 nm grid
         if size.w < 0.3 and round(size.w * 1000) % 10:
             raise SizesError(f"{device} width {size.w} um is under 0.3 um and not a multiple of 10 nm")
+
+
+# ------------------------------------------------------------------------------
+# Column periphery
+# ------------------------------------------------------------------------------
+
+COLUMN = "column"
+
+# key, least value; widths and lengths in um, the MIM sides in um, the pulse in ps
+COLUMN_KEYS = {
+    "t_pulse_ps": 1.0,
+    "cs_w": 1.14, "cs_l": 1.14,
+    "rbl_cs_w": 0.0, "rbl_cs_l": 0.0,
+    "switch_n_w": 0.15, "switch_p_w": 0.15, "switch_l": 0.13, "switch_fingers": 1,
+    "driver_nand_n_w": 0.15, "driver_nand_p_w": 0.15, "driver_inv_n_w": 0.15, "driver_inv_p_w": 0.15, "driver_l": 0.13,
+    "precharge_w": 0.15, "precharge_l": 0.13,
+    "write_n_w": 0.15, "write_p_w": 0.15,
+    "sense_n_w": 0.15, "sense_p_w": 0.15,
+}
+
+
+def parse_column(text):
+    """The [column] table: the periphery's device sizes, the MIM sides and the pulse width."""
+    try:
+        table = tomllib.loads(text).get(COLUMN)
+    except tomllib.TOMLDecodeError as problem:
+        raise SizesError(f"sizes file is not valid TOML: {problem}") from None
+    if not isinstance(table, dict):
+        raise SizesError("the sizes file has no [column] table")
+    missing = sorted(set(COLUMN_KEYS) - set(table))
+    unknown = sorted(set(table) - set(COLUMN_KEYS))
+    if missing or unknown:
+        raise SizesError(f"[column] lacks {', '.join(missing) or 'nothing'} and has unknown {', '.join(unknown) or 'nothing'}")
+    column = {}
+    for key, least in COLUMN_KEYS.items():
+        value = table[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SizesError(f"column.{key} must be a number, not {value!r}")
+        if value < least - 1e-12 or (least > 0 and value <= 0):
+            raise SizesError(f"column.{key} = {value} is below its least value {least}")
+        column[key] = value
+    if (column["rbl_cs_w"] > 0) != (column["rbl_cs_l"] > 0):
+        raise SizesError("the MIM on RBL needs both sides or neither")
+    if column["rbl_cs_w"] > 0 and min(column["rbl_cs_w"], column["rbl_cs_l"]) < 1.14:
+        raise SizesError("the MIM on RBL is narrower than the kit's 1.14 um (Mim.a)")
+    if int(column["switch_fingers"]) != column["switch_fingers"]:
+        raise SizesError("column.switch_fingers must be a whole number")
+    return column
+
+
+def load_column(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as problem:
+        raise SizesError(f"cannot read sizes file {path}: {problem.strerror}") from None
+    return parse_column(text)
+
+
+def column_text(path):
+    """The [column] table of a sizes file as written, or nothing when it has none."""
+    try:
+        text = Path(path).read_text()
+    except OSError:
+        return ""
+    start = text.find(f"[{COLUMN}]")
+    return text[start:].rstrip("\n") + "\n" if start >= 0 else ""
 
 
 def load(path, rules=None):

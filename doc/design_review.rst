@@ -154,9 +154,11 @@ signoff does not judge.
      - Covered by
      - Status
    * - R1
-     - column_inl at ff and ss, printing the least RBL voltage
-     - Open. The column and its bench are not built yet and are listed as
-       unbuilt:cell:cim_column and unbuilt:bench:column_inl.
+     - column_inl on the column schematic at every corner, 27 and 85 C,
+       printing the least RBL voltage (rbl_least_mv, own row rbl_headroom)
+     - Fixed on the schematic. A 25 um switch with a 120 ps pulse keeps RBL
+       at 625.1 mV or above (fs 27 C, section 5). The extracted column waits
+       for its layout.
    * - R2
      - The faults half_width_pulldown (listed miss) and
        half_width_pulldown_rows
@@ -182,26 +184,32 @@ signoff does not judge.
      - The signoff run in .ci/run, which ends SIGNOFF OPEN and not FAIL
      - Fixed.
    * - R7
-     - The wall time and core count printed by .ci/run
-     - Printed by every CI run.
+     - The wall time and core count printed by .ci/run, and the CPU time of
+       one column evaluation (section 5)
+     - Printed by every CI run. One schematic evaluation takes 1.06 CPU-s.
    * - S1
-     - column_inl, with the zero products made both ways
-     - Not built yet. It is listed as unbuilt:bench:column_inl.
+     - column_inl, with the zero products made both ways, and the study
+       "Zero products on the column schematic"
+     - Measured on the schematic. The zero products made as X=1 set the
+       worst INL at every corner, 0.572 LSB at sf 85 C (section 5).
    * - C1
-     - The evaluation time and CI wall time reported in the issue "Column
-       cim_column: schematic, INL and read-SNM benches", and the sizer's
-       trial count against its CPU time in the issue "The column sizer"
-     - Open.
+     - The evaluation time and CI wall time of the column schematic (section
+       5), and the sizer's trial count against its CPU time in the issue "The
+       column sizer"
+     - Schematic measured at 1.06 CPU-s an evaluation. The extracted column
+       and the column sizer are still open.
    * - C2
      - tests/test_stack_diffusion.py, and column_inl with both kinds of zero
        product
      - Fixed in the repair issue "Repair: set-up on a fresh machine, the
-       bitcell's N-well tap and its read stack". The zero products made as
-       X=1 wait for column_inl, which is listed as unbuilt:bench:column_inl.
+       bitcell's N-well tap and its read stack". On the column schematic the
+       zero products made as X=1 give 0.43 to 0.57 LSB (section 5).
    * - C3
      - rbl_headroom in column_inl at every corner and temperature
-     - Open. The bench comes with the issue "Column cim_column: schematic,
-       INL and read-SNM benches".
+     - Met on the schematic with a 120 ps pulse (625.1 mV at fs 27 C). The
+       planning 140 ps gave 553.8 mV at fs 27 C and 565.5 mV at ff 27 C.
+       The main item fails until the column layout exists and stands in
+       signoff/pending as a tool: row (section 5).
    * - C4
      - The order of the issues
      - Fixed in the order of the issues.
@@ -388,3 +396,58 @@ The stack leaks more as it grows longer, as finding R5 states. A stack at
 L = 0.13 um draws about 61 uA at tt, outside the read window of the column
 (doc/sizing.rst), so the 100 pA stretch row stays missed. The locked pending
 list has no row for a stretch row, and signoff prints the miss on every run.
+
+5 Column schematic
+==================
+
+cim_column holds 16 bitcells on one RBL, a NAND2 and inverter RWL driver a row,
+a 2 um PMOS precharge device, a 25 um transmission gate (12.5 um of NMOS and
+12.5 um of PMOS, 10 fingers each) from RBL to VOUT, a 1.78 um by 47.6 um
+cap_cmim (about 131 fF) on VOUT, a static write driver that holds both
+bitlines at VDD while WE is low, and a sense inverter from RBL to DOUT. Every
+element is a kit device, and the sizes are the [column] table of
+design/sizes.toml. The column has no layout yet, so signoff judges its rows on
+the schematic items.
+
+The column_inl and column_snm figures at the worst point over the ten corner
+and temperature pairs are listed in the following table, from
+``signoff run signoff/cim.toml`` with these sizes and a 120 ps pulse.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Figure
+     - Worst
+     - Row
+   * - INL, worse of the two zero kinds
+     - 0.572 LSB (sf, 85 C)
+     - at most 1 LSB, met on the schematic
+   * - INL, zero products as X=0
+     - 0.272 LSB (ff, 27 C)
+     - budget 0.5 LSB
+   * - Least RBL during the pulse, code 16
+     - 625.1 mV (fs, 27 C)
+     - at least 600 mV (own row), met on the schematic
+   * - LSB
+     - 16.3 mV (ss, 85 C) to 30.7 mV (ff, 27 C)
+     -
+   * - Energy of one evaluation, code 16
+     - 0.315 pJ (ff, 27 C)
+     - at most 1 pJ (stretch), met
+   * - Read SNM, all 16 RWL high
+     - 437.9 mV (ff, 85 C)
+     - at least 200 mV, met on the schematic
+   * - Read SNM, butterfly against noise sources
+     - 0.060% (fs, 85 C)
+     - at most 10%, met on the schematic
+
+The zero products made as X=1 keep the INL above the 0.5 LSB budget of
+architecture section 1.4 at six of the ten pairs, although within the 1 LSB
+row. That trade between C_S, the pulse and the switch belongs to the column
+sizer.
+
+One column_inl run at tt 27 C took 35.1 CPU-s for its 33 evaluations, of which
+0.6 CPU-s went to loading the models and the first operating point, so one
+schematic evaluation costs 1.06 CPU-s. The 2200 column evaluations of
+architecture section 4 then come to about 39 CPU-minutes on the schematic.

@@ -15,9 +15,9 @@ _MODULES = {
 }
 
 
-def mos(kind, size, junction=None):
-    """A kit MOS of size (w and l in um), with as, ad, ps and pd from a floorplan Junction if given."""
-    params = {"w": size.w * µ, "l": size.l * µ, "ng": 1, "m": 1}
+def mos(kind, size, junction=None, fingers=1):
+    """A kit MOS of size (w, the total width, and l in um), with as, ad, ps and pd from a floorplan Junction if given."""
+    params = {"w": size.w * µ, "l": size.l * µ, "ng": fingers, "m": 1}
 
     # The kit's model takes as, ad, ps and pd only together, once as is non-zero
     if junction is not None:

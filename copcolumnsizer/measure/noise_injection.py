@@ -95,6 +95,40 @@ def inject(text, cell="cim_bitcell"):
     return "\n".join(edited)
 
 
+def inject_instance(text, parent, instance, cell="cim_bitcell", copy="cim_bitcell_noisy"):
+    """The netlist with one instance of cell inside parent moved to an injected copy of cell, the rest untouched."""
+    lines = _joined(text)
+    start = [index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)]
+    if len(start) != 1:
+        raise InjectionError(f"the netlist defines subcircuit {cell} {len(start)} times, not once")
+    end = next((index for index in range(start[0] + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)), None)
+    if end is None:
+        raise InjectionError(f"subcircuit {cell} has no .ends")
+    body = "\n".join(lines[start[0]:end + 1])
+    noisy = inject(body, cell)
+    noisy = re.sub(rf"^(\s*\.subckt\s+){re.escape(cell)}\b", rf"\g<1>{copy}", noisy, count=1, flags=re.I)
+
+    owner = [index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(parent)}(\s|$)", line, re.I)]
+    if len(owner) != 1:
+        raise InjectionError(f"the netlist defines subcircuit {parent} {len(owner)} times, not once")
+    found = []
+    for index in range(owner[0] + 1, len(lines)):
+        if re.match(r"\s*\.ends\b", lines[index], re.I):
+            break
+        words = lines[index].split()
+        if words and words[0].lower() == instance.lower():
+            found.append(index)
+    if len(found) != 1:
+        raise InjectionError(f"subcircuit {parent} has {len(found)} instances named {instance}, not one")
+    words = lines[found[0]].split()
+    positional = [position for position, word in enumerate(words) if "=" not in word]
+    if words[positional[-1]].lower() != cell.lower():
+        raise InjectionError(f"instance {instance} is a {words[positional[-1]]}, not a {cell}")
+    words[positional[-1]] = copy
+    lines[found[0]] = " ".join(words)
+    return "\n".join(lines) + "\n" + noisy + "\n"
+
+
 def write(source, target, cell="cim_bitcell"):
     source, target = Path(source), Path(target)
     try:

@@ -1,0 +1,160 @@
+# ==============================================================================
+# column_bench.py : column_inl deck and its post script
+# ==============================================================================
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+ROWS = 16
+STEP_PS = 5
+SETTLE_PS = 200
+RECHARGE_PS = 2000
+TITLE = "* column_inl : 33 evaluations, every code with its zero products as X = 0 and as X = 1 on weight 0"
+
+
+class InlError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Vector:
+    """One evaluation: code n made with its zero products as X = 0 ('x0') or as X = 1 on weight 0 ('x1')."""
+    kind: str
+    code: int
+
+    @property
+    def inputs(self):
+        if self.kind == "x0":
+            return [int(row < self.code) for row in range(ROWS)], [1] * ROWS
+        return [1] * ROWS, [int(row < self.code) for row in range(ROWS)]
+
+
+# code 16 is the same evaluation in both sets, so it runs once
+VECTORS = [Vector("x0", code) for code in range(ROWS + 1)] + [Vector("x1", code) for code in range(ROWS)]
+
+
+def times(t_pulse_ps):
+    """Phase edges in ps: PULSE rises and falls, SAMPLE falls, VOUT is read, and the recharge starts."""
+    rise = 60
+    fall = rise + t_pulse_ps
+    sample = fall + SETTLE_PS
+    return {"rise": rise, "fall": fall, "sample": sample, "vout": sample + 60, "recharge": sample + 100}
+
+
+def inl_deck(column):
+    """The column_inl deck for the [column] table's pulse width."""
+    edge = times(column["t_pulse_ps"])
+    ports = " ".join(f"x{row}" for row in reversed(range(ROWS))) + " pulse " + " ".join(["0"] * ROWS)
+    lines = [TITLE, f"* written by copcolumnsizer.column_bench for a {column['t_pulse_ps']:g} ps pulse", "",
+             ".param " + " ".join(f"x{row}=0" for row in range(ROWS)),
+             ".param " + " ".join(f"w{row}=1" for row in range(ROWS)), "",
+             "* WWL, DIN and WE low, so the write driver holds both bitlines at VDD",
+             f"xdut {ports} 0 0 pre_n sample sample_n vout dout vdd 0 cim_column", "", "* weights"]
+    lines += [f".ic v(xdut.xrow_{row}.q)={{w{row} * vdd}} v(xdut.xrow_{row}.qb)={{(1 - w{row}) * vdd}}" for row in range(ROWS)]
+    lines += ["", "* supply and inputs", "vvdd vdd 0 {vdd}"]
+    lines += [f"vx{row} x{row} 0 {{x{row} * vdd}}" for row in range(ROWS)]
+    r, f, s, c = (f"{edge[key]}p" for key in ("rise", "fall", "sample", "recharge"))
+    lines += ["", "* precharge off, pulse, settle, SAMPLE falls; precharge and SAMPLE return for the energy run",
+              f"vpre pre_n 0 pwl(0 0 20p 0 30p {{vdd}} {c} {{vdd}} {edge['recharge'] + 10}p 0)",
+              f"vpulse pulse 0 pwl(0 0 {edge['rise'] - 5}p 0 {edge['rise'] + 5}p {{vdd}} {edge['fall'] - 5}p {{vdd}} {edge['fall'] + 5}p 0)",
+              f"vsample sample 0 pwl(0 {{vdd}} {edge['sample'] - 10}p {{vdd}} {edge['sample'] + 10}p 0 {c} 0 {edge['recharge'] + 10}p {{vdd}})",
+              f"vsample_n sample_n 0 pwl(0 0 {edge['sample'] - 10}p 0 {edge['sample'] + 10}p {{vdd}} {c} {{vdd}} {edge['recharge'] + 10}p 0)",
+              "", ".control"]
+
+    for vector in VECTORS:
+        x, w = vector.inputs
+        energy = vector == Vector("x0", ROWS)
+        stop = edge["recharge"] + RECHARGE_PS if energy else edge["vout"] + 10
+        # alterparam takes one parameter a line
+        lines += [f"* {vector.kind} {vector.code}"]
+        lines += [f"alterparam x{row}={x[row]}" for row in range(ROWS)]
+        lines += [f"alterparam w{row}={w[row]}" for row in range(ROWS)]
+        lines += ["reset", f"tran {STEP_PS}p {stop}p",
+                  f"meas tran vout find v(vout) at={edge['vout']}p",
+                  f"meas tran rbl_min min v(xdut.rbl) from={r} to={s}",
+                  f'echo "column_inl vector {vector.kind} {vector.code} vout $&vout rbl_min $&rbl_min"']
+        if energy:
+            lines += ["meas tran supply_charge integ i(vvdd) from=0 to={0}p".format(stop),
+                      'echo "column_inl energy_j $&supply_charge"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Post script
+# ------------------------------------------------------------------------------
+
+_VECTOR = re.compile(r"^column_inl vector (x[01]) (\d+) vout (\S+) rbl_min (\S+)\s*$")
+_ENERGY = re.compile(r"^column_inl energy_j (\S+)\s*$")
+
+
+def _number(text, line):
+    try:
+        return float(text)
+    except ValueError:
+        raise InlError(f"not a number in {line!r}") from None
+
+
+def read(log):
+    """(vout by vector, least RBL by vector, supply charge) from the ngspice log of the deck."""
+    vout, rbl, charge = {}, {}, None
+    for line in log.split("\n"):
+        line = line.strip()
+        if not line.startswith("column_inl"):
+            continue
+        match, energy = _VECTOR.match(line), _ENERGY.match(line)
+        if match:
+            vector = Vector(match[1], int(match[2]))
+            vout[vector] = _number(match[3], line)
+            rbl[vector] = _number(match[4], line)
+        elif energy:
+            charge = _number(energy[1], line)
+        else:
+            raise InlError(f"cannot read the line {line!r}")
+    missing = [f"{vector.kind} {vector.code}" for vector in VECTORS if vector not in vout]
+    if missing:
+        raise InlError(f"the log has no evaluation of {', '.join(missing)}")
+    if charge is None:
+        raise InlError("the log has no supply charge of the code-16 evaluation")
+    return vout, rbl, charge
+
+
+def inl(vout):
+    """Worst |INL| in LSB of each set, and the LSB in V, against one VOUT(0) (X all 0) and D(16)."""
+    reference = vout[Vector("x0", 0)]
+    full = reference - vout[Vector("x0", ROWS)]
+    if full <= 0:
+        raise InlError(f"D(16) is {1000 * full:.3f} mV, so the column gives no step to judge")
+    lsb = full / ROWS
+    worst = {}
+    for kind in ("x0", "x1"):
+        errors = []
+        for code in range(ROWS + 1):
+            vector = Vector(kind, code) if code < ROWS else Vector("x0", ROWS)
+            errors.append(abs((reference - vout[vector]) - code * lsb) / lsb)
+        worst[kind] = max(errors)
+    return worst, lsb
+
+
+def figures(log, vdd):
+    vout, rbl, charge = read(log)
+    worst, lsb = inl(vout)
+    return {"inl_lsb": max(worst.values()), "inl_x0_lsb": worst["x0"], "inl_x1_lsb": worst["x1"], "lsb_mv": 1000 * lsb,
+            "rbl_least_mv": 1000 * rbl[Vector("x0", ROWS)], "energy_pj": energy_pj(charge, vdd)}
+
+
+def energy_pj(charge, vdd):
+    """Energy drawn from the supply, from the integral of the VDD source's current (negative when it delivers)."""
+    if charge >= 0:
+        raise InlError(f"the supply took in {charge:.3e} C over the evaluation instead of delivering charge")
+    return -1e12 * vdd * charge
+
+
+def post(folder, vdd):
+    path = Path(folder) / "run.log"
+    try:
+        log = path.read_text()
+    except OSError as problem:
+        raise InlError(f"cannot read {path}: {problem.strerror}") from None
+    return figures(log, vdd)

@@ -1,0 +1,141 @@
+# ==============================================================================
+# test_column_inl.py : column_inl post script
+# ==============================================================================
+
+import re
+
+import pytest
+
+from copcolumnsizer import column_bench
+from copcolumnsizer.column_bench import ROWS, VECTORS, Vector
+
+TOP = 1.20
+LSB = 0.025
+
+
+def log(offsets=None, order=1, charge=-2.5e-13, drop=None):
+    """A deck log of an ideal column: code n at n LSB below the top, moved by offsets in LSB."""
+    offsets = offsets or {}
+    lines = ["Circuit: column_inl", "Note: Simulation executed from .control section"]
+    for vector in VECTORS[::order]:
+        out = TOP - vector.code * LSB - offsets.get(vector, 0.0) * LSB
+        if drop is not None and vector == Vector("x0", ROWS):
+            out = TOP - drop
+        lines.append(f"column_inl vector {vector.kind} {vector.code} vout {out:.9f} rbl_min {out - 0.1:.9f}")
+    lines.append(f"column_inl energy_j {charge:.6e}")
+    return "\n".join(lines) + "\n"
+
+
+def test_straight_line_gives_zero():
+    figures = column_bench.figures(log(), 1.2)
+    assert figures["inl_lsb"] == pytest.approx(0, abs=1e-9)
+    assert figures["lsb_mv"] == pytest.approx(25.0)
+    assert figures["rbl_least_mv"] == pytest.approx(1000 * (TOP - ROWS * LSB - 0.1))
+
+
+@pytest.mark.parametrize("offset, meets", [(1.01, False), (0.99, True), (-1.01, False), (-0.99, True)])
+def test_one_code_each_side_of_the_row(offset, meets):
+    inl = column_bench.figures(log({Vector("x0", 7): offset}), 1.2)["inl_lsb"]
+    assert inl == pytest.approx(abs(offset), abs=1e-6)
+    assert (inl <= 1.0) is meets
+
+
+@pytest.mark.parametrize("offsets, order", [
+    ({Vector("x0", 5): 0.3, Vector("x1", 9): 0.6}, 1),
+    ({Vector("x0", 5): 0.6, Vector("x1", 9): 0.3}, 1),
+    ({Vector("x0", 5): 0.3, Vector("x1", 9): 0.6}, -1),
+])
+def test_worse_set_is_taken(offsets, order):
+    figures = column_bench.figures(log(offsets, order), 1.2)
+    assert figures["inl_lsb"] == pytest.approx(0.6, abs=1e-6)
+    assert sorted([round(figures["inl_x0_lsb"], 6), round(figures["inl_x1_lsb"], 6)]) == [0.3, 0.6]
+
+
+def test_zero_products_with_the_input_on_share_the_reference():
+    # X all 1 on weights 0 sits 0.375 LSB below X all 0, as in the drawn-stack study
+    figures = column_bench.figures(log({Vector("x1", code): 0.375 for code in range(ROWS)}), 1.2)
+    assert figures["inl_x1_lsb"] == pytest.approx(0.375, abs=1e-6)
+    assert figures["inl_x0_lsb"] == pytest.approx(0, abs=1e-9)
+
+
+def test_energy_from_the_supply_charge():
+    assert column_bench.figures(log(charge=-2.5e-13), 1.2)["energy_pj"] == pytest.approx(0.30)
+
+
+def test_missing_code_fails():
+    text = "\n".join(line for line in log().split("\n") if "vector x1 4 " not in line)
+    with pytest.raises(column_bench.InlError, match="x1 4"):
+        column_bench.figures(text, 1.2)
+
+
+def test_garbled_line_fails():
+    text = log().replace("vector x0 3 vout", "vector x0 3 vuot")
+    with pytest.raises(column_bench.InlError, match="cannot read"):
+        column_bench.figures(text, 1.2)
+    with pytest.raises(column_bench.InlError, match="not a number"):
+        column_bench.figures(log().replace("energy_j -2.500000e-13", "energy_j nan_or_so"), 1.2)
+
+
+@pytest.mark.parametrize("drop", [0.0, -0.010])
+def test_no_full_scale_fails(drop):
+    with pytest.raises(column_bench.InlError, match="D\\(16\\)"):
+        column_bench.figures(log(drop=drop), 1.2)
+
+
+def test_supply_that_takes_charge_fails():
+    with pytest.raises(column_bench.InlError, match="took in"):
+        column_bench.figures(log(charge=2.5e-13), 1.2)
+
+
+def test_missing_energy_and_log_fail(tmp_path):
+    text = "\n".join(line for line in log().split("\n") if "energy_j" not in line)
+    with pytest.raises(column_bench.InlError, match="supply charge"):
+        column_bench.figures(text, 1.2)
+    with pytest.raises(column_bench.InlError, match="cannot read"):
+        column_bench.post(tmp_path, 1.2)
+
+
+def test_deck_has_every_vector_once():
+    deck = column_bench.inl_deck({"t_pulse_ps": 140})
+    assert deck.count("\nreset\n") == len(VECTORS) == 33
+    assert "alterparam x15=1" in deck and "tran 5p" in deck
+    assert deck.startswith(column_bench.TITLE)
+
+
+# ------------------------------------------------------------------------------
+# Against a second simulation
+# ------------------------------------------------------------------------------
+
+def test_inl_against_one_run_a_vector(tmp_path):
+    # The deck changes its vectors by alterparam and reset; here each vector is its own deck with fixed
+    # parameters, run by the project's batch runner, and both give the same INL.
+    from conftest import ROOT
+    from copcolumnsizer import kit, simulate, sizes, spec
+    from copcolumnsizer.circuits import column
+
+    rules = kit.rules()
+    path = ROOT / "design" / "sizes.toml"
+    table = sizes.load_column(path)
+    netlist = column.write(sizes.load(path, rules), table, rules, tmp_path / "cim_column.spice")
+    corner = spec.load(ROOT / spec.LIMITS).corner("tt", 27)
+    deck = column_bench.inl_deck(table)
+    together = column_bench.figures(simulate.run(simulate.deck(deck, corner), tmp_path / "together",
+                                                 {"cells.spice": netlist}).log, corner.vdd)
+
+    body, control = deck.split(".control\n")
+    blocks = re.split(r"(?m)^\* ", control)[1:]
+    jobs = []
+    for block in blocks:
+        lines = block.split("\n")
+        parameters = [line.split()[1] for line in lines if line.startswith("alterparam")]
+        measures = [line for line in lines if line.startswith(("tran", "meas", "echo"))]
+        text = body.replace(".param x0=0", "* fixed below\n.param x0=0") + "".join(f".param {item}\n" for item in parameters)
+        jobs.append((lines[0].replace(" ", "_"), simulate.deck(text + ".control\n" + "\n".join(measures) + "\n.endc\n", corner),
+                     {"cells.spice": netlist}))
+    runs = simulate.batch(jobs, tmp_path / "apart")
+    apart = column_bench.figures("\n".join(run.log for run in runs), corner.vdd)
+
+    assert len(jobs) == 33
+    assert apart["lsb_mv"] == pytest.approx(together["lsb_mv"], rel=1e-3)
+    assert apart["inl_lsb"] == pytest.approx(together["inl_lsb"], abs=0.01)
+    assert apart["inl_x1_lsb"] == pytest.approx(together["inl_x1_lsb"], abs=0.01)

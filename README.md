@@ -49,7 +49,8 @@ sources are committed.
 | Step | Command | Input | Output |
 |---|---|---|---|
 | size | `python -m copcolumnsizer size-cell` (`make size`) | `signoff/cim.limits.toml` | `design/sizes.toml`, `build/sizing/report.md` |
-| netlist | `python -m copcolumnsizer netlist` | `design/sizes.toml` | `build/netlist/cim_bitcell.spice` |
+| netlist | `python -m copcolumnsizer netlist [--cell cim_column]` | `design/sizes.toml` | `build/netlist/cim_bitcell.spice`, `build/netlist/cim_column.spice` |
+| column_inl deck | `python -m copcolumnsizer deck column_inl` | `design/sizes.toml` | `build/benches/column_inl.sp` |
 | layout | `klayout -zz -r layout/cim_bitcell.py` | `design/sizes.toml` | `build/gds/cim_bitcell.gds` |
 | sign-off | `signoff run signoff/cim.toml` | the built views | `build/signoff/cim/report.json` |
 | bench outside sign-off | `python -m copcolumnsizer simulate BENCH --corner NAME --temp T` | `design/sizes.toml` | `build/simulate/BENCH/` |
@@ -124,3 +125,34 @@ every row holds. The same search is also run with a random sampler for
 comparison. `doc/sizing.rst` gives the results. A search in which no design
 meets every row ends with exit status 1, the nearest design's misses, and no
 sizes file.
+
+## 7 Column
+
+`cim_column` is written by `copcolumnsizer/circuits/column.py` from the
+device tables and the `[column]` table of `design/sizes.toml`. It has no
+layout yet, so signoff judges its rows on the schematic. Its ports are listed
+in the following table, in the order of the netlist.
+
+| Port | Direction | Function |
+|---|---|---|
+| X[15:0] | input | input vector, one bit a row |
+| PULSE | input | read pulse, width T_pulse |
+| WWL[15:0] | input | write wordlines |
+| DIN, WE | input | write data and write enable |
+| PRE_N | input | precharge, active low |
+| SAMPLE, SAMPLE_N | input | sampling switch control |
+| VOUT | output | sampled column output |
+| DOUT | output | sensed RBL |
+| VDD, VSS | supply | 1.2 V and ground |
+
+Its benches are listed in the following table.
+
+| Bench | Kind | Prints | Method |
+|---|---|---|---|
+| column_inl | deck with post | inl_lsb, lsb_mv, rbl_least_mv, energy_pj | 33 evaluations in one run (alterparam and reset): every code with its zero products as X = 0 and as X = 1 on weight 0, against VOUT(0) with X all 0 |
+| column_snm | command | read_snm_mv, disagreement_pct | the bitcell's two SNM methods on row 0 with all 16 RWL high and rows 1 to 15 holding 1 |
+
+The own row `rbl_headroom` in `signoff/cim.toml` holds the least RBL voltage
+during the pulse at code 16 to 600 mV. The study in
+`study/column_zero_products/` reports both zero kinds side by side at tt, ss
+and ff.
