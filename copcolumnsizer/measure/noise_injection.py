@@ -33,6 +33,17 @@ def _joined(text):
     return lines
 
 
+def _span(lines, cell):
+    """Indexes of the .subckt and .ends lines of one subcircuit, which must be defined once."""
+    start = [index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)]
+    if len(start) != 1:
+        raise InjectionError(f"the netlist defines subcircuit {cell} {len(start)} times, not once")
+    end = next((index for index in range(start[0] + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)), None)
+    if end is None:
+        raise InjectionError(f"subcircuit {cell} has no .ends")
+    return start[0], end
+
+
 def _device(line):
     """(name, nets, model) of a MOS instance line, or None for any other line."""
     words = line.split()
@@ -55,15 +66,10 @@ def inject(text, cell="cim_bitcell"):
     QB + V(vnoise_q); vnoise_qb does the same for the inverter that drives QB. Both are 0 V until altered.
     """
     lines = _joined(text)
-    start = [index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)]
-    if len(start) != 1:
-        raise InjectionError(f"the netlist defines subcircuit {cell} {len(start)} times, not once")
-    end = next((index for index in range(start[0] + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)), None)
-    if end is None:
-        raise InjectionError(f"subcircuit {cell} has no .ends")
+    start, end = _span(lines, cell)
 
     latch = {}
-    for index in range(start[0] + 1, end):
+    for index in range(start + 1, end):
         device = _device(lines[index])
         if device is None:
             continue
@@ -98,23 +104,14 @@ def inject(text, cell="cim_bitcell"):
 def inject_instance(text, parent, instance, cell="cim_bitcell", copy="cim_bitcell_noisy"):
     """The netlist with one instance of cell inside parent moved to an injected copy of cell, the rest untouched."""
     lines = _joined(text)
-    start = [index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(cell)}(\s|$)", line, re.I)]
-    if len(start) != 1:
-        raise InjectionError(f"the netlist defines subcircuit {cell} {len(start)} times, not once")
-    end = next((index for index in range(start[0] + 1, len(lines)) if re.match(r"\s*\.ends\b", lines[index], re.I)), None)
-    if end is None:
-        raise InjectionError(f"subcircuit {cell} has no .ends")
-    body = "\n".join(lines[start[0]:end + 1])
+    start, end = _span(lines, cell)
+    body = "\n".join(lines[start:end + 1])
     noisy = inject(body, cell)
     noisy = re.sub(rf"^(\s*\.subckt\s+){re.escape(cell)}\b", rf"\g<1>{copy}", noisy, count=1, flags=re.I)
 
-    owner = [index for index, line in enumerate(lines) if re.match(rf"\s*\.subckt\s+{re.escape(parent)}(\s|$)", line, re.I)]
-    if len(owner) != 1:
-        raise InjectionError(f"the netlist defines subcircuit {parent} {len(owner)} times, not once")
+    owner, finish = _span(lines, parent)
     found = []
-    for index in range(owner[0] + 1, len(lines)):
-        if re.match(r"\s*\.ends\b", lines[index], re.I):
-            break
+    for index in range(owner + 1, finish):
         words = lines[index].split()
         if words and words[0].lower() == instance.lower():
             found.append(index)
