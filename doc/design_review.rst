@@ -310,6 +310,13 @@ figures given in both orders for both senses of row, and tests/test_sizer.py
 holds each sizing constraint just within and just past its limit, picks the
 best trial from trials given in both orders, repeats a seeded run, and ends a
 search in which no design meets the hold SNM row with that row named.
+tests/test_column_inl.py holds the INL post script to a straight line, to one
+code 1.01 and 0.99 LSB off, to the worse of the two zero kinds given in both
+orders, and to a missing code, a garbled line and a D(16) of zero or below. It
+also runs every column_inl vector as its own deck and gets the deck's INL
+within 0.01 LSB, and compares the energy with the hand calculation of section
+5. tests/test_column.py checks the column's ports, its 16 repeated rows, the
+periphery sizes and the [column] table.
 
 4 Bitcell benches
 =================
@@ -446,6 +453,13 @@ The zero products made as X=1 keep the INL above the 0.5 LSB budget of
 architecture section 1.4 at six of the ten pairs, although within the 1 LSB
 row. That trade between C_S, the pulse and the switch belongs to the column
 sizer.
+
+The energy at tt 27 C (0.294 pJ) was compared with a hand calculation in
+tests/test_column_inl.py. The 16 stacks take 16 x 35.2 uA x 120 ps from RBL and
+C_S, which the precharge puts back for 81 fJ. Each RWL driver charges its RWL
+(3.4 fF) and its NAND output (6.3 fF) once an evaluation, from the kit's oxide,
+overlap and junction parameters, for 223 fJ over 16 rows. The sum, 304 fJ, lies
+within 4% of the simulation, so the RWL drivers, not C_S, set the energy.
 
 One column_inl run at tt 27 C took 35.1 CPU-s for its 33 evaluations, of which
 0.6 CPU-s went to loading the models and the first operating point, so one

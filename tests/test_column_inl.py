@@ -106,30 +106,38 @@ def test_deck_has_every_vector_once():
 # Against a second simulation
 # ------------------------------------------------------------------------------
 
-def test_inl_against_one_run_a_vector(tmp_path):
-    # The deck changes its vectors by alterparam and reset; here each vector is its own deck with fixed
-    # parameters, run by the project's batch runner, and both give the same INL.
+@pytest.fixture(scope="module")
+def tt_run(tmp_path_factory):
+    """The column_inl deck on the column schematic at tt 27 C: (netlist, corner, table, log)."""
     from conftest import ROOT
     from copcolumnsizer import kit, simulate, sizes, spec
     from copcolumnsizer.circuits import column
 
+    folder = tmp_path_factory.mktemp("column_inl")
     rules = kit.rules()
     path = ROOT / "design" / "sizes.toml"
     table = sizes.load_column(path)
-    netlist = column.write(sizes.load(path, rules), table, rules, tmp_path / "cim_column.spice")
+    netlist = column.write(sizes.load(path, rules), table, rules, folder / "cim_column.spice")
     corner = spec.load(ROOT / spec.LIMITS).corner("tt", 27)
-    deck = column_bench.inl_deck(table)
-    together = column_bench.figures(simulate.run(simulate.deck(deck, corner), tmp_path / "together",
-                                                 {"cells.spice": netlist}).log, corner.vdd)
+    log = simulate.run(simulate.deck(column_bench.inl_deck(table), corner), folder / "together", {"cells.spice": netlist}).log
+    return netlist, corner, table, log
 
-    body, control = deck.split(".control\n")
+
+def test_inl_against_one_run_a_vector(tt_run, tmp_path):
+    # The deck changes its vectors by alterparam and reset; here each vector is its own deck with fixed
+    # parameters, run by the project's batch runner, and both give the same INL.
+    from copcolumnsizer import simulate
+
+    netlist, corner, table, log = tt_run
+    together = column_bench.figures(log, corner.vdd)
+    body, control = column_bench.inl_deck(table).split(".control\n")
     blocks = re.split(r"(?m)^\* ", control)[1:]
     jobs = []
     for block in blocks:
         lines = block.split("\n")
         parameters = [line.split()[1] for line in lines if line.startswith("alterparam")]
         measures = [line for line in lines if line.startswith(("tran", "meas", "echo"))]
-        text = body.replace(".param x0=0", "* fixed below\n.param x0=0") + "".join(f".param {item}\n" for item in parameters)
+        text = body + "".join(f".param {item}\n" for item in parameters)
         jobs.append((lines[0].replace(" ", "_"), simulate.deck(text + ".control\n" + "\n".join(measures) + "\n.endc\n", corner),
                      {"cells.spice": netlist}))
     runs = simulate.batch(jobs, tmp_path / "apart")
@@ -139,3 +147,42 @@ def test_inl_against_one_run_a_vector(tmp_path):
     assert apart["lsb_mv"] == pytest.approx(together["lsb_mv"], rel=1e-3)
     assert apart["inl_lsb"] == pytest.approx(together["inl_lsb"], abs=0.01)
     assert apart["inl_x1_lsb"] == pytest.approx(together["inl_x1_lsb"], abs=0.01)
+
+
+# Hand values from the kit's PSP parameters: oxide 2.24 nm (NMOS) and 1.97 nm (PMOS), overlap length
+# 29.4 nm, bottom junction 0.98 fF/um2 and side wall 0.025 fF/um at zero bias, default drain area
+# w x 0.34 um and perimeter 2 (w + 0.34 um). Overlaps switch both ways, so they count twice.
+COX_N, COX_P = 3.9 * 8.854e-3 / 2.24e-3, 3.9 * 8.854e-3 / 1.97e-3
+OVERLAP = COX_N * 0.0294
+BOTTOM, SIDE = 0.98, 0.025
+
+
+def drain_ff(width):
+    return BOTTOM * width * 0.34 + SIDE * 2 * (width + 0.34)
+
+
+def test_energy_against_a_hand_calculation(tt_run, tmp_path):
+    from copcolumnsizer import benches, kit, simulate, sizes
+    from conftest import ROOT
+
+    netlist, corner, table, log = tt_run
+    energy = column_bench.figures(log, corner.vdd)["energy_pj"]
+
+    # charge that the 16 stacks take from RBL and C_S during the pulse, put back by the precharge
+    rules = kit.rules()
+    cell = ROOT / "design" / "sizes.toml"
+    read = simulate.run(simulate.deck(benches.DECKS["bitcell_read"].read_text(), corner), tmp_path / "read",
+                        {"cells.spice": netlist}).values["read_ua"] * 1e-6
+    recharge = 16 * read * table["t_pulse_ps"] * 1e-12 * corner.vdd
+
+    # each RWL driver charges RWL and its own NAND output once an evaluation
+    n_inv, p_inv = table["driver_inv_n_w"], table["driver_inv_p_w"]
+    n_nand, p_nand = table["driver_nand_n_w"], table["driver_nand_p_w"]
+    ra = sizes.load(cell, rules)["RA"]
+    rwl = drain_ff(n_inv) + drain_ff(p_inv) + 2 * OVERLAP * (n_inv + p_inv) + COX_N * ra.w * ra.l
+    rwl_n = drain_ff(n_nand) + 2 * drain_ff(p_nand) + 2 * OVERLAP * (n_nand + 2 * p_nand) \
+        + table["driver_l"] * (COX_N * n_inv + COX_P * p_inv)
+    drivers = 16 * (rwl + rwl_n) * 1e-15 * corner.vdd ** 2
+
+    hand_pj = 1e12 * (recharge + drivers)
+    assert energy == pytest.approx(hand_pj, rel=0.3)
