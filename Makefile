@@ -11,13 +11,13 @@ PYTHON  := $(VENV)/bin/python
 SIZES   := design/sizes.toml
 NETLIST := build/netlist/cim_bitcell.spice
 COLUMN  := build/netlist/cim_column.spice
-INL     := build/benches/column_inl.sp
+DECKS   := build/benches/column_inl.sp build/benches/column_mc.sp build/benches/column_rows.sp
 GDS     := build/gds/cim_bitcell.gds
 SOURCES := $(wildcard copcolumnsizer/*.py copcolumnsizer/circuits/*.py)
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: venv size netlist layout views signoff test clean
+.PHONY: venv size mc500 netlist layout views signoff test clean
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -40,11 +40,15 @@ $(VENV)/installed: pyproject.toml
 size: $(VENV)/installed
 	$(PYTHON) -m copcolumnsizer size-cell
 
+# Outside CI: column_mc and one read stack, 500 samples (seeds 1 to 500) at tt and ss, 27 C; writes doc/mismatch.rst.
+mc500: $(VENV)/installed
+	$(PYTHON) -m copcolumnsizer mismatch --samples 500 --temp 27 --corner tt --corner ss
+
 # ------------------------------------------------------------------------------
 # Views
 # ------------------------------------------------------------------------------
 
-netlist: $(NETLIST) $(COLUMN) $(INL)
+netlist: $(NETLIST) $(COLUMN) $(DECKS)
 
 $(NETLIST): $(SIZES) $(SOURCES) $(VENV)/installed
 	$(PYTHON) -m copcolumnsizer netlist --sizes $(SIZES) --output $@
@@ -52,8 +56,8 @@ $(NETLIST): $(SIZES) $(SOURCES) $(VENV)/installed
 $(COLUMN): $(SIZES) $(SOURCES) $(VENV)/installed
 	$(PYTHON) -m copcolumnsizer netlist --cell cim_column --sizes $(SIZES) --output $@
 
-$(INL): $(SIZES) $(SOURCES) $(VENV)/installed
-	$(PYTHON) -m copcolumnsizer deck column_inl --sizes $(SIZES) --output $@
+build/benches/%.sp: $(SIZES) $(SOURCES) $(VENV)/installed
+	$(PYTHON) -m copcolumnsizer deck $* --sizes $(SIZES) --output $@
 
 layout: $(GDS)
 

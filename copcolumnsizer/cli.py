@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import benches, column_bench, floorplan, kit, simulate, sizes, spec
+from . import benches, column_bench, floorplan, kit, mismatch, simulate, sizes, spec
 from .measure import butterfly, noise_injection
 
 
@@ -18,24 +18,31 @@ def _netlist(arguments):
     rules = kit.rules(arguments.kit)
     devices = sizes.load(arguments.sizes, rules)
     if arguments.cell == "cim_column":
-        path = column.write(devices, sizes.load_column(arguments.sizes), rules, arguments.output or "build/netlist/cim_column.spice")
+        path = column.write(devices, sizes.load_column(arguments.sizes), rules, arguments.output or "build/netlist/cim_column.spice",
+                            sizes.load_rows(arguments.sizes, devices))
     else:
         path = bitcell.write(devices, rules, arguments.output or "build/netlist/cim_bitcell.spice")
     print(f"{arguments.cell} netlist -> {path}")
 
 
+DECKS = {"column_inl": column_bench.inl_deck, "column_mc": column_bench.mc_deck, "column_rows": column_bench.rows_deck}
+
+
 def _deck(arguments):
-    path = Path(arguments.output)
+    path = Path(arguments.output or f"build/benches/{arguments.bench}.sp")
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(column_bench.inl_deck(sizes.load_column(arguments.sizes)))
-    print(f"column_inl deck -> {path}")
+    path.write_text(DECKS[arguments.bench](sizes.load_column(arguments.sizes)))
+    print(f"{arguments.bench} deck -> {path}")
 
 
 def _post(arguments):
     folder, vdd = os.environ.get("SIGNOFF_DIR"), os.environ.get("SIGNOFF_VDD")
     if not folder or not vdd:
         raise column_bench.InlError("not run by signoff: SIGNOFF_DIR or SIGNOFF_VDD unset")
-    print(benches.report(column_bench.post(folder, float(vdd))))
+    if arguments.bench == "column_rows":
+        print(benches.report(column_bench.rows_post(folder)))
+    else:
+        print(benches.report(column_bench.post(folder, float(vdd))))
 
 
 def _floorplan(arguments):
@@ -65,16 +72,23 @@ def _simulate(arguments):
         rules = kit.rules(arguments.kit)
         devices = sizes.load(arguments.sizes, rules)
         if arguments.bench.startswith("column"):
-            netlist = column.write(devices, sizes.load_column(arguments.sizes), rules, folder / "schematic.spice")
+            netlist = column.write(devices, sizes.load_column(arguments.sizes), rules, folder / "schematic.spice",
+                                   sizes.load_rows(arguments.sizes, devices))
         else:
             netlist = bitcell.write(devices, rules, folder / "schematic.spice")
 
     if arguments.bench in benches.DECKS:
         text = simulate.deck(benches.DECKS[arguments.bench].read_text(), corner, "cells.spice")
         figures = simulate.run(text, folder, {"cells.spice": netlist}).values
-    elif arguments.bench == "column_inl":
-        text = simulate.deck(column_bench.inl_deck(sizes.load_column(arguments.sizes)), corner, "cells.spice")
-        figures = column_bench.figures(simulate.run(text, folder, {"cells.spice": netlist}).log, corner.vdd)
+    elif arguments.bench in DECKS:
+        text = simulate.deck(DECKS[arguments.bench](sizes.load_column(arguments.sizes)), corner, "cells.spice", arguments.seed)
+        run = simulate.run(text, folder, {"cells.spice": netlist})
+        if arguments.bench == "column_inl":
+            figures = column_bench.figures(run.log, corner.vdd)
+        elif arguments.bench == "column_rows":
+            figures = column_bench.rows_post(folder)
+        else:
+            figures = run.values
     else:
         (folder / "header.spice").write_text(simulate.header(corner))
         context = benches.Context(folder, folder / "header.spice", netlist, corner.vdd)
@@ -99,6 +113,37 @@ def _size_cell(arguments):
     print(f"chosen: {final.area_um2:.3f} um2 -> {arguments.sizes}, report {arguments.report}")
 
 
+def _mismatch(arguments):
+    from .circuits import column
+
+    limits = spec.load(arguments.limits)
+    rules = kit.rules(arguments.kit)
+    devices = sizes.load(arguments.sizes, rules)
+    table = sizes.load_column(arguments.sizes)
+    work = Path(arguments.work)
+    work.mkdir(parents=True, exist_ok=True)
+    netlist = column.write(devices, table, rules, work / "cim_column.spice", sizes.load_rows(arguments.sizes, devices))
+    if not arguments.corner:
+        raise mismatch.MismatchError("name at least one --corner")
+    corners = []
+    for name in arguments.corner:
+        corner = limits.corner(name, arguments.temp)
+        corners.append(mismatch.run_corner(table, netlist, corner, arguments.samples, work, arguments.workers))
+        step, sigma, ratio = corners[-1].column()
+        print(f"{name} {corner.temp:g} C: {arguments.samples} samples, mean step {step:.3f} mV, sigma out8 {sigma:.3f} mV, "
+              f"ratio {ratio:.2f}")
+    command = (f"copcolumnsizer mismatch --samples {arguments.samples} --temp {arguments.temp:g} "
+               + " ".join(f"--corner {name}" for name in arguments.corner))
+    text, failed = mismatch.report(corners, arguments.samples, command)
+    Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.report).write_text(text)
+    print(f"report -> {arguments.report}")
+    if failed:
+        print(f"copcolumnsizer mismatch: the per-stack estimate misses the column's sigma at {', '.join(failed)}",
+              file=sys.stderr)
+        return 1
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="copcolumnsizer")
     parser.add_argument("--kit", default=kit.KIT)
@@ -110,14 +155,14 @@ def main(argv=None):
     netlist.add_argument("--output")
     netlist.set_defaults(run=_netlist)
 
-    deck = commands.add_parser("deck", help="write the column_inl deck for the [column] table's pulse")
-    deck.add_argument("bench", choices=("column_inl",))
+    deck = commands.add_parser("deck", help="write a column deck for the [column] table's pulse")
+    deck.add_argument("bench", choices=sorted(DECKS))
     deck.add_argument("--sizes", default="design/sizes.toml")
-    deck.add_argument("--output", default="build/benches/column_inl.sp")
+    deck.add_argument("--output")
     deck.set_defaults(run=_deck)
 
     post = commands.add_parser("post", help="the post script of a deck bench, run by signoff")
-    post.add_argument("bench", choices=("column_inl",))
+    post.add_argument("bench", choices=("column_inl", "column_rows"))
     post.set_defaults(run=_post)
 
     plan = commands.add_parser("floorplan", help="print the bitcell outline")
@@ -129,7 +174,8 @@ def main(argv=None):
     bench.set_defaults(run=_bench)
 
     run = commands.add_parser("simulate", help="run a bench on the schematic netlist, outside signoff")
-    run.add_argument("bench", choices=sorted({*benches.COMMANDS, *benches.DECKS, "column_inl"}))
+    run.add_argument("bench", choices=sorted({*benches.COMMANDS, *benches.DECKS, *DECKS}))
+    run.add_argument("--seed", type=int, help="one mismatch sample with this seed")
     run.add_argument("--corner", default="tt")
     run.add_argument("--temp", type=float)
     run.add_argument("--sizes", default="design/sizes.toml")
@@ -148,12 +194,23 @@ def main(argv=None):
     size.add_argument("--no-compare", action="store_true", help="skip the random search run beside TPE")
     size.set_defaults(run=_size_cell)
 
+    mc = commands.add_parser("mismatch", help="Monte Carlo of column_mc and one read stack, outside CI (make mc500)")
+    mc.add_argument("--samples", type=int, default=500)
+    mc.add_argument("--corner", action="append", help="a corner of the limits file; give it once for each")
+    mc.add_argument("--temp", type=float, default=27)
+    mc.add_argument("--sizes", default="design/sizes.toml")
+    mc.add_argument("--limits", default=spec.LIMITS)
+    mc.add_argument("--report", default="doc/mismatch.rst")
+    mc.add_argument("--work", default="build/mismatch")
+    mc.add_argument("--workers", type=int, help="ngspice runs at once; at most the cores this process may use")
+    mc.set_defaults(run=_mismatch)
+
     arguments = parser.parse_args(argv)
     try:
         code = arguments.run(arguments)
     except (kit.KitError, sizes.SizesError, floorplan.FloorplanError, spec.SpecError, simulate.SimulationError,
             butterfly.ButterflyError, noise_injection.InjectionError, benches.BenchError,
-            column_bench.InlError) as problem:
+            column_bench.InlError, mismatch.MismatchError) as problem:
         print(f"copcolumnsizer: {problem}", file=sys.stderr)
         return 2
     return code or 0

@@ -1,5 +1,5 @@
 # ==============================================================================
-# column_bench.py : column_inl deck and its post script
+# column_bench.py : column decks and their post scripts
 # ==============================================================================
 
 import re
@@ -25,8 +25,11 @@ class Vector:
 
     @property
     def inputs(self):
+        """X and weights; 'one' puts X high on row code alone."""
         if self.kind == "x0":
             return [int(row < self.code) for row in range(ROWS)], [1] * ROWS
+        if self.kind == "one":
+            return [int(row == self.code) for row in range(ROWS)], [1] * ROWS
         return [1] * ROWS, [int(row < self.code) for row in range(ROWS)]
 
 
@@ -42,11 +45,11 @@ def times(t_pulse_ps):
     return {"rise": rise, "fall": fall, "sample": sample, "vout": sample + 60, "recharge": sample + 100}
 
 
-def inl_deck(column):
-    """The column_inl deck for the [column] table's pulse width."""
+def _circuit(column, title):
+    """Title, column, weights, inputs and phases of a column deck, up to its .control section."""
     edge = times(column["t_pulse_ps"])
     ports = " ".join(f"x{row}" for row in reversed(range(ROWS))) + " pulse " + " ".join(["0"] * ROWS)
-    lines = [TITLE, f"* written by copcolumnsizer.column_bench for a {column['t_pulse_ps']:g} ps pulse", "",
+    lines = [title, f"* written by copcolumnsizer.column_bench for a {column['t_pulse_ps']:g} ps pulse", "",
              ".param " + " ".join(f"x{row}=0" for row in range(ROWS)),
              ".param " + " ".join(f"w{row}=1" for row in range(ROWS)), "",
              "* WWL, DIN and WE low, so the write driver holds both bitlines at VDD",
@@ -54,29 +57,69 @@ def inl_deck(column):
     lines += [f".ic v(xdut.xrow_{row}.q)={{w{row} * vdd}} v(xdut.xrow_{row}.qb)={{(1 - w{row}) * vdd}}" for row in range(ROWS)]
     lines += ["", "* supply and inputs", "vvdd vdd 0 {vdd}"]
     lines += [f"vx{row} x{row} 0 {{x{row} * vdd}}" for row in range(ROWS)]
-    r, f, s, c = (f"{edge[key]}p" for key in ("rise", "fall", "sample", "recharge"))
+    c = f"{edge['recharge']}p"
     lines += ["", "* precharge off, pulse, settle, SAMPLE falls; precharge and SAMPLE return for the energy run",
               f"vpre pre_n 0 pwl(0 0 20p 0 30p {{vdd}} {c} {{vdd}} {edge['recharge'] + 10}p 0)",
               f"vpulse pulse 0 pwl(0 0 {edge['rise'] - 5}p 0 {edge['rise'] + 5}p {{vdd}} {edge['fall'] - 5}p {{vdd}} {edge['fall'] + 5}p 0)",
               f"vsample sample 0 pwl(0 {{vdd}} {edge['sample'] - 10}p {{vdd}} {edge['sample'] + 10}p 0 {c} 0 {edge['recharge'] + 10}p {{vdd}})",
               f"vsample_n sample_n 0 pwl(0 0 {edge['sample'] - 10}p 0 {edge['sample'] + 10}p {{vdd}} {c} {{vdd}} {edge['recharge'] + 10}p 0)",
-              "", ".control"]
+              ""]
+    return lines, edge
 
+
+def _evaluation(vector, edge, stop=None):
+    """Control lines that set one vector, reset and simulate it, and measure VOUT and the least RBL."""
+    x, w = vector.inputs
+    # alterparam takes one parameter a line
+    lines = [f"* {vector.kind} {vector.code}"]
+    lines += [f"alterparam x{row}={x[row]}" for row in range(ROWS)]
+    lines += [f"alterparam w{row}={w[row]}" for row in range(ROWS)]
+    lines += ["reset", f"tran {STEP_PS}p {stop or edge['vout'] + 10}p",
+              f"meas tran vout find v(vout) at={edge['vout']}p",
+              f"meas tran rbl_min min v(xdut.rbl) from={edge['rise']}p to={edge['sample']}p"]
+    return lines
+
+
+def inl_deck(column):
+    """The column_inl deck for the [column] table's pulse width."""
+    lines, edge = _circuit(column, TITLE)
+    lines.append(".control")
     for vector in VECTORS:
-        x, w = vector.inputs
         energy = vector == Vector("x0", ROWS)
-        stop = edge["recharge"] + RECHARGE_PS if energy else edge["vout"] + 10
-        # alterparam takes one parameter a line
-        lines += [f"* {vector.kind} {vector.code}"]
-        lines += [f"alterparam x{row}={x[row]}" for row in range(ROWS)]
-        lines += [f"alterparam w{row}={w[row]}" for row in range(ROWS)]
-        lines += ["reset", f"tran {STEP_PS}p {stop}p",
-                  f"meas tran vout find v(vout) at={edge['vout']}p",
-                  f"meas tran rbl_min min v(xdut.rbl) from={r} to={s}",
-                  f'echo "column_inl vector {vector.kind} {vector.code} vout $&vout rbl_min $&rbl_min"']
+        stop = edge["recharge"] + RECHARGE_PS if energy else None
+        lines += _evaluation(vector, edge, stop)
+        lines.append(f'echo "column_inl vector {vector.kind} {vector.code} vout $&vout rbl_min $&rbl_min"')
         if energy:
-            lines += ["meas tran supply_charge integ i(vvdd) from=0 to={0}p".format(stop),
-                      'echo "column_inl energy_j $&supply_charge"']
+            lines += [f"meas tran supply_charge integ i(vvdd) from=0 to={stop}p", 'echo "column_inl energy_j $&supply_charge"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+MC_TITLE = "* column_mc : one mismatch sample, VOUT at codes 0, 8 and 9"
+ROWS_TITLE = "* column_rows : each row alone against X all 0"
+ROW_VECTORS = [Vector("x0", 0)] + [Vector("one", row) for row in range(ROWS)]
+
+
+def mc_deck(column):
+    """The column_mc deck: out8_mv = VOUT(0) - VOUT(8) and step8_mv = VOUT(8) - VOUT(9) of one sample."""
+    lines, edge = _circuit(column, MC_TITLE)
+    # results live in the const plot, which every later tran plot can read
+    lines += [".control", "let vout_0 = 0", "let vout_8 = 0", "let vout_9 = 0"]
+    for code in (0, 8, 9):
+        lines += _evaluation(Vector("x0", code), edge)
+        lines.append(f"let vout_{code} = vout")
+    lines += ["let out8_mv = 1000 * (vout_0 - vout_8)", "let step8_mv = 1000 * (vout_8 - vout_9)",
+              "print out8_mv step8_mv", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def rows_deck(column):
+    """The column_rows deck: X all 0, then each row alone with X high on it."""
+    lines, edge = _circuit(column, ROWS_TITLE)
+    lines.append(".control")
+    for vector in ROW_VECTORS:
+        lines += _evaluation(vector, edge)
+        lines.append(f'echo "column_rows vector {vector.kind} {vector.code} vout $&vout"')
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -158,3 +201,48 @@ def post(folder, vdd):
     except OSError as problem:
         raise InlError(f"cannot read {path}: {problem.strerror}") from None
     return figures(log, vdd)
+
+
+# ------------------------------------------------------------------------------
+# Row spread
+# ------------------------------------------------------------------------------
+
+_ROW = re.compile(r"^column_rows vector (x0|one) (\d+) vout (\S+)\s*$")
+
+
+def row_steps(log):
+    """Step of each row alone, VOUT(X all 0) - VOUT(row), in V."""
+    vout = {}
+    for line in log.split("\n"):
+        line = line.strip()
+        if not line.startswith("column_rows"):
+            continue
+        match = _ROW.match(line)
+        if not match:
+            raise InlError(f"cannot read the line {line!r}")
+        vout[Vector(match[1], int(match[2]))] = _number(match[3], line)
+    missing = [f"{vector.kind} {vector.code}" for vector in ROW_VECTORS if vector not in vout]
+    if missing:
+        raise InlError(f"the log has no evaluation of {', '.join(missing)}")
+    return [vout[Vector("x0", 0)] - vout[Vector("one", row)] for row in range(ROWS)]
+
+
+def spread(steps):
+    """Largest |step - mean| over the rows, in percent of the mean step."""
+    if len(steps) != ROWS:
+        raise InlError(f"{len(steps)} row steps, not {ROWS}")
+    mean = sum(steps) / len(steps)
+    if mean <= 0:
+        raise InlError(f"the mean row step is {1000 * mean:.3f} mV, so there is no step to compare with")
+    return 100 * max(abs(step - mean) for step in steps) / mean
+
+
+def rows_post(folder):
+    path = Path(folder) / "run.log"
+    try:
+        log = path.read_text()
+    except OSError as problem:
+        raise InlError(f"cannot read {path}: {problem.strerror}") from None
+    steps = row_steps(log)
+    worst = max(range(ROWS), key=lambda row: abs(steps[row] - sum(steps) / ROWS))
+    return {"spread_pct": spread(steps), "worst_row": worst, "mean_step_mv": 1000 * sum(steps) / ROWS}

@@ -39,7 +39,7 @@ def parse(text, rules=None):
     except tomllib.TOMLDecodeError as problem:
         raise SizesError(f"sizes file is not valid TOML: {problem}") from None
 
-    unknown = sorted(set(table) - set(DEVICES) - {COLUMN})
+    unknown = sorted(set(table) - set(DEVICES) - {COLUMN, ROWS})
     if unknown:
         raise SizesError(f"unknown device {', '.join(unknown)}; expected {', '.join(DEVICES)}")
     sizes = {}
@@ -119,6 +119,43 @@ def parse_column(text):
     return column
 
 
+ROWS = "rows"
+
+
+def parse_rows(text, devices, rows=16):
+    """Per-row device sizes, [rows.N.DEVICE] tables, as a map of row to the sizes of that row's cell."""
+    try:
+        table = tomllib.loads(text).get(ROWS, {})
+    except tomllib.TOMLDecodeError as problem:
+        raise SizesError(f"sizes file is not valid TOML: {problem}") from None
+    if not isinstance(table, dict):
+        raise SizesError("[rows] must hold tables [rows.N.DEVICE]")
+    result = {}
+    for key, entries in table.items():
+        if not key.isdigit() or not 0 <= int(key) < rows:
+            raise SizesError(f"row {key!r} is not a row of the column (0 to {rows - 1})")
+        if not isinstance(entries, dict) or not entries:
+            raise SizesError(f"row {key} names no device")
+        cell = dict(devices)
+        for device, entry in entries.items():
+            if device not in DEVICES:
+                raise SizesError(f"row {key}: unknown device {device}")
+            if not isinstance(entry, dict) or sorted(entry) != ["l", "w"]:
+                raise SizesError(f"row {key}: device {device} needs exactly w and l in um")
+            cell[device] = Size(_number(f"rows.{key}.{device}", "w", entry["w"]), _number(f"rows.{key}.{device}", "l", entry["l"]))
+        result[int(key)] = cell
+    return result
+
+
+def load_rows(path, devices):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as problem:
+        raise SizesError(f"cannot read sizes file {path}: {problem.strerror}") from None
+    return parse_rows(text, devices)
+
+
 def load_column(path):
     path = Path(path)
     try:
@@ -134,6 +171,7 @@ def column_text(path):
         text = Path(path).read_text()
     except OSError:
         return ""
+    # the column's table and any per-row tables after it
     start = text.find(f"[{COLUMN}]")
     return text[start:].rstrip("\n") + "\n" if start >= 0 else ""
 

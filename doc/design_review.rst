@@ -161,10 +161,13 @@ signoff does not judge.
        for its layout.
    * - R2
      - The faults half_width_pulldown (listed miss) and
-       half_width_pulldown_rows
-     - Open. Both faults come with the column and are listed as
-       unbuilt:fault:half_width_pulldown and
-       unbuilt:fault:half_width_pulldown_rows.
+       half_width_pulldown_rows, both on the patch that sets RD of row 5 to
+       0.15 um in design/sizes.toml; tests/test_column_rows.py (the patched
+       copy's schematic netlist holds W = 0.15 um in row 5 alone)
+     - Fixed on the schematic. half_width_pulldown_rows is caught on
+       row_step_spread at 36.1% to 39.3%. half_width_pulldown stays a listed
+       miss at 0.650 LSB (section 6). The check on the extracted netlist
+       waits for the column layout.
    * - R3
      - bitcell_write at every corner, 27 and 85 C, on the extracted cell;
        tests/test_bitcell_benches.py (each side lower in turn, a cell with no

@@ -50,7 +50,7 @@ sources are committed.
 |---|---|---|---|
 | size | `python -m copcolumnsizer size-cell` (`make size`) | `signoff/cim.limits.toml` | `design/sizes.toml`, `build/sizing/report.md` |
 | netlist | `python -m copcolumnsizer netlist [--cell cim_column]` | `design/sizes.toml` | `build/netlist/cim_bitcell.spice`, `build/netlist/cim_column.spice` |
-| column_inl deck | `python -m copcolumnsizer deck column_inl` | `design/sizes.toml` | `build/benches/column_inl.sp` |
+| column decks | `python -m copcolumnsizer deck column_inl` (also column_mc, column_rows) | `design/sizes.toml` | `build/benches/column_inl.sp`, `column_mc.sp`, `column_rows.sp` |
 | layout | `klayout -zz -r layout/cim_bitcell.py` | `design/sizes.toml` | `build/gds/cim_bitcell.gds` |
 | sign-off | `signoff run signoff/cim.toml` | the built views | `build/signoff/cim/report.json` |
 | bench outside sign-off | `python -m copcolumnsizer simulate BENCH --corner NAME --temp T` | `design/sizes.toml` | `build/simulate/BENCH/` |
@@ -151,6 +151,19 @@ Its benches are listed in the following table.
 |---|---|---|---|
 | column_inl | deck with post | inl_lsb, lsb_mv, rbl_least_mv, energy_pj | 33 evaluations in one run (alterparam and reset): every code with its zero products as X = 0 and as X = 1 on weight 0, against VOUT(0) with X all 0 |
 | column_snm | command | read_snm_mv, disagreement_pct | the bitcell's two SNM methods on row 0 with all 16 RWL high and rows 1 to 15 holding 1 |
+| column_mc | deck | out8_mv, step8_mv | one mismatch sample: out8 = VOUT(0) - VOUT(8), step8 = VOUT(8) - VOUT(9); signoff runs 40 samples at each corner and temperature |
+| column_rows | deck with post | spread_pct | each row alone against X all 0; the largest departure of a row's step from the mean of the 16, in percent of the mean |
+
+A row may get its own device sizes as a table such as `[rows.5.RD]` (w and
+l) in `design/sizes.toml`. That row then gets a bitcell variant of its own.
+The faults half_width_pulldown and half_width_pulldown_rows both put RD of row
+5 at half width this way. The first aims at column_inl, which cannot see it
+(a listed miss in `signoff/pending`), and the second must fail
+row_step_spread.
+
+`make mc500` runs column_mc outside CI with 500 samples at tt and ss, 27 C
+(seeds 1 to 500), together with a per-stack mismatch run, and writes
+`doc/mismatch.rst`. It takes about half an hour on 8 cores.
 
 The own row `rbl_headroom` in `signoff/cim.toml` holds the least RBL voltage
 during the pulse at code 16 to 600 mV. The study in
