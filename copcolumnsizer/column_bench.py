@@ -80,16 +80,19 @@ def _evaluation(vector, edge, stop=None):
     return lines
 
 
-def inl_deck(column):
-    """The column_inl deck for the [column] table's pulse width."""
-    lines, edge = _circuit(column, TITLE)
+def inl_deck(column, vectors=None, title=TITLE, energy=True):
+    """The column_inl deck for the [column] table's pulse width, or a deck of some of its vectors.
+
+    With energy, the code-16 evaluation runs on through the recharge and the supply charge is measured.
+    """
+    lines, edge = _circuit(column, title)
     lines.append(".control")
-    for vector in VECTORS:
-        energy = vector == Vector("x0", ROWS)
-        stop = edge["recharge"] + RECHARGE_PS if energy else None
+    for vector in vectors or VECTORS:
+        recharge = energy and vector == Vector("x0", ROWS)
+        stop = edge["recharge"] + RECHARGE_PS if recharge else None
         lines += _evaluation(vector, edge, stop)
         lines.append(f'echo "column_inl vector {vector.kind} {vector.code} vout $&vout rbl_min $&rbl_min"')
-        if energy:
+        if recharge:
             lines += [f"meas tran supply_charge integ i(vvdd) from=0 to={stop}p", 'echo "column_inl energy_j $&supply_charge"']
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -139,32 +142,36 @@ def _number(text, line):
         raise InlError(f"not a number in {line!r}") from None
 
 
-def read(log):
-    """(vout by vector, least RBL by vector, supply charge) from the ngspice log of the deck."""
+def read(log, vectors=None, energy=True):
+    """(vout by vector, least RBL by vector, supply charge) from the ngspice log of the deck.
+
+    Every vector of vectors (all 33 when None) must be there, and the supply charge too when energy is set.
+    """
     vout, rbl, charge = {}, {}, None
     for line in log.split("\n"):
         line = line.strip()
         if not line.startswith("column_inl"):
             continue
-        match, energy = _VECTOR.match(line), _ENERGY.match(line)
+        match, supply = _VECTOR.match(line), _ENERGY.match(line)
         if match:
             vector = Vector(match[1], int(match[2]))
             vout[vector] = _number(match[3], line)
             rbl[vector] = _number(match[4], line)
-        elif energy:
-            charge = _number(energy[1], line)
+        elif supply:
+            charge = _number(supply[1], line)
         else:
             raise InlError(f"cannot read the line {line!r}")
-    missing = [f"{vector.kind} {vector.code}" for vector in VECTORS if vector not in vout]
+    missing = [f"{vector.kind} {vector.code}" for vector in vectors or VECTORS if vector not in vout]
     if missing:
         raise InlError(f"the log has no evaluation of {', '.join(missing)}")
-    if charge is None:
+    if energy and charge is None:
         raise InlError("the log has no supply charge of the code-16 evaluation")
     return vout, rbl, charge
 
 
 def inl(vout):
-    """Worst |INL| in LSB of each set, and the LSB in V, against one VOUT(0) (X all 0) and D(16)."""
+    """Worst |INL| in LSB of each set over the codes that vout holds, and the LSB in V, against one VOUT(0)
+    (X all 0) and D(16)."""
     reference = vout[Vector("x0", 0)]
     full = reference - vout[Vector("x0", ROWS)]
     if full <= 0:
@@ -175,8 +182,10 @@ def inl(vout):
         errors = []
         for code in range(ROWS + 1):
             vector = Vector(kind, code) if code < ROWS else Vector("x0", ROWS)
-            errors.append(abs((reference - vout[vector]) - code * lsb) / lsb)
-        worst[kind] = max(errors)
+            if vector in vout:
+                errors.append(abs((reference - vout[vector]) - code * lsb) / lsb)
+        if errors:
+            worst[kind] = max(errors)
     return worst, lsb
 
 

@@ -50,6 +50,7 @@ class Limits:
                 raise SpecError(f"a [[spec]] row lacks a name or a figure: {row!r}")
             if not any(key in row for key in ("min", "max")) and not row.get("stretch") and "statistic" not in row:
                 raise SpecError(f"row {row['name']} has no bound")
+        self.goals = table.get("goal", [])
 
     def corner(self, name, temp=None):
         for corner in self.corners:
@@ -63,6 +64,12 @@ class Limits:
             if row["name"] == name:
                 return row
         raise SpecError(f"no row {name!r} in the limits file")
+
+    def goal(self, figure):
+        for goal in self.goals:
+            if isinstance(goal, dict) and goal.get("figure") == figure:
+                return goal
+        raise SpecError(f"no goal {figure!r} in the limits file")
 
     def temperatures(self, row):
         """The temperatures that a row adds to each corner, or the corners' own."""

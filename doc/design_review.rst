@@ -199,8 +199,10 @@ signoff does not judge.
      - The evaluation time and CI wall time of the column schematic (section
        5), and the sizer's trial count against its CPU time in the issue "The
        column sizer"
-     - Schematic measured at 1.06 CPU-s an evaluation. The extracted column
-       and the column sizer are still open.
+     - Schematic measured at 1.06 CPU-s an evaluation and 4.6 CPU-s a
+       column_mc sample (section 6). The whole signoff run with column_mc,
+       column_rows and the two half-width faults took 5 minutes 27 seconds
+       on 8 cores. The extracted column and the column sizer are still open.
    * - C2
      - tests/test_stack_diffusion.py, and column_inl with both kinds of zero
        product
@@ -468,3 +470,106 @@ One column_inl run at tt 27 C took 35.1 CPU-s for its 33 evaluations, of which
 0.6 CPU-s went to loading the models and the first operating point, so one
 schematic evaluation costs 1.06 CPU-s. The 2200 column evaluations of
 architecture section 4 then come to about 39 CPU-minutes on the schematic.
+
+6 Mismatch and row spread
+=========================
+
+column_mc runs one mismatch sample a run, VOUT at codes 0, 8 and 9 with the
+kit's mismatch sections, and signoff gives sample n the seed n. The mean step
+from code 8 to code 9 and the sigma of VOUT(0) - VOUT(8) over 40 samples are
+listed in the following table for each corner and temperature, from
+``signoff run signoff/cim.toml`` on the schematic column of these sizes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Point
+     - Mean step (mV)
+     - Sigma of out8 (mV)
+     - Ratio
+   * - tt, 27 C
+     - 24.635
+     - 2.443
+     - 10.08
+   * - tt, 85 C
+     - 21.104
+     - 2.047
+     - 10.31
+   * - ss, 27 C
+     - 18.903
+     - 2.131
+     - 8.87
+   * - ss, 85 C
+     - 16.218
+     - 1.804
+     - 8.99
+   * - ff, 27 C
+     - 30.743
+     - 2.727
+     - 11.27
+   * - ff, 85 C
+     - 26.229
+     - 2.278
+     - 11.51
+   * - sf, 27 C
+     - 21.387
+     - 2.202
+     - 9.71
+   * - sf, 85 C
+     - 18.422
+     - 1.856
+     - 9.93
+   * - fs, 27 C
+     - 27.682
+     - 2.659
+     - 10.41
+   * - fs, 85 C
+     - 23.608
+     - 2.222
+     - 10.63
+
+The least ratio is 8.87 at ss 27 C, against the goal's 3. The goal
+step8_over_sigma reads the main items of the mc rows, which wait for the
+column layout, so signoff reports it as open and the ratio above was taken
+from the schematic items that it printed. ``make mc500`` repeats tt and ss at
+27 C with 500 samples (doc/mismatch.rst). It gives ratios of 10.74 and 9.40,
+and a per-stack run of one read stack with its RWL driver predicts the sigma of
+out8 within 5% at both corners. The read stack with its driver varies by
+3.1% (tt) and 3.6% (ss) a product, below the 4.2% and 5.6% of the planning
+runs in architecture section 1.4.
+
+column_rows runs each row alone against X all 0. On the schematic the 16 rows
+are one cell, so the spread is 0% at every point. The patch of the faults
+half_width_pulldown and half_width_pulldown_rows gives RD of row 5 a width of
+0.15 um as a per-row table in design/sizes.toml. That row then steps 15.56 mV
+against 25.58 mV for the others at tt 27 C, 0.61 of a unit. signoff catches
+it on row_step_spread/schematic at 36.1% to 39.3% (39.3% at ss 27 C).
+
+One row at 1 - d of a unit moves the end-point INL by at most 15d/(16 - d)
+LSB, 0.375 LSB for d = 0.39, so half_width_pulldown cannot fail the 1 LSB
+column_inl row. signoff does not run it while column_inl fails clean for want
+of the column layout. ``copcolumnsizer simulate column_inl`` on the patched
+sizes gave the figures in the following table, with the clean worst for
+comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Clean
+     - Half-width row 5
+   * - INL, worse of the two zero kinds
+     - 0.572 LSB (sf, 85 C)
+     - 0.650 LSB (ff, 85 C)
+   * - INL, zero products as X=0
+     - 0.272 LSB (ff, 27 C)
+     - 0.325 LSB (ff, 27 C)
+
+The fault stays a listed miss in signoff/pending.
+
+One column_mc sample (three evaluations in one ngspice run) took 4.6 CPU-s
+with 8 runs sharing the 8 cores, and the whole signoff run, with 400
+column_mc samples, 10 column_rows runs and the three faults, took 5 minutes 27
+seconds on 8 cores.

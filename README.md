@@ -163,7 +163,7 @@ row_step_spread.
 
 `make mc500` runs column_mc outside CI with 500 samples at tt and ss, 27 C
 (seeds 1 to 500), together with a per-stack mismatch run, and writes
-`doc/mismatch.rst`. It takes about half an hour on 8 cores.
+`doc/mismatch.rst`. It took 14 minutes on 8 cores.
 
 The own row `rbl_headroom` in `signoff/cim.toml` holds the least RBL voltage
 during the pulse at code 16 to 600 mV. The study in
