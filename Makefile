@@ -36,9 +36,12 @@ $(VENV)/installed: pyproject.toml
 # Sizing
 # ------------------------------------------------------------------------------
 
-# Writes design/sizes.toml and build/sizing/report.md; TPE and random search, seed 1, 150 trials each.
+# The cell sizer writes the bitcell's tables of design/sizes.toml and build/sizing/report.md (TPE and random
+# search, seed 1, 150 trials each), then the column sizer writes its [column] table and build/sizing/column.md
+# (seed 1, 80 trials each).
 size: $(VENV)/installed
 	$(PYTHON) -m copcolumnsizer size-cell
+	$(PYTHON) -m copcolumnsizer size-column
 
 # Outside CI: column_mc and one read stack, 500 samples (seeds 1 to 500) at tt and ss, 27 C; writes doc/mismatch.rst.
 mc500: $(VENV)/installed

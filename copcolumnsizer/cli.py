@@ -113,6 +113,33 @@ def _size_cell(arguments):
     print(f"chosen: {final.area_um2:.3f} um2 -> {arguments.sizes}, report {arguments.report}")
 
 
+def _size_column(arguments):
+    from . import column_sizer
+
+    command = "copcolumnsizer size-column"
+    try:
+        result = column_sizer.size_column(arguments.limits, arguments.sizes, arguments.work, arguments.trials, arguments.seed,
+                                          not arguments.no_compare, arguments.finalists, arguments.mc_samples,
+                                          workers=arguments.workers)
+    except column_sizer.SizerError as problem:
+        print(f"copcolumnsizer size-column: {problem}", file=sys.stderr)
+        return 1
+    rules = kit.rules(arguments.kit)
+    plan = column_sizer.plan_of(sizes.load(arguments.sizes, rules), rules)
+    bounds = column_sizer.limits_of(spec.load(arguments.limits))
+    column_sizer.write_sizes(arguments.sizes, result.chosen.table, command, arguments.trials, arguments.seed)
+    Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
+    Path(arguments.report).write_text(column_sizer.report_text(result, bounds, plan, command))
+    for name, outcomes in result.searches.items():
+        first, runs = column_sizer.first_met(outcomes)
+        found = "no design met every row on the screen" if first is None else f"first design meeting every row on the screen at trial {first}, after {runs} ngspice runs"
+        print(f"{name}: {found}; {sum(o.feasible for o in result.verified[name])} of {len(result.verified[name])} finalists met every row")
+    if result.polished:
+        print(f"compass search: {result.polished[0]} designs, {result.polished[2]:.4f} pJ to {result.polished[3]:.4f} pJ")
+    print(f"chosen: {result.chosen.energy_pj:.4f} pJ, {result.chosen.area_um2:.1f} um2 -> {arguments.sizes}, report {arguments.report}; "
+          f"{result.cpu_s / 60:.1f} CPU-minutes")
+
+
 def _mismatch(arguments):
     from .circuits import column
 
@@ -193,6 +220,19 @@ def main(argv=None):
     size.add_argument("--seed", type=int, default=1)
     size.add_argument("--no-compare", action="store_true", help="skip the random search run beside TPE")
     size.set_defaults(run=_size_cell)
+
+    sizer = commands.add_parser("size-column", help="size the column's periphery and pulse with optuna")
+    sizer.add_argument("--limits", default=spec.LIMITS)
+    sizer.add_argument("--sizes", default="design/sizes.toml", help="read for the bitcell; its [column] table is rewritten")
+    sizer.add_argument("--report", default="build/sizing/column.md")
+    sizer.add_argument("--work", default="build/sizing/column_runs")
+    sizer.add_argument("--trials", type=int, default=80)
+    sizer.add_argument("--seed", type=int, default=1)
+    sizer.add_argument("--finalists", type=int, default=2, help="screened designs of each sampler run at every corner")
+    sizer.add_argument("--mc-samples", type=int, default=20)
+    sizer.add_argument("--workers", type=int)
+    sizer.add_argument("--no-compare", action="store_true", help="skip the random search run beside TPE")
+    sizer.set_defaults(run=_size_column)
 
     mc = commands.add_parser("mismatch", help="Monte Carlo of column_mc and one read stack, outside CI (make mc500)")
     mc.add_argument("--samples", type=int, default=500)

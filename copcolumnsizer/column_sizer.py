@@ -18,9 +18,10 @@ from .circuits import column as column_circuit
 from .column_bench import Vector
 
 SEED = 1
-TRIALS = 60
+TRIALS = 80
 FINALISTS = 2
 MC_SAMPLES = 20
+POLISH_PASSES = 4
 
 # Budgets of architecture section 1.4 and the own row rbl_headroom
 INL_BUDGET_LSB = 0.5
@@ -398,6 +399,52 @@ def finalists(outcomes, count=FINALISTS):
     return sorted(met, key=lambda outcome: outcome.key)[:count]
 
 
+def polish(start, evaluate, space=SPACE, passes=POLISH_PASSES):
+    """Compass search from a screened design: each pass moves every parameter by its stride up and down,
+    tries the moves that helped on their own together, keeps the design of least energy that still meets
+    every constraint, and halves the strides after a pass that finds none. evaluate(parameters, label) screens one point. Returns (the best design, every design tried).
+
+    The samplers cover nine parameters with few trials, so the best of them can stand well above the least
+    energy nearby; this pass finishes what the search began.
+    """
+    strides = {key: max(step, round((high - low) / 8 / step) * step) for key, (low, high, step) in space.items()}
+    current, tried = start, []
+    for number in range(passes):
+        candidates = []
+        for key, (low, high, step) in space.items():
+            for sign in (-1, 1):
+                value = min(high, max(low, current.parameters[key] + sign * strides[key]))
+                if abs(value - current.parameters[key]) > step / 2:
+                    candidates.append(dict(current.parameters, **{key: value}))
+        outcomes = evaluate(candidates, f"polish_{number}")
+        for parameters, outcome in zip(candidates, outcomes):
+            outcome.parameters = parameters
+        tried += outcomes
+
+        # every move that helped on its own, taken together
+        helped = {}
+        for outcome in outcomes:
+            if best([current, outcome], verified=False) is outcome:
+                key = next(key for key in space if outcome.parameters[key] != current.parameters[key])
+                if key not in helped or best([helped[key], outcome], verified=False) is outcome:
+                    helped[key] = outcome
+        if len(helped) > 1:
+            combined = dict(current.parameters, **{key: outcome.parameters[key] for key, outcome in helped.items()})
+            together = evaluate([combined], f"polish_{number}_combined")[0]
+            together.parameters = combined
+            tried.append(together)
+            outcomes = [*outcomes, together]
+        better = best([current, *outcomes], verified=False)
+        if better is not current:
+            current = better
+        elif all(stride <= space[key][2] for key, stride in strides.items()):
+            break
+        else:
+            strides = {key: max(space[key][2], round(stride / 2 / space[key][2]) * space[key][2])
+                       for key, stride in strides.items()}
+    return current, tried
+
+
 @dataclass
 class Result:
     chosen: Outcome
@@ -406,6 +453,7 @@ class Result:
     cpu_s: float
     trials: int
     seed: int
+    polished: tuple = ()
 
 
 def _cpu_s():
@@ -452,17 +500,34 @@ def size_column(limits_path, sizes_path, folder, trials=TRIALS, seed=SEED, compa
         for name in samplers:
             verified[name] = [verifier(outcome, devices, rules, limits, runner, folder / name / f"final_{index}", bounds, samples)
                               for index, outcome in enumerate(finalists(searches[name], count))]
+
+        polished = ()
+        start = best(verified["tpe"])
+        if start is not None:
+            def evaluate_many(points, label):
+                # the screens of one pass run side by side through the shared runner
+                with ThreadPoolExecutor(max_workers=max(1, len(points))) as pool:
+                    jobs = [pool.submit(screener, table_of(parameters, plan, base), devices, rules, limits, runner,
+                                        folder / "polish" / f"{label}_{index:02d}", bounds)
+                            for index, parameters in enumerate(points)]
+                    return [job.result() for job in jobs]
+
+            moved, tried = polish(start, evaluate_many, space)
+            final = None
+            if moved is not start:
+                final = verifier(moved, devices, rules, limits, runner, folder / "polish" / "final", bounds, samples)
+            polished = (len(tried), sum(outcome.runs for outcome in tried), start.energy_pj, moved.energy_pj, final)
     finally:
         runner.close()
 
-    chosen = best(verified["tpe"])
+    chosen = best(verified["tpe"] + ([polished[4]] if polished and polished[4] is not None else []))
     if chosen is None:
         candidates = verified["tpe"] or searches["tpe"]
         nearest = min(candidates, key=lambda outcome: outcome.penalized)
         stage = "on every corner" if verified["tpe"] else "on the screen"
         raise SizerError(f"no design met every column row {stage} in {trials} trials; the nearest "
                          f"({nearest.energy_pj:.4g} pJ) missed: " + "; ".join(nearest.misses()))
-    return Result(chosen, searches, verified, _cpu_s() - started, trials, seed)
+    return Result(chosen, searches, verified, _cpu_s() - started, trials, seed, polished)
 
 
 # ------------------------------------------------------------------------------
@@ -534,4 +599,10 @@ def report_text(result, bounds, plan, command):
                      f"{'-' if screened is None else f'{screened.energy_pj:.4f}'} | "
                      f"{sum(outcome.feasible for outcome in result.verified[name])} of {len(result.verified[name])} | "
                      f"{'-' if verified is None else f'{verified.energy_pj:.4f}'} |")
+    if result.polished:
+        tried, runs, before, after, final = result.polished
+        outcome = "was not needed" if final is None else ("met every row on every corner" if final.feasible
+                                                          else "missed on every corner: " + "; ".join(final.misses()))
+        lines += ["", f"The best TPE finalist was then moved one parameter at a time (compass search on the screen): "
+                  f"{tried} designs, {runs} ngspice runs, {before:.4f} pJ to {after:.4f} pJ. Its check on every corner {outcome}."]
     return "\n".join(lines) + "\n"

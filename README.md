@@ -8,11 +8,11 @@ built yet.
 
 ## 1 Set-up
 
-The two commands below run the main job, which sizes the bitcell from the
-specification, and then build every view and run the tests.
+The two commands below run the main job, which sizes the bitcell and then the
+column from the specification, and then build every view and run the tests.
 
 ```sh
-make size               # design/sizes.toml and build/sizing/report.md from signoff/cim.limits.toml
+make size               # design/sizes.toml, build/sizing/report.md and column.md from signoff/cim.limits.toml
 make test               # netlist and layout from the sizes, pytest, then signoff run signoff/cim.toml
 ```
 
@@ -49,6 +49,7 @@ sources are committed.
 | Step | Command | Input | Output |
 |---|---|---|---|
 | size | `python -m copcolumnsizer size-cell` (`make size`) | `signoff/cim.limits.toml` | `design/sizes.toml`, `build/sizing/report.md` |
+| size | `python -m copcolumnsizer size-column` (`make size`, after size-cell) | `signoff/cim.limits.toml`, the bitcell of `design/sizes.toml` | the `[column]` table of `design/sizes.toml`, `build/sizing/column.md` |
 | netlist | `python -m copcolumnsizer netlist [--cell cim_column]` | `design/sizes.toml` | `build/netlist/cim_bitcell.spice`, `build/netlist/cim_column.spice` |
 | column decks | `python -m copcolumnsizer deck column_inl` (also column_mc, column_rows) | `design/sizes.toml` | `build/benches/column_inl.sp`, `column_mc.sp`, `column_rows.sp` |
 | layout | `klayout -zz -r layout/cim_bitcell.py` | `design/sizes.toml` | `build/gds/cim_bitcell.gds` |
@@ -125,6 +126,19 @@ every row holds. The same search is also run with a random sampler for
 comparison. `doc/sizing.rst` gives the results. A search in which no design
 meets every row ends with exit status 1, the nearest design's misses, and no
 sizes file.
+
+`make size` then runs `python -m copcolumnsizer size-column`, which keeps the
+bitcell and searches the `[column]` table: the MIM capacitance and its share on
+RBL, T_pulse, the sampling switch, the four RWL driver widths and the
+precharge width (TPE, seed 1, 80 trials). Each trial runs a few codes of both
+zero kinds at tt and ff 27 C, fs 27 C, and ss and sf 85 C. The two designs of
+least energy that meet every constraint there run column_inl at every corner
+and temperature, column_mc with 20 samples at tt and ss 27 C and column_rows
+at ss 85 C. The constraints are INL at most 0.5 LSB, the least RBL at least
+600 mV, a row spread within 20%, a step over sigma of at least 3 and a unit
+step of 25 mV within 10% at tt 27 C. The chosen design has the least energy
+an evaluation, then the least column area. It rewrites only the `[column]`
+table, and `doc/sizing.rst` gives the results.
 
 ## 7 Column
 
