@@ -49,6 +49,10 @@ def _column_duts(names):
     # fell back to gmin stepping and put every latch at its metastable point
     lines += [".nodeset " + " ".join(f"v({name}.xrow_{row}.q)={{vdd}} v({name}.xrow_{row}.qb)=0" for row in range(1, 16))
               + f" v({name}.rbl)=0" for name in names]
+    # the sized column's row-0 latch went metastable at ss 27 C in the same way until the RWLs, the driver
+    # nodes, VOUT and the bitlines had starts too
+    lines += [".nodeset " + " ".join(f"v({name}.rwl_{row})={{vdd}} v({name}.xdriver_{row}.rwl_n)=0" for row in range(16))
+              + f" v({name}.vout)=0 v({name}.dout)={{vdd}} v({name}.wbl)={{vdd}} v({name}.wblb)={{vdd}}" for name in names]
     return "\n".join(lines)
 
 

@@ -6,14 +6,13 @@ import math
 import resource
 import shutil
 import threading
-import warnings
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import optuna
 
-from . import column_bench, floorplan, kit, mismatch, simulate, sizes as sizes_module, spec
+from . import column_bench, floorplan, kit, mismatch, simulate, sizer, sizes as sizes_module, spec
 from .circuits import column as column_circuit
 from .column_bench import Vector
 
@@ -69,8 +68,7 @@ PENALTY_PJ = 1.0
 ENERGY_RESOLUTION_PJ = 0.001
 
 
-class SizerError(RuntimeError):
-    pass
+SizerError = sizer.SizerError
 
 
 # ------------------------------------------------------------------------------
@@ -361,14 +359,7 @@ def plan_of(devices, rules):
 
 def search(evaluate, sampler_name, trials=TRIALS, seed=SEED, space=SPACE):
     """One optuna study; evaluate(parameters, number) gives an Outcome. Returns every trial's Outcome in order."""
-    optuna.logging.set_verbosity(optuna.logging.WARNING)
-    warnings.filterwarnings("ignore", category=optuna.exceptions.ExperimentalWarning)
-    if sampler_name == "tpe":
-        sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True)
-    elif sampler_name == "random":
-        sampler = optuna.samplers.RandomSampler(seed=seed)
-    else:
-        raise SizerError(f"unknown sampler {sampler_name!r}")
+    chosen_sampler = sizer.sampler(sampler_name, seed)
     outcomes = []
 
     def objective(trial):
@@ -378,7 +369,7 @@ def search(evaluate, sampler_name, trials=TRIALS, seed=SEED, space=SPACE):
         outcomes.append(outcome)
         return outcome.penalized
 
-    study = optuna.create_study(direction="minimize", sampler=sampler)
+    study = optuna.create_study(direction="minimize", sampler=chosen_sampler)
     study.optimize(objective, n_trials=trials)
     return outcomes
 
@@ -495,6 +486,7 @@ def size_column(limits_path, sizes_path, folder, trials=TRIALS, seed=SEED, compa
         missing = [name for name in samplers if name not in searches]
         if missing:
             raise SizerError(f"the {', '.join(missing)} search stopped with an error; see above")
+        searches = {name: searches[name] for name in samplers}
 
         verified = {}
         for name in samplers:

@@ -218,16 +218,20 @@ def best(outcomes):
     return min(feasible, key=lambda outcome: outcome.score)
 
 
-def search(limits, rules, folder, sampler_name="tpe", trials=TRIALS, seed=SEED, space=SPACE):
-    """One optuna study over a space like SPACE; returns the Outcome of every trial in order."""
+def sampler(name, seed):
+    """Optuna's multivariate TPE sampler or its random sampler, seeded."""
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     warnings.filterwarnings("ignore", category=optuna.exceptions.ExperimentalWarning)
-    if sampler_name == "tpe":
-        sampler = optuna.samplers.TPESampler(seed=seed, multivariate=True)
-    elif sampler_name == "random":
-        sampler = optuna.samplers.RandomSampler(seed=seed)
-    else:
-        raise SizerError(f"unknown sampler {sampler_name!r}")
+    if name == "tpe":
+        return optuna.samplers.TPESampler(seed=seed, multivariate=True)
+    if name == "random":
+        return optuna.samplers.RandomSampler(seed=seed)
+    raise SizerError(f"unknown sampler {name!r}")
+
+
+def search(limits, rules, folder, sampler_name="tpe", trials=TRIALS, seed=SEED, space=SPACE):
+    """One optuna study over a space like SPACE; returns the Outcome of every trial in order."""
+    chosen_sampler = sampler(sampler_name, seed)
     outcomes = []
 
     def objective(trial):
@@ -239,7 +243,7 @@ def search(limits, rules, folder, sampler_name="tpe", trials=TRIALS, seed=SEED, 
         outcomes.append(outcome)
         return outcome.penalized
 
-    study = optuna.create_study(direction="minimize", sampler=sampler)
+    study = optuna.create_study(direction="minimize", sampler=chosen_sampler)
     study.optimize(objective, n_trials=trials)
     return outcomes
 

@@ -147,22 +147,20 @@ def parse_rows(text, devices, rows=16):
     return result
 
 
-def load_rows(path, devices):
+def _read(path):
     path = Path(path)
     try:
-        text = path.read_text()
+        return path.read_text()
     except OSError as problem:
         raise SizesError(f"cannot read sizes file {path}: {problem.strerror}") from None
-    return parse_rows(text, devices)
+
+
+def load_rows(path, devices):
+    return parse_rows(_read(path), devices)
 
 
 def load_column(path):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as problem:
-        raise SizesError(f"cannot read sizes file {path}: {problem.strerror}") from None
-    return parse_column(text)
+    return parse_column(_read(path))
 
 
 def column_text(path):
@@ -177,9 +175,4 @@ def column_text(path):
 
 
 def load(path, rules=None):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as problem:
-        raise SizesError(f"cannot read sizes file {path}: {problem.strerror}") from None
-    return parse(text, rules)
+    return parse(_read(path), rules)

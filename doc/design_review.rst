@@ -156,9 +156,9 @@ signoff does not judge.
    * - R1
      - column_inl on the column schematic at every corner, 27 and 85 C,
        printing the least RBL voltage (rbl_least_mv, own row rbl_headroom)
-     - Fixed on the schematic. A 25 um switch with a 120 ps pulse keeps RBL
-       at 625.1 mV or above (fs 27 C, section 5). The extracted column waits
-       for its layout.
+     - Fixed on the schematic. The sized column keeps RBL at 722.2 mV or
+       above (ff 27 C, section 7), and the starting column at 625.1 mV (fs
+       27 C, section 5). The extracted column waits for its layout.
    * - R2
      - The faults half_width_pulldown (listed miss) and
        half_width_pulldown_rows, both on the patch that sets RD of row 5 to
@@ -194,7 +194,8 @@ signoff does not judge.
      - column_inl, with the zero products made both ways, and the study
        "Zero products on the column schematic"
      - Measured on the schematic. The zero products made as X=1 set the
-       worst INL at every corner, 0.572 LSB at sf 85 C (section 5).
+       worst INL at every corner, 0.572 LSB at sf 85 C in the starting column
+       (section 5) and 0.395 LSB in the sized column (section 7).
    * - C1
      - The evaluation time and CI wall time of the column schematic (section
        5), and the sizer's trial count against its CPU time in the issue "The
@@ -202,7 +203,10 @@ signoff does not judge.
      - Schematic measured at 1.06 CPU-s an evaluation and 4.6 CPU-s a
        column_mc sample (section 6). The whole signoff run with column_mc,
        column_rows and the two half-width faults took 5 minutes 27 seconds
-       on 8 cores. The extracted column and the column sizer are still open.
+       on 8 cores. The column sizer screens a trial on five runs (34
+       evaluations) and took 315.5 CPU-minutes for 160 trials, four
+       finalists on every corner and 72 compass-search designs (doc/sizing.rst).
+       The extracted column is still open.
    * - C2
      - tests/test_stack_diffusion.py, and column_inl with both kinds of zero
        product
@@ -211,7 +215,8 @@ signoff does not judge.
        zero products made as X=1 give 0.43 to 0.57 LSB (section 5).
    * - C3
      - rbl_headroom in column_inl at every corner and temperature
-     - Met on the schematic with a 120 ps pulse (625.1 mV at fs 27 C). The
+     - Met on the schematic, 722.2 mV at ff 27 C in the sized column
+       (section 7) and 625.1 mV at fs 27 C with the starting 120 ps pulse. The
        planning 140 ps gave 553.8 mV at fs 27 C and 565.5 mV at ff 27 C.
        The main item fails until the column layout exists and stands in
        signoff/pending as a tool: row (section 5).
@@ -219,10 +224,12 @@ signoff does not judge.
      - The order of the issues
      - Fixed in the order of the issues.
    * - C5
-     - The sizer's constraint test in the issue "The column sizer", and the
-       DRC of the column layout
-     - Open. With the bitcell now 3.055 um high, the same bound gives about
-       85 um2 (128 fF) over 16 rows.
+     - tests/test_column_sizer.py (the MIM bound and the periphery that
+       longer plates add), and the DRC of the column layout
+     - Counted by the column sizer. The bound over the 3.055 um cells is
+       1.78 um by 47.68 um (about 131 fF). The chosen 245 fF adds 42.74 um of
+       periphery height below the cells (doc/sizing.rst). The column
+       layout's DRC is still open.
 
 2 Zero products with the input on
 =================================
@@ -412,6 +419,10 @@ list has no row for a stretch row, and signoff prints the miss on every run.
 5 Column schematic
 ==================
 
+This section and section 6 give the starting column, the planning table of
+architecture section 1.4 with a 120 ps pulse, as it stood before the column
+sizer. Section 7 gives the sized column.
+
 cim_column holds 16 bitcells on one RBL, a NAND2 and inverter RWL driver a row,
 a 2 um PMOS precharge device, a 25 um transmission gate (12.5 um of NMOS and
 12.5 um of PMOS, 10 fingers each) from RBL to VOUT, a 1.78 um by 47.6 um
@@ -532,8 +543,8 @@ listed in the following table for each corner and temperature, from
 The least ratio is 8.87 at ss 27 C, against the goal's 3. The goal
 step8_over_sigma reads the main items of the mc rows, which wait for the
 column layout, so signoff reports it as open and the ratio above was taken
-from the schematic items that it printed. ``make mc500`` repeats tt and ss at
-27 C with 500 samples (doc/mismatch.rst). It gives ratios of 10.74 and 9.40,
+from the schematic items that it printed. ``make mc500`` on the starting column
+repeated tt and ss at 27 C with 500 samples. It gave ratios of 10.74 and 9.40,
 and a per-stack run of one read stack with its RWL driver predicts the sigma of
 out8 within 5% at both corners. The read stack with its driver varies by
 3.1% (tt) and 3.6% (ss) a product, below the 4.2% and 5.6% of the planning
@@ -573,3 +584,54 @@ One column_mc sample (three evaluations in one ngspice run) took 4.6 CPU-s
 with 8 runs sharing the 8 cores, and the whole signoff run, with 400
 column_mc samples, 10 column_rows runs and the three faults, took 5 minutes 27
 seconds on 8 cores.
+
+7 Sized column
+==============
+
+The column sizer (doc/sizing.rst) chose 245 fF of MIM, 147.0 fF behind the
+switch and 98.0 fF on RBL, a 150 ps pulse, a 10.5 um switch in each device,
+narrower RWL drivers and a 3.0 um precharge device. The figures of the sized
+column at the worst point over the ten corner and temperature pairs are listed
+in the following table, from ``signoff run signoff/cim.toml`` on the schematic
+items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Figure
+     - Worst
+     - Row or budget
+   * - INL, worse of the two zero kinds
+     - 0.395 LSB (sf, 85 C)
+     - at most 1 LSB, budget 0.5 LSB
+   * - INL, zero products as X=0
+     - 0.218 LSB (fs, 27 C)
+     - budget 0.5 LSB
+   * - Least RBL during the pulse, code 16
+     - 722.2 mV (ff, 27 C)
+     - at least 600 mV (own row)
+   * - LSB
+     - 16.1 mV (ss, 85 C) to 28.3 mV (ff, 27 C)
+     -
+   * - Energy of one evaluation, code 16
+     - 0.336 pJ (ff, 27 C)
+     - at most 1 pJ (stretch)
+   * - Step over sigma of out8, 40 samples
+     - 10.29 (ss, 27 C)
+     - at least 3 (goal)
+   * - Row spread, half-width row 5
+     - 36.4% to 39.6%
+     - at most 20%, so the fault is caught
+
+The INL of both zero kinds now lies within the 0.5 LSB budget at every point.
+``make mc500`` on the sized column gave step over sigma ratios of 11.92 (tt)
+and 10.95 (ss) over 500 samples, and the per-stack run predicted the sigma of
+out8 within 5% at both corners (doc/mismatch.rst). On the patched sizes of
+half_width_pulldown, ``copcolumnsizer simulate column_inl`` gave 0.487 LSB at
+ff 85 C, which stays a listed miss.
+
+The sized column's read-SNM bench first found the row-0 latch at its
+metastable point at ss 27 C, because the operating point fell back to gmin
+stepping. The bench now also starts the RWLs, the driver nodes, VOUT and the
+bitlines, and tests/test_column.py runs it at ss 27 C.

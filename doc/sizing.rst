@@ -173,3 +173,194 @@ first. The short RA also lowers the schematic's leakage at ff 85 C from
 missed. The
 leakage against the stack's length (RD and RA both at each length) is given in
 ``build/sizing/report.md`` and in the design review, section 4.
+
+3 Column sizer
+==============
+
+``copcolumnsizer size-column`` (run by ``make size`` after the cell sizer)
+keeps the bitcell of ``design/sizes.toml`` and searches the ``[column]``
+table with optuna's TPE sampler (multivariate, seed 1, 80 trials). Its nine
+parameters are listed in the following table. Both switch devices take the
+switch width, in fingers of at most 1.25 um, and the MIM plates are as wide as
+the cell pitch allows (1.78 um), so their lengths follow from the
+capacitance at 1.5 fF/um2 and 0.04 fF/um of edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Parameter
+     - From
+     - To
+     - Step
+   * - C_S over both plates
+     - 100 fF
+     - 300 fF
+     - 5 fF
+   * - Share of C_S on RBL
+     - 0
+     - 0.5
+     - 0.05
+   * - T_pulse
+     - 80 ps
+     - 240 ps
+     - 5 ps
+   * - Switch width, NMOS and PMOS each
+     - 2 um
+     - 16 um
+     - 0.5 um
+   * - RWL driver NAND2, NMOS and PMOS widths
+     - 0.3 um
+     - 2 um
+     - 0.05 um
+   * - RWL driver inverter, NMOS width
+     - 0.3 um
+     - 2 um
+     - 0.05 um
+   * - RWL driver inverter, PMOS width
+     - 0.6 um
+     - 3 um
+     - 0.05 um
+   * - Precharge width
+     - 0.5 um
+     - 4 um
+     - 0.1 um
+
+A full check of one design (33 vectors at ten corner and temperature pairs)
+costs about 6 CPU-minutes, so each trial is screened on five ngspice runs
+through the batch runner. tt 27 C and fs 27 C run codes 0 and 16, for the
+unit step and the least RBL. ff 27 C, ss 85 C and sf 85 C run codes 0, 1, 8,
+15 and 16 with the zero products as X=0 and codes 0, 1, 5, 8 and 15 with them
+as X=1, for the INL. ff 27 C also gives the least RBL and the energy of the
+code-16 evaluation. In the starting column sf 85 C set the worst INL (0.572
+LSB) ahead of ss 85 C (0.557 LSB), and the zero products as X=1 peaked near
+code 5 at ff 27 C, which is why those points carry the INL codes.
+
+A design meets every row when all of the following hold at its worst point:
+
+- INL at most 0.5 LSB, the budget of architecture section 1.4 (half the row),
+- least RBL during the pulse at code 16 at least 600 mV (the own row rbl_headroom),
+- unit step within 10% of 25 mV at tt 27 C,
+- row spread at most 20% and step over sigma at least 3 (finalists only).
+
+The samplers minimise the energy plus 1 pJ for each whole limit missed. The two
+screened designs of least energy from each sampler then run column_inl at
+every corner and temperature, column_mc with 20 samples (seeds 1 to 20) at tt
+and ss 27 C, and column_rows at ss 85 C. The best TPE finalist is moved one
+parameter at a time by a compass search on the screen (four passes, each
+trying every parameter up and down by its stride, then the helpful moves
+together), and the design it reaches runs the full check as well. The chosen
+design has the least energy, to 0.001 pJ, then the least column area. The
+column area counts the 16 cells and the height that MIM plates longer than
+the cells add below them. The periphery devices are not placed yet and are
+not counted.
+
+4 Column results
+================
+
+The figures below come from one run of ``make size`` on a fresh clone of the
+repository (an empty HOME, the venv from Python 3.11.2, 8 cores), which took
+47 min 28 s of wall time and 353 CPU-minutes, of which the column sizer took
+315.5 CPU-minutes. The cell sizer wrote the same bitcell sizes as before, and
+the committed ``[column]`` table is the output of that run. An earlier run of
+the column search from the same code without the compass search gave the same
+trials and finalists.
+
+The search against a seeded random search over the same space and trial count
+(``optuna.samplers.RandomSampler``, seed 1, 80 trials, the same screens and
+finalist checks) is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Sampler
+     - First design meeting every row on the screen
+     - ngspice runs to it
+     - Least screened energy
+     - Finalists meeting every row
+   * - TPE
+     - trial 19
+     - 100
+     - 0.4717 pJ
+     - 2 of 2
+   * - Random
+     - trial 25
+     - 125
+     - 0.4103 pJ
+     - 1 of 2
+
+TPE found its first design that met every row six trials earlier, but in 80
+trials over nine parameters its best design used 15% more energy than the
+best of random search. The compass search from the best TPE finalist tried 72
+designs in 360 ngspice runs and brought the energy from 0.4717 pJ to
+0.3365 pJ, mostly by narrowing the RWL drivers and lowering C_S. That design
+met every row on every corner and was chosen.
+
+The chosen column is listed in the following table. The other keys of the
+table (lengths, write driver and sense inverter) are not searched.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Parameter
+     - Value
+   * - C_S behind the switch
+     - 147.0 fF (1.78 um by 53.4 um)
+   * - C_S on RBL
+     - 98.0 fF (1.78 um by 35.58 um)
+   * - T_pulse
+     - 150 ps
+   * - Switch, NMOS and PMOS each
+     - 10.5 um in 9 fingers
+   * - RWL driver NAND2, NMOS and PMOS
+     - 1.1 um, 0.45 um
+   * - RWL driver inverter, NMOS and PMOS
+     - 0.4 um, 0.6 um
+   * - Precharge
+     - 3.0 um
+
+The worst figure of each constraint over the corners and temperatures that
+ran it, from the same run, is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 16 16 18
+
+   * - Constraint
+     - Limit
+     - Worst at
+     - Figure
+     - Margin
+   * - INL
+     - at most 0.5 LSB
+     - sf 85 C
+     - 0.395 LSB
+     - 21.0%
+   * - Least RBL, code 16
+     - at least 600 mV
+     - ff 27 C
+     - 722.2 mV
+     - 20.4%
+   * - Row spread
+     - at most 20%
+     - ss 85 C
+     - 0%
+     - 100%
+   * - Step over sigma, 20 samples
+     - at least 3
+     - ss 27 C
+     - 10.12
+     - 237%
+   * - Unit step
+     - 22.5 mV to 27.5 mV
+     - tt 27 C
+     - 23.19 mV
+     - 3.1%
+
+The energy of one evaluation at code 16 is 0.3365 pJ at ff 27 C, against
+0.315 pJ for the starting column, which missed the 0.5 LSB INL budget at six
+of ten points. The 245 fF of MIM does not fit over the 16 cells, so the plates
+add 42.74 um of periphery height and the column area, cells and MIM only, is
+295.5 um2.

@@ -52,12 +52,21 @@ def test_periphery_from_the_table(text):
     assert junction.value(found["xswitch_n"].params["w"]) == pytest.approx(table["switch_n_w"] * 1e-6)
     assert junction.value(found["xswitch_n"].params["ng"]) == table["switch_fingers"]
     assert junction.value(found["xcs"].params["l"]) == pytest.approx(table["cs_l"] * 1e-6)
-    assert "xcs_rbl" not in found
+    assert ("xcs_rbl" in found) is (table["rbl_cs_w"] > 0)
+    if table["rbl_cs_w"] > 0:
+        assert junction.value(found["xcs_rbl"].params["l"]) == pytest.approx(table["rbl_cs_l"] * 1e-6)
 
 
-def test_mim_fits_over_the_cells(rules):
+def test_mim_width_fits_the_pitch_and_its_overflow_is_counted(rules):
+    from copcolumnsizer import column_sizer
+
     table = sizes.load_column(SIZES)
-    assert table["cs_w"] * table["cs_l"] <= column.mim_bound_um2(rules, sizes.load(SIZES, rules))
+    plan = column_sizer.plan_of(sizes.load(SIZES, rules), rules)
+    assert table["cs_w"] <= plan.pitch_um - 1.44 and table["rbl_cs_w"] <= plan.pitch_um - 1.44
+    overflow = table["cs_l"] + (table["rbl_cs_l"] + 1.44 if table["rbl_cs_w"] else 0) - (16 * plan.height_um - 1.2)
+    assert column_sizer.periphery_um(table, plan) == pytest.approx(max(0.0, overflow))
+    # the sizer rounds the plate width down to the 10 nm grid
+    assert plan.mim_width_um * plan.mim_bound_um == pytest.approx(column.mim_bound_um2(rules, sizes.load(SIZES, rules)), rel=5e-3)
 
 
 # ------------------------------------------------------------------------------
@@ -65,7 +74,8 @@ def test_mim_fits_over_the_cells(rules):
 # ------------------------------------------------------------------------------
 
 def test_table_reads():
-    assert sizes.parse_column(column_table())["switch_fingers"] == 10
+    fingers = int(re.search(r"(?m)^switch_fingers\s*=\s*(\d+)", sizes.column_text(SIZES))[1])
+    assert sizes.parse_column(column_table())["switch_fingers"] == fingers
 
 
 @pytest.mark.parametrize("changes, words", [
@@ -73,7 +83,8 @@ def test_table_reads():
     ({"cs_w": 0.5}, "below its least"),
     ({"switch_n_w": -1}, "below its least"),
     ({"t_pulse_ps": '"120 ps"'}, "must be a number"),
-    ({"rbl_cs_w": 2.0}, "both sides"),
+    ({"rbl_cs_w": 2.0, "rbl_cs_l": 0}, "both sides"),
+    ({"rbl_cs_w": 0, "rbl_cs_l": 2.0}, "both sides"),
     ({"switch_fingers": 2.5}, "whole number"),
 ])
 def test_bad_tables_are_refused(changes, words):
@@ -115,3 +126,15 @@ def test_missing_row_or_wrong_cell_fails(text):
         noise_injection.inject_instance(text, "cim_column", "xrow_16")
     with pytest.raises(noise_injection.InjectionError, match="not a cim_bitcell"):
         noise_injection.inject_instance(text, "cim_column", "xdriver_0")
+
+
+def test_read_snm_at_ss_27_holds_both_states(rules, tmp_path):
+    # the sized column's latch went metastable here while only the latches and RBL had starts
+    from copcolumnsizer import benches, simulate, spec
+
+    devices = sizes.load(SIZES, rules)
+    netlist = column.write(devices, sizes.load_column(SIZES), rules, tmp_path / "cim_column.spice")
+    corner = spec.load(ROOT / "signoff" / "cim.limits.toml").corner("ss", 27)
+    (tmp_path / "header.spice").write_text(simulate.header(corner))
+    figures = benches.column_snm(benches.Context(tmp_path, tmp_path / "header.spice", netlist, corner.vdd))
+    assert figures["read_snm_mv"] > 400 and figures["disagreement_pct"] < 1

@@ -111,11 +111,12 @@ The fault wide_pullup (`signoff/faults/wide_pullup.patch`) widens PU to
 
 ## 6 Sizing
 
-`make size` runs `python -m copcolumnsizer size-cell`, which takes about 12
-minutes on 8 cores. It searches W and L of PU, PD, PG, RD and RA with optuna's
-TPE sampler (seed 1, 150 trials, no time limit) and runs each promising
-trial's four bench decks and a read-current deck on the schematic netlist at
-every corner and temperature of the specification. The floorplan draws PD and
+`make size` runs `python -m copcolumnsizer size-cell` and then `python -m
+copcolumnsizer size-column`, which together took 47 minutes on 8 cores. The
+cell sizer searches W and L of PU, PD, PG, RD and RA with optuna's TPE
+sampler (seed 1, 150 trials, no time limit) and runs each promising trial's
+four bench decks and a read-current deck on the schematic netlist at every
+corner and temperature of the specification. The floorplan draws PD and
 PG on one diffusion strip and RD and RA on another, so each pair shares one
 width. The chosen design has the least area among those whose hold SNM and
 write trip keep 25% of margin at their worst corner, whose hold SNM agreement
@@ -130,7 +131,8 @@ sizes file.
 `make size` then runs `python -m copcolumnsizer size-column`, which keeps the
 bitcell and searches the `[column]` table: the MIM capacitance and its share on
 RBL, T_pulse, the sampling switch, the four RWL driver widths and the
-precharge width (TPE, seed 1, 80 trials). Each trial runs a few codes of both
+precharge width (TPE, seed 1, 80 trials, then a compass search from the best
+finalist). Each trial runs a few codes of both
 zero kinds at tt and ff 27 C, fs 27 C, and ss and sf 85 C. The two designs of
 least energy that meet every constraint there run column_inl at every corner
 and temperature, column_mc with 20 samples at tt and ss 27 C and column_rows
