@@ -376,12 +376,7 @@ def search(evaluate, sampler_name, trials=TRIALS, seed=SEED, space=SPACE):
 
 def first_met(outcomes):
     """(trial number, ngspice runs up to and including it) of the first screened design that meets every row."""
-    runs = 0
-    for number, outcome in enumerate(outcomes):
-        runs += outcome.runs
-        if outcome.met:
-            return number, runs
-    return None, runs
+    return sizer.first_feasible(outcomes, lambda outcome: outcome.met)
 
 
 def finalists(outcomes, count=FINALISTS):

@@ -275,12 +275,12 @@ def shrink(start, limits, rules, folder, space=SPACE, passes=3):
     return tried
 
 
-def first_feasible(outcomes):
+def first_feasible(outcomes, meets=lambda outcome: outcome.feasible):
     """(trial number, ngspice runs up to and including it) of the first design that meets every row."""
     runs = 0
     for number, outcome in enumerate(outcomes):
         runs += outcome.runs
-        if outcome.feasible:
+        if meets(outcome):
             return number, runs
     return None, runs
 

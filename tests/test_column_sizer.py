@@ -190,3 +190,11 @@ def test_compass_search_goes_downhill_and_keeps_the_constraints():
     moved, tried = column_sizer.polish(start, lambda points, label: [one(point) for point in points], space, passes=8)
     assert moved.met and moved.parameters["a"] + moved.parameters["b"] == pytest.approx(6)
     assert tried and all(outcome.parameters for outcome in tried)
+
+
+def test_first_design_meeting_every_row_on_the_screen():
+    trials = [outcome(0.3, 100, inl=0.6, verified=False), outcome(0.3, 100, verified=False), outcome(0.2, 100, verified=False)]
+    for trial in trials:
+        trial.runs = 5
+    assert column_sizer.first_met(trials) == (1, 10)
+    assert column_sizer.first_met(trials[:1]) == (None, 5)
