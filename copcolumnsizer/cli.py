@@ -124,12 +124,9 @@ def _size_column(arguments):
     except column_sizer.SizerError as problem:
         print(f"copcolumnsizer size-column: {problem}", file=sys.stderr)
         return 1
-    rules = kit.rules(arguments.kit)
-    plan = column_sizer.plan_of(sizes.load(arguments.sizes, rules), rules)
-    bounds = column_sizer.limits_of(spec.load(arguments.limits))
     column_sizer.write_sizes(arguments.sizes, result.chosen.table, command, arguments.trials, arguments.seed)
     Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
-    Path(arguments.report).write_text(column_sizer.report_text(result, bounds, plan, command))
+    Path(arguments.report).write_text(column_sizer.report_text(result, command))
     for name, outcomes in result.searches.items():
         first, runs = column_sizer.first_met(outcomes)
         found = "no design met every row on the screen" if first is None else f"first design meeting every row on the screen at trial {first}, after {runs} ngspice runs"

@@ -173,6 +173,8 @@ def check(figures, bounds):
     for name, limit in bounds.items():
         if READS[name] in figures:
             point, value = figures[READS[name]]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SizerError(f"{READS[name]} at {point} is not a number: {value!r}")
             results.append((name, point, value, limit.margin(value)))
     return results
 
@@ -440,6 +442,8 @@ class Result:
     trials: int
     seed: int
     polished: tuple = ()
+    plan: Plan = None
+    bounds: dict = field(default_factory=dict)
 
 
 def _cpu_s():
@@ -514,7 +518,7 @@ def size_column(limits_path, sizes_path, folder, trials=TRIALS, seed=SEED, compa
         stage = "on every corner" if verified["tpe"] else "on the screen"
         raise SizerError(f"no design met every column row {stage} in {trials} trials; the nearest "
                          f"({nearest.energy_pj:.4g} pJ) missed: " + "; ".join(nearest.misses()))
-    return Result(chosen, searches, verified, _cpu_s() - started, trials, seed, polished)
+    return Result(chosen, searches, verified, _cpu_s() - started, trials, seed, polished, plan, bounds)
 
 
 # ------------------------------------------------------------------------------
@@ -551,8 +555,8 @@ def write_sizes(path, table, command, trials, seed):
     Path(path).write_text(new)
 
 
-def report_text(result, bounds, plan, command):
-    chosen = result.chosen
+def report_text(result, command):
+    chosen, bounds, plan = result.chosen, result.bounds, result.plan
     lines = ["# Column sizing report", "",
              f"Written by `{command}` (optuna TPE against random search, seed {result.seed}, {result.trials} trials each, "
              f"{len(SCREEN)} screening runs a trial). The whole search took {result.cpu_s / 60:.1f} CPU-minutes.", "",

@@ -106,3 +106,12 @@ def test_a_run_without_a_corner_fails(tmp_path, capsys):
     code = cli.main(["mismatch", "--samples", "2", "--work", str(tmp_path), "--report", str(tmp_path / "report.rst")])
     assert code == 2 and "--corner" in capsys.readouterr().err
     assert not (tmp_path / "report.rst").exists()
+
+
+def test_a_run_that_prints_no_figure_fails(tmp_path):
+    from copcolumnsizer import simulate
+
+    run = simulate.Run(tmp_path, "step8_mv = 24.1\n", {"step8_mv": 24.1})
+    assert mismatch._value(run, "step8_mv") == 24.1
+    with pytest.raises(MismatchError, match="prints no out8_mv"):
+        mismatch._value(run, "out8_mv")
