@@ -13,7 +13,7 @@ NETLIST := build/netlist/cim_bitcell.spice
 COLUMN  := build/netlist/cim_column.spice
 DECKS   := build/benches/column_inl.sp build/benches/column_mc.sp build/benches/column_rows.sp
 GDS     := build/gds/cim_bitcell.gds
-SOURCES := $(wildcard copcolumnsizer/*.py copcolumnsizer/circuits/*.py)
+SOURCES := $(wildcard copcolumnsizer/*.py copcolumnsizer/circuits/*.py copcolumnsizer/floorplan/*.py)
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 

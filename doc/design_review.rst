@@ -114,7 +114,7 @@ table.
        claims a smaller node.
      - high
      - The stack is drawn as two GatPoly gates over one Activ, 0.18 um apart
-       (Gat.b), with no contact between them. floorplan.py passes the middle
+       (Gat.b), with no contact between them. The floorplan passes the middle
        node's as, ad, ps and pd to the netlister, and a test holds them to the
        node in the extracted netlist.
    * - C3

@@ -36,7 +36,7 @@ ranges are listed in the following table.
      - 0.80
 
 Each trial writes the schematic netlist and takes the area from
-``copcolumnsizer/floorplan.py``. It then runs the read-current deck at tt and
+the floorplan package ``copcolumnsizer/floorplan``. It then runs the read-current deck at tt and
 ff at 27 C, and only a design whose read current lies in its window runs the
 four bench decks of the bitcell (``bitcell_snm``, ``bitcell_write``,
 ``bitcell_leakage`` and ``bitcell_retention``) at the five corners and at 27

@@ -48,3 +48,31 @@ def test_unequal_strip_widths_refused(rules):
     table = sizes.load(CASES / "sizes_distinct.toml", rules)
     with pytest.raises(floorplan.FloorplanError, match="PG and PD of one width"):
         floorplan.bitcell(table, rules)
+
+
+# ------------------------------------------------------------------------------
+# Bitcell as drawn
+# ------------------------------------------------------------------------------
+# The outline, the kit devices and the read stack's junctions of design/sizes.toml, in nm. A change
+# to the bitcell's placement must change these figures on purpose.
+
+OUTLINE = (-105, 0, 3120, 3055)
+DEVICES = [
+    ("pg_q", "nmos", 300, 130, 0, 580),
+    ("pd_q", "nmos", 300, 130, 510, 580),
+    ("pd_qb", "nmos", 300, 130, 1020, 580),
+    ("pg_qb", "nmos", 300, 130, 1530, 580),
+    ("pu_q", "pmos", 150, 130, 450, 1960),
+    ("pu_qb", "pmos", 150, 130, 1020, 1960),
+]
+JUNCTIONS = {"RD": (102000, 27000, 1280, 480), "RA": (27000, 102000, 480, 1280)}
+
+
+def test_bitcell_plan_as_drawn(rules):
+    plan = floorplan.bitcell(sizes.load(ROOT / "design" / "sizes.toml", rules), rules)
+    box = plan.box
+    assert (box.x0, box.y0, box.x1, box.y1) == OUTLINE
+    assert [(device.name, device.mos.kind, device.mos.w, device.mos.l, device.x, device.y) for device in plan.devices] == DEVICES
+    found = {name: (junction.source_area, junction.drain_area, junction.source_perimeter, junction.drain_perimeter)
+             for name, junction in plan.junctions.items()}
+    assert found == JUNCTIONS

@@ -1,0 +1,7 @@
+# ==============================================================================
+# __init__.py : cell floorplans from the sizes and the kit's rules
+# ==============================================================================
+
+from .cim_bitcell import bitcell
+from .geometry import Box, Device, Floorplan, FloorplanError, Junction, Mos, around, nm, span
+from .rules import LAYERS

@@ -1,0 +1,54 @@
+# ==============================================================================
+# rules.py : kit layers and rule values in nm
+# ==============================================================================
+
+from .. import kit
+from .geometry import nm
+
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal1.label": (8, 25),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Metal2.label": (10, 25),
+    "pSD": (14, 0),
+    "NWell": (31, 0),
+    "prBoundary": (189, 0),
+}
+
+
+def in_nm(values):
+    get = lambda key: nm(kit.rule(values, key))
+    return {
+        "active_space": get("Act_b"),
+        "poly_width": get("Gat_a"),
+        "poly_space": get("Gat_b"),
+        "poly_extension": get("Gat_c"),
+        "poly_active": get("Gat_d"),
+        "contact": get("Cnt_a"),
+        "active_contact": get("Cnt_c"),
+        "poly_contact": get("Cnt_d"),
+        "contact_on_poly_active": get("Cnt_e"),
+        "contact_gate": get("Cnt_f"),
+        "m1_width": get("M1_a"),
+        "m1_space": get("M1_b"),
+        "m1_end": get("M1_c1"),
+        "m1_area": int(round(kit.rule(values, "M1_d") * 1e6)),
+        "via1": get("V1_a"),
+        "via1_enclosure": get("V1_c"),
+        "via1_end": get("V1_c1"),
+        "m2_width": get("Mn_a"),
+        "m2_space": get("Mn_b"),
+        "m2_end": get("Mn_c1"),
+        "well_active": get("NW_c"),
+        "well_nactive": get("NW_d"),
+        "well_tap": get("NW_e"),
+        "psd_active": get("pSD_c"),
+        "psd_gate": get("pSD_i"),
+        "psd_nactive": get("pSD_d1"),
+        "active_area": int(round(kit.rule(values, "Act_d") * 1e6)),
+        "psd_area": int(round(kit.rule(values, "pSD_k") * 1e6)),
+    }

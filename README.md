@@ -58,9 +58,11 @@ sources are committed.
 
 The netlist is written with Hdl21. The layout script places the kit's nmos,
 pmos and ptap1 PCells and draws the read stack and the N-well tap from plain
-shapes, all at the positions that `copcolumnsizer/floorplan.py` computes from
-the sizes and the kit's rule values, so the floorplan's outline is the cell's
-bounding box. `python -m copcolumnsizer floorplan` prints it. The floorplan
+shapes, all at the positions that the floorplan package
+(`copcolumnsizer/floorplan/`) computes from the sizes and the kit's rule
+values, so the floorplan's outline is the cell's bounding box. The package
+holds the kit's layers and rule values (`rules.py`), the geometry of boxes,
+kit MOS outlines and drawn junctions (`geometry.py`), and a module a cell. `python -m copcolumnsizer floorplan` prints it. The floorplan
 also gives the read stack's drawn junctions (as, ad, ps and pd of RA and RD)
 to the netlist.
 
