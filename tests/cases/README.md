@@ -5,3 +5,9 @@ The files `butterfly_linear_*.txt`, `butterfly_steps_500_400.txt`,
 `make_butterfly_cases.py` in this folder (`python3 make_butterfly_cases.py`),
 in the wrdata form that the butterfly deck writes. No other file here is
 generated.
+
+The latch-up cases `lu_b_*.gds` are not kept here. `make_latchup_cases.py`
+writes them at test time into the folder given on its command line
+(`python3 make_latchup_cases.py FOLDER`), and `test_latchup.py` runs it into a
+temporary folder. GDS files are never committed, so the script refuses a
+folder inside the repository.
