@@ -65,7 +65,7 @@ build/benches/%.sp: $(SIZES) $(SOURCES) $(VENV)/installed
 layout: $(GDS)
 
 # The kit's PCell library writes fixed file names into TMPDIR, so every KLayout run gets its own.
-$(GDS): $(SIZES) $(SOURCES) layout/cim_bitcell.py
+$(GDS): $(SIZES) $(SOURCES) layout/cim_bitcell.py layout/draw.py
 	mkdir -p build/tmp/layout
 	TMPDIR=$(abspath build/tmp/layout) klayout -zz -rd sizes=$(SIZES) -rd output=$@ -r layout/cim_bitcell.py
 

@@ -154,10 +154,18 @@ def extract(sizes_path, rules, folder):
     return schematic, (folder / "build" / "extracted" / "cim_bitcell.spice").read_text()
 
 
-@pytest.mark.parametrize("path", [ROOT / "design" / "sizes.toml", CASES / "sizes_long_stack.toml"])
-def test_netlisted_middle_node_matches_extraction(path, rules, tmp_path):
+@pytest.mark.parametrize("path, most", [(ROOT / "design" / "sizes.toml", 0.07), (CASES / "sizes_long_stack.toml", 0.07),
+                                        (CASES / "sizes_narrow_rd.toml", 0.09)])
+def test_netlisted_middle_node_matches_extraction(path, most, rules, tmp_path):
     schematic, extracted = extract(path, rules, tmp_path)
     drawn, found = middle(schematic), middle(extracted)
     assert drawn.terminals == found.terminals == 2
     assert junction.compare(drawn, found) == []
-    assert found.area_um2 < 0.07, "the middle node carries more than the gate space of diffusion"
+    assert found.area_um2 < most, "the middle node carries more diffusion than the stack's gap"
+
+    # the driver's channel is as wide as the sizes give, also where the diffusion steps beside it
+    table = sizes.load(path, rules)
+    driver = [instance for instance in junction.instances(extracted, "cim_bitcell").values()
+              if instance.nodes[0].lower() == "stack" and instance.model == "sg13_lv_nmos"]
+    assert len(driver) == 1
+    assert junction.value(driver[0].params["w"]) == pytest.approx(table["RD"].w * 1e-6)

@@ -15,21 +15,35 @@ def bitcell(sizes, values):
     # The shared diffusions put one contact column on top of another, which only lines up for equal widths
     if pg.w != pd.w or pg.dogbone:
         raise FloorplanError("the write strip needs PG and PD of one width, at least 0.3 um")
-    if rd.w != ra.w or rd.dogbone:
-        raise FloorplanError("the read stack needs RD and RA of one width, at least 0.3 um")
+    if ra.dogbone:
+        raise FloorplanError("the read stack needs RA at least 0.3 um wide, because its diffusion holds the RBL "
+                             "contact and the stack is not drawn as a dogbone")
+    if rd.w > ra.w:
+        raise FloorplanError("the read stack needs RD no wider than RA")
+    if rd.w < r["active_width"]:
+        raise FloorplanError(f"RD width {rd.w} nm is below the kit's least Activ width of {r['active_width']} nm")
 
     contact = r["contact"]
     half = contact // 2
     poly = r["poly_width"]
     overlap = 10
     pad_end = contact + 2 * r["m1_end"]
+    area = r["m1_area"]
+    rail = r["m1_width"]
+    via = r["via1"]
+    via_width = via + 2 * r["via1_enclosure"]
     plan = Floorplan(Box(0, 0, 1, 1))
     add = lambda layer, box: plan.shapes.append((layer, box))
 
-    # write wordline along the bottom, then the write strip
-    # WBL | PG_Q | Q | PD_Q | VSS | PD_QB | QB | PG_QB | WBLB
+    # write wordline along the bottom, its contact landing a metal space above the VSS rail
     wwl_y = r["poly_space"] // 2
-    strip_y = wwl_y + poly + r["poly_space"] + r["poly_extension"]
+    wwl_m1 = (rail + r["m1_space"], rail + r["m1_space"] + via_width)
+    wwl_contact_y = sum(wwl_m1) // 2
+    poly_pad = contact + 2 * r["poly_contact"]
+
+    # write strip: WBL | PG_Q | Q | PD_Q | VSS | PD_QB | QB | PG_QB | WBLB
+    strip_y = max(wwl_y + poly + r["poly_space"] + r["poly_extension"], wwl_m1[1] + r["m1_space"],
+                  wwl_contact_y + poly_pad // 2 + r["poly_active"], wwl_contact_y + half + r["contact_on_poly_active"])
     order = [("pg_q", pg), ("pd_q", pd), ("pd_qb", pd), ("pg_qb", pg)]
     x = 0
     columns = [pg.contact_x(0)]
@@ -48,7 +62,6 @@ def bitcell(sizes, values):
     contact_end = contact // 2 + r["m1_end"]
     row_q = strip_top + r["m1_space"] + contact_end
     row_qb = row_q + 2 * r["poly_contact"] + contact + r["poly_space"]
-    poly_pad = contact + 2 * r["poly_contact"]
 
     # latch pull-ups, VDD column over VSS
     pitch_p = pu.pitch
@@ -74,33 +87,51 @@ def bitcell(sizes, values):
     # Read stack, turned so that its long gates run across the cell. It is drawn from plain shapes,
     # because the kit's nmos PCell puts a contact on every diffusion between gates, and the node
     # between RD and RA must stay at the gate space to keep the charge that a zero product takes small.
-    stack_x0 = max(strip.x1 + r["active_space"], well_x1 + r["well_nactive"],
-                   p_active.x1 + r["contact_on_poly_active"] + r["m1_space"] + 2 * contact)
-    stack_x1 = stack_x0 + rd.w
-    stack_mid = stack_x0 + rd.w // 2
+    stack_x0 = max(strip.x1 + r["active_space"], well_x1 + r["well_nactive"])
+    stack_x1 = stack_x0 + ra.w
+    stack_mid = stack_x0 + ra.w // 2
     end = r["active_contact"] + contact + r["contact_gate"]
     gap = r["poly_space"]
     branch_low = strip_top + r["poly_extension"] + r["poly_space"]
-    stack_y0 = branch_low - end
-    rd_gate = (branch_low, branch_low + rd.l)
-    ra_gate = (rd_gate[1] + gap, rd_gate[1] + gap + ra.l)
+    poly_left = stack_x0 - r["poly_extension"]
+
+    # An RD narrower than RA sits on a neck of diffusion centred in the stack. The wide diffusion keeps
+    # the poly space to Activ (Gat.d) from RD's gate on both sides, the ledge keeps the drain/source
+    # extension (Act.c) from RA's gate, so the middle node grows, and the VSS end grows by the contact's
+    # Activ enclosure beside the neck. RD then starts lower, so that RA and the stack's top stay where a
+    # straight stack puts them and a variant keeps the cell's outline.
+    narrow = rd.w < ra.w
+    step = r["poly_active"] if narrow else 0
+    middle_length = max(gap, step + r["active_extension"]) if narrow else gap
+    source_end = (2 * r["active_contact"] + contact + step) if narrow else end
+    rd_gate = (branch_low - (middle_length - gap), branch_low - (middle_length - gap) + rd.l)
+    ra_gate = (rd_gate[1] + middle_length, rd_gate[1] + middle_length + ra.l)
     stack_top = ra_gate[1] + end
+    stack_y0 = rd_gate[0] - source_end
     stack_vss_y = stack_y0 + r["active_contact"] + half
     rbl_y = stack_top - r["active_contact"] - half
-    poly_left = stack_x0 - r["poly_extension"]
-    add("Activ", Box(stack_x0, stack_y0, stack_x1, stack_top))
+    if narrow:
+        neck_x0 = stack_x0 + (ra.w - rd.w) // 10 * 5
+        add("Activ", Box(stack_x0, stack_y0, stack_x1, rd_gate[0] - step))
+        add("Activ", Box(neck_x0, rd_gate[0] - step, neck_x0 + rd.w, rd_gate[1] + step))
+        add("Activ", Box(stack_x0, rd_gate[1] + step, stack_x1, stack_top))
+    else:
+        add("Activ", Box(stack_x0, stack_y0, stack_x1, stack_top))
     for low, high in (rd_gate, ra_gate):
         add("GatPoly", Box(poly_left, low, stack_x1 + r["poly_extension"], high))
     for y in (stack_vss_y, rbl_y):
         add("Cont", around(stack_mid, y, contact, contact))
-        add("Metal1", Box(stack_x0, y - half, stack_x1, y + half))
+    add("Metal1", Box(stack_x0, stack_vss_y - half, stack_x1, stack_vss_y + half))
 
     # Junctions for the netlister. The middle node is split evenly between RD and RA, and every
     # perimeter counts its gate edges, as the kit's default diffusion figures and Magic both do.
-    ends = (end * rd.w, 2 * (end + rd.w))
-    middle = (gap * rd.w // 2, gap + rd.w)
-    plan.junctions["RD"] = Junction(ends[0], middle[0], ends[1], middle[1])
-    plan.junctions["RA"] = Junction(middle[0], ends[0], middle[1], ends[1])
+    # A neck leaves each node's perimeter at that of its wide rectangle, because the two ledges
+    # make up for the narrower gate edge.
+    source = ((source_end - step) * ra.w + step * rd.w, 2 * (source_end + ra.w))
+    drain = (end * ra.w, 2 * (end + ra.w))
+    middle = ((step * rd.w + (middle_length - step) * ra.w) // 2, middle_length + ra.w)
+    plan.junctions["RD"] = Junction(source[0], middle[0], source[1], middle[1])
+    plan.junctions["RA"] = Junction(middle[0], drain[0], middle[1], drain[1])
 
     # N tap above the pull-ups, inside the well, from plain Activ, Cont and Metal1 as the kit's
     # standard cells draw it. The ntap1 PCell would add nBuLay, which a bitcell has no use for.
@@ -108,15 +139,18 @@ def bitcell(sizes, values):
     tap_w = span(r["active_area"], tap_h)
     tap_y = max(p_active.y1 + r["active_space"], psd_top + r["psd_nactive"])
     tap = Box(p_vdd - tap_w // 2, tap_y, p_vdd + tap_w - tap_w // 2, tap_y + tap_h)
-    well = Box(well_x0, p_active.y0 - r["well_active"], well_x1, tap.y1 + r["well_tap"])
     add("Activ", tap)
     add("Cont", around(p_vdd, (tap.y0 + tap.y1) // 2, contact, contact))
 
-    # p tap under the VSS rail, clear of the write strip's gates and sized for the area rules
-    tap_psd = 30
+    # p tap below the read stack, half the pSD space above the bottom edge and sized for the area rules
+    margins = kit_rules.edge_margins(r)
+    tap_psd = r["psd_tie"]
     ptap_w = max(span(r["active_area"], tap_h), span(r["psd_area"], tap_h + 2 * tap_psd) - 2 * tap_psd)
-    ptap = Box(stack_mid + 300 - ptap_w, tap_psd, stack_mid + 300, tap_psd + tap_h)
+    ptap_y = max(margins["Activ"], margins["pSD"] + tap_psd)
+    ptap = Box(stack_mid + 300 - ptap_w, ptap_y, stack_mid + 300, ptap_y + tap_h)
     plan.taps.append(("ptap", ptap))
+    if stack_y0 < ptap.y1 + tap_psd + r["psd_nactive_substrate"]:
+        raise FloorplanError("the read stack reaches down into the p tap's implant")
 
     # poly: write wordline along the bottom, gate straps through the gap
     wwl = Box(g_wwl_q - pg.l // 2 - poly_pad, wwl_y, g_wwl_qb + pg.l // 2, wwl_y + poly)
@@ -136,22 +170,18 @@ def bitcell(sizes, values):
     add("GatPoly", around(x_qb_contact, row_qb, poly_pad, poly_pad))
     add("GatPoly", Box(g_q - pd.l // 2, branch_low, poly_left + overlap, branch_low + poly))
 
-    # poly contacts
-    wwl_contact = (wwl.x0 + poly_pad // 2, (wwl.y0 + wwl.y1) // 2)
-    add("GatPoly", around(*wwl_contact, poly_pad, poly_pad))
-    # RWL contact a metal space clear of the stack's own contact metal, its pad grown along the cell height.
-    # On an RA shorter than the pad, the pad moves up to keep the gate space to RD.
-    rwl_contact = (stack_x0 - r["m1_space"] - contact - half, max(sum(ra_gate) // 2, ra_gate[0] + poly_pad // 2))
-    add("GatPoly", Box(rwl_contact[0] - half - r["poly_contact"], rwl_contact[1] - half - r["poly_contact"],
-                       max(poly_left + overlap, rwl_contact[0] + half + r["poly_contact"]), rwl_contact[1] + half + r["poly_contact"]))
+    # WWL contact on a poly stub that rises from the wordline
+    wwl_contact = (wwl.x0 + poly_pad // 2, wwl_contact_y)
+    add("GatPoly", Box(wwl.x0, wwl.y0, wwl.x0 + poly_pad, wwl_contact_y + poly_pad // 2))
+
+    # RWL contact on the far side of the stack from the latch, its pad raised on an RA shorter than the pad
+    # to keep the gate space to RD
+    rwl_contact = (stack_x1 + r["contact_on_poly_active"] + half, max(sum(ra_gate) // 2, ra_gate[0] + poly_pad // 2))
+    add("GatPoly", around(*rwl_contact, poly_pad, poly_pad))
     for point in (wwl_contact, rwl_contact, (x_q_contact, row_q), (x_qb_contact, row_qb)):
         add("Cont", around(*point, contact, contact))
+    for point in ((x_q_contact, row_q), (x_qb_contact, row_qb)):
         add("Metal1", around(*point, contact, pad_end))
-
-    # lone pads grown to the minimum metal 1 area
-    area = r["m1_area"]
-    add("Metal1", Box(wwl_contact[0] - half, wwl_contact[1] - half, wwl_contact[0] - half + span(area, contact), wwl_contact[1] + half))
-    add("Metal1", around(rwl_contact[0], rwl_contact[1], contact, 2 * (span(area, contact) // 2)))
 
     # metal 1: storage node straps and cross-coupling
     add("Metal1", Box(c_q - half, strip_y, c_q + half, row_q + half))
@@ -161,48 +191,66 @@ def bitcell(sizes, values):
     add("Metal1", Box(x_qb_contact, row_qb - half, max(c_qb, p_qb) + half, row_qb + half))
     add("Metal1", Box(p_qb - half, row_qb - half, p_qb + half, pad_bottom + pu.pad // 2))
 
-    # metal 1: supplies
-    rail = 300
-    vss_rail = Box(c_vss - half, 0, stack_mid + half, rail)
-    add("Metal1", vss_rail)
-    add("Metal1", Box(c_vss - half, 0, c_vss + half, strip_y + 20))
-    add("Metal1", Box(stack_mid - half, 0, stack_mid + half, stack_vss_y + half))
-    add("Metal1", Box(ptap.x0 + 20, ptap.y0 + 20, ptap.x1 - 20, ptap.y1 - 20))
-    vdd_rail = Box(tap.x0, tap.y0 + 20, tap.x1, tap.y1 - 20)
-    add("Metal1", vdd_rail)
-    add("Metal1", Box(p_vdd - half, pad_bottom + 20, p_vdd + half, vdd_rail.y0 + 10))
-
-    # bitlines on metal 2. The write bitline pads stay within the strip's height and the read
-    # bitline pad runs along the stack, each grown to the minimum metal 1 area.
-    via = r["via1"]
-    via_width = via + 2 * r["via1_enclosure"]
+    # bitline pads on metal 1. The write bitline pads stay within the strip's height and the read bitline
+    # pad hangs down along the stack from its via, away from the VDD rail, each grown to the minimum area.
     strip_pad = (max(via_width, span(area, pg.pad) + overlap), pg.pad)
-    stack_pad = (via_width, max(via + 2 * r["via1_end"], span(area, via_width)))
-    bitlines = {"WBL": (c_wbl, strip_y + pg.pad // 2, strip_pad), "WBLB": (c_wblb, strip_y + pg.pad // 2, strip_pad),
-                "RBL": (stack_mid, rbl_y, stack_pad)}
-    for name, (bx, by, pad) in bitlines.items():
+    rbl_pad_top = rbl_y + via // 2 + r["via1_end"]
+    rbl_pad = Box(stack_mid - via_width // 2, rbl_pad_top - max(via + 2 * r["via1_end"], span(area, via_width)),
+                  stack_mid + via_width - via_width // 2, rbl_pad_top)
+    bitlines = {"WBL": (c_wbl, strip_y + pg.pad // 2), "WBLB": (c_wblb, strip_y + pg.pad // 2), "RBL": (stack_mid, rbl_y)}
+    for name, (bx, by) in bitlines.items():
         add("Via1", around(bx, by, via, via))
-        add("Metal1", around(bx, by, *pad))
+        add("Metal1", around(bx, by, *strip_pad) if name != "RBL" else rbl_pad)
 
-    # outline
-    margin = {"Activ": r["active_space"] // 2, "GatPoly": r["poly_space"] // 2, "Metal2": r["m2_space"] // 2}
-    left = min(strip.x0 - margin["Activ"], wwl.x0 - margin["GatPoly"], c_wbl - r["m2_width"] // 2 - margin["Metal2"], well.x0)
-    right = max(stack_x1 + r["poly_extension"] + margin["GatPoly"], stack_mid + r["m2_width"] // 2 + margin["Metal2"])
-    plan.box = Box(left, 0, right, max(well.y1, stack_top + margin["Activ"]))
-    for name, (bx, by, _) in bitlines.items():
-        add("Metal2", Box(bx - r["m2_width"] // 2, plan.box.y0, bx + r["m2_width"] // 2, plan.box.y1))
+    # WWL up to its metal 3 track, through a metal 2 island between WBL and WBLB
+    island = span(r["m2_area"], 10 * -(-(via + 2 * r["m2_end"]) // 10))
+    island = max(island, 10 * -(-int(r["m2_area"] ** 0.5) // 10))
+    island_x0 = c_wbl + r["m2_width"] // 2 + r["m2_space"]
+    wwl_via = (island_x0 + island // 2, wwl_contact_y)
+    add("Metal1", Box(wwl_contact[0] - half - r["m1_end"], wwl_m1[0], wwl_via[0] + via // 2 + r["via1_end"], wwl_m1[1]))
+    add("Via1", around(*wwl_via, via, via))
+    add("Metal2", around(*wwl_via, island, island))
+    add("Via2", around(*wwl_via, r["via2"], r["via2"]))
+
+    # outline: the NWell keeps half the well space from the edge that the neighbour's driver or well faces
+    rwl_pad_right = rwl_contact[0] + poly_pad // 2
+    left = min(strip.x0 - margins["Activ"], wwl.x0 - margins["GatPoly"], c_wbl - r["m2_width"] // 2 - margins["Metal2"],
+               well_x0 - margins["NWell"])
+    right = max(rwl_pad_right + margins["GatPoly"], stack_x1 + r["poly_extension"] + margins["GatPoly"],
+                stack_mid + r["m2_width"] // 2 + margins["Metal2"])
+    top = max(tap.y1 + r["well_tap"], stack_top + margins["Activ"], rbl_pad.y1 + r["m1_space"] + rail)
+    plan.box = box = Box(left, 0, right, top)
+
+    # rails along the bottom and top edges, tied to the taps and the sources
+    plan.meet("Metal1", Box(left, 0, right, rail), "VSS")
+    plan.meet("Metal1", Box(left, top - rail, right, top), "VDD")
+    add("Metal1", Box(c_vss - half, rail - overlap, c_vss + half, strip_y + 20))
+    add("Metal1", Box(stack_mid - half, rail - overlap, stack_mid + half, stack_vss_y + half))
+    add("Metal1", Box(ptap.x0 + 20, rail - overlap, ptap.x1 - 20, ptap.y1 - 20))
+    add("Metal1", Box(tap.x0, tap.y0 + 20, tap.x1, top - rail + overlap))
+    add("Metal1", Box(p_vdd - half, pad_bottom + 20, p_vdd + half, tap.y0 + 30))
+
+    # RWL pin on the read-stack edge, where the driver's output lands, grown to the minimum metal 1 area
+    pin_x0 = rwl_contact[0] - half
+    pin_height = max(pad_end, 2 * (span(area, right - pin_x0) // 2))
+    plan.meet("Metal1", Box(pin_x0, rwl_contact[1] - pin_height // 2, right, rwl_contact[1] + pin_height // 2), "RWL")
+
+    # tracks: WWL over its via, X passing through the middle of the row
+    track = r["m2_width"]
+    plan.meet("Metal3", Box(left, wwl_via[1] - track // 2, right, wwl_via[1] + track // 2), "WWL")
+    x_track = top // 2 // 10 * 10
+    plan.meet("Metal3", Box(left, x_track - track // 2, right, x_track + track // 2), "X")
+
+    # bitlines and the well run through the row edges
+    for name, (bx, by) in bitlines.items():
+        plan.meet("Metal2", Box(bx - r["m2_width"] // 2, 0, bx + r["m2_width"] // 2, top), name)
         plan.labels.append(("Metal2.label", name, bx, by))
-    plan.labels += [("Metal1.label", "WWL", *wwl_contact), ("Metal1.label", "RWL", *rwl_contact),
-                    ("Metal1.label", "VSS", (vss_rail.x0 + vss_rail.x1) // 2, rail // 2),
-                    ("Metal1.label", "VDD", (vdd_rail.x0 + vdd_rail.x1) // 2, (vdd_rail.y0 + vdd_rail.y1) // 2)]
-    add("NWell", well)
-    add("prBoundary", plan.box)
+    plan.meet("NWell", Box(well_x0, p_active.y0 - r["well_active"], well_x1, top), "NWell")
+    plan.labels += [("Metal3.label", "WWL", wwl_via[0], wwl_via[1]),
+                    ("Metal1.label", "RWL", (pin_x0 + right) // 2, rwl_contact[1]),
+                    ("Metal1.label", "VSS", (ptap.x0 + ptap.x1) // 2, rail // 2),
+                    ("Metal1.label", "VDD", p_vdd, top - rail // 2)]
+    add("prBoundary", box)
 
-    # every drawn shape and PCell must sit inside the outline
-    for device in plan.devices:
-        if not device.place(device.mos.outline).inside(plan.box):
-            raise FloorplanError(f"device {device.name} reaches outside the cell")
-    for layer, box in plan.shapes:
-        if not box.inside(plan.box):
-            raise FloorplanError(f"a {layer} shape reaches outside the cell: {box}")
+    plan.check_outline(margins, tap_psd)
     return plan

@@ -148,6 +148,15 @@ class Floorplan:
     shapes: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     junctions: dict = field(default_factory=dict)
+    reach: list = field(default_factory=list)
+    anchors: dict = field(default_factory=dict)
+
+    def meet(self, layer, box, anchor=None):
+        """A shape that is meant to meet the neighbour's across the cell edge (a rail, a well, a track)."""
+        self.shapes.append((layer, box))
+        self.reach.append((layer, box))
+        if anchor:
+            self.anchors[anchor] = box
 
     @property
     def width_um(self):
@@ -160,3 +169,24 @@ class Floorplan:
     @property
     def area_um2(self):
         return self.width_um * self.height_um
+
+    def check_outline(self, margins, tap_implant=0):
+        """Every shape inside the outline, and each keeps margins[layer] from its edges unless it meets a neighbour."""
+        def gap(box):
+            return min(box.x0 - self.box.x0, box.y0 - self.box.y0, self.box.x1 - box.x1, self.box.y1 - box.y1)
+
+        for device in self.devices:
+            if not device.place(device.mos.outline).inside(self.box):
+                raise FloorplanError(f"device {device.name} reaches outside the cell")
+            for layer, box in (("Activ", device.mos.active), ("GatPoly", device.mos.gate)):
+                if gap(device.place(box)) < margins[layer]:
+                    raise FloorplanError(f"{layer} of device {device.name} is closer than {margins[layer]} nm to the cell edge")
+        for kind, box in self.taps:
+            implant = Box(box.x0 - tap_implant, box.y0 - tap_implant, box.x1 + tap_implant, box.y1 + tap_implant)
+            if gap(box) < margins["Activ"] or gap(implant) < margins["pSD"]:
+                raise FloorplanError(f"the {kind} is closer to the cell edge than half its layers' space")
+        for layer, box in self.shapes:
+            if not box.inside(self.box):
+                raise FloorplanError(f"a {layer} shape reaches outside the cell: {box}")
+            if (layer, box) not in self.reach and gap(box) < margins.get(layer, 0):
+                raise FloorplanError(f"a {layer} shape is closer than {margins[layer]} nm to the cell edge: {box}")

@@ -14,6 +14,9 @@ LAYERS = {
     "Via1": (19, 0),
     "Metal2": (10, 0),
     "Metal2.label": (10, 25),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.label": (30, 25),
     "pSD": (14, 0),
     "NWell": (31, 0),
     "prBoundary": (189, 0),
@@ -24,6 +27,8 @@ def in_nm(values):
     get = lambda key: nm(kit.rule(values, key))
     return {
         "active_space": get("Act_b"),
+        "active_width": get("Act_a"),
+        "active_extension": get("Act_c"),
         "poly_width": get("Gat_a"),
         "poly_space": get("Gat_b"),
         "poly_extension": get("Gat_c"),
@@ -43,12 +48,33 @@ def in_nm(values):
         "m2_width": get("Mn_a"),
         "m2_space": get("Mn_b"),
         "m2_end": get("Mn_c1"),
+        "m2_via": get("Mn_c"),
+        "m2_area": int(round(kit.rule(values, "Mn_d") * 1e6)),
+        "via2": get("Vn_a"),
+        "via2_enclosure": get("Vn_c"),
+        "via2_end": get("Vn_c1"),
+        "via_space": get("V1_b"),
+        "contact_space": get("Cnt_b"),
         "well_active": get("NW_c"),
         "well_nactive": get("NW_d"),
         "well_tap": get("NW_e"),
+        "well_space": get("NW_b"),
+        "well_ptap": get("NW_f"),
         "psd_active": get("pSD_c"),
         "psd_gate": get("pSD_i"),
         "psd_nactive": get("pSD_d1"),
+        "psd_nactive_substrate": get("pSD_d"),
+        "psd_tie": get("pSD_c1"),
+        "psd_space": get("pSD_b"),
+        "psd_ngate": get("pSD_j"),
         "active_area": int(round(kit.rule(values, "Act_d") * 1e6)),
         "psd_area": int(round(kit.rule(values, "pSD_k") * 1e6)),
     }
+
+
+def edge_margins(r):
+    """Half of each layer's own space, which a shape keeps from the cell edge unless it is meant to meet a neighbour."""
+    half = lambda key: -(-r[key] // 10) * 5
+    return {"Activ": half("active_space"), "GatPoly": half("poly_space"), "Cont": half("contact_space"),
+            "Metal1": half("m1_space"), "Via1": half("via_space"), "Metal2": half("m2_space"), "Via2": half("via_space"),
+            "Metal3": half("m2_space"), "pSD": half("psd_space"), "NWell": half("well_space")}

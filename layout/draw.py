@@ -1,0 +1,56 @@
+# ==============================================================================
+# draw.py : floorplans into KLayout cells, shared by the layout scripts
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import pya
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from copcolumnsizer import floorplan  # noqa: E402
+
+
+def new_layout():
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    layout.technology_name = "sg13g2"
+    return layout
+
+
+def pcell(layout, kind, params):
+    cell = layout.create_cell(kind, "SG13_dev", params)
+    if cell is None:
+        raise SystemExit(f"the kit's PCell {kind} is missing; is KLAYOUT_PATH set to the kit's klayout folder?")
+    return cell
+
+
+def draw(layout, name, plan):
+    """A cell named name holding the plan's kit devices, taps, shapes and port labels."""
+    top = layout.create_cell(name)
+
+    # kit devices
+    for device in plan.devices:
+        cell = pcell(layout, device.mos.kind, device.params)
+        top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(device.x, device.y)))
+    for kind, box in plan.taps:
+        params = {"w": f"{(box.x1 - box.x0) / 1000:g}u", "l": f"{(box.y1 - box.y0) / 1000:g}u"}
+        cell = pcell(layout, kind + "1", params)
+        top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(box.x0, box.y0)))
+
+    # wiring and outline
+    for layer, box in plan.shapes:
+        top.shapes(layout.layer(*floorplan.LAYERS[layer])).insert(pya.Box(box.x0, box.y0, box.x1, box.y1))
+
+    # port labels on metal
+    for layer, text, x, y in plan.labels:
+        top.shapes(layout.layer(*floorplan.LAYERS[layer])).insert(pya.Text(text, pya.Trans(x, y)))
+    return top
+
+
+def write(layout, output):
+    output = Path(output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))

@@ -1,0 +1,20 @@
+# Read driver wider than the access device.
+[PU]
+w = 0.15
+l = 0.13
+
+[PD]
+w = 0.30
+l = 0.13
+
+[PG]
+w = 0.30
+l = 0.13
+
+[RD]
+w = 0.40
+l = 0.69
+
+[RA]
+w = 0.30
+l = 0.22
