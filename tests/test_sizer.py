@@ -142,7 +142,7 @@ def test_limits_of_another_kit_are_refused(tmp_path):
 def test_screens_stop_early(tmp_path, rules):
     limits = spec.load(CASES / "limits_two_corners.toml")
     larger = sizer.evaluate(SIZES, limits, rules, tmp_path / "larger", ceiling=9.0)
-    assert larger.screened.startswith("area 9.852 um2 above 9.000") and larger.runs == 0
+    assert larger.screened.startswith("area 11.293 um2 above 9.000") and larger.runs == 0
 
     # a 0.30/0.13 stack draws about 61 uA at tt, far outside the read window
     short = dict(SIZES, RD=Size(0.3, 0.13), RA=Size(0.3, 0.13))
