@@ -9,15 +9,15 @@ VENV    := build/venv
 VENV_PYTHON ?= $(shell for version in 3.12 3.11; do command -v python$$version >/dev/null && python$$version -c '' 2>/dev/null && { command -v python$$version; break; }; done)
 PYTHON  := $(VENV)/bin/python
 SIZES   := design/sizes.toml
-NETLIST := build/netlist/cim_bitcell.spice
-COLUMN  := build/netlist/cim_column.spice
+CELLS   := cim_bitcell cim_rwl_driver cim_tile
+NETLIST := $(foreach cell,$(CELLS) cim_column,build/netlist/$(cell).spice)
 DECKS   := build/benches/column_inl.sp build/benches/column_mc.sp build/benches/column_rows.sp
-GDS     := build/gds/cim_bitcell.gds
+GDS     := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 SOURCES := $(wildcard copcolumnsizer/*.py copcolumnsizer/circuits/*.py copcolumnsizer/floorplan/*.py)
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: venv size mc500 netlist layout views signoff test clean
+.PHONY: venv size mc500 netlist layout views latchup signoff test clean
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -51,13 +51,10 @@ mc500: $(VENV)/installed
 # Views
 # ------------------------------------------------------------------------------
 
-netlist: $(NETLIST) $(COLUMN) $(DECKS)
+netlist: $(NETLIST) $(DECKS)
 
-$(NETLIST): $(SIZES) $(SOURCES) $(VENV)/installed
-	$(PYTHON) -m copcolumnsizer netlist --sizes $(SIZES) --output $@
-
-$(COLUMN): $(SIZES) $(SOURCES) $(VENV)/installed
-	$(PYTHON) -m copcolumnsizer netlist --cell cim_column --sizes $(SIZES) --output $@
+build/netlist/%.spice: $(SIZES) $(SOURCES) $(VENV)/installed
+	$(PYTHON) -m copcolumnsizer netlist --cell $* --sizes $(SIZES) --output $@
 
 build/benches/%.sp: $(SIZES) $(SOURCES) $(VENV)/installed
 	$(PYTHON) -m copcolumnsizer deck $* --sizes $(SIZES) --output $@
@@ -65,9 +62,9 @@ build/benches/%.sp: $(SIZES) $(SOURCES) $(VENV)/installed
 layout: $(GDS)
 
 # The kit's PCell library writes fixed file names into TMPDIR, so every KLayout run gets its own.
-$(GDS): $(SIZES) $(SOURCES) layout/cim_bitcell.py layout/draw.py
-	mkdir -p build/tmp/layout
-	TMPDIR=$(abspath build/tmp/layout) klayout -zz -rd sizes=$(SIZES) -rd output=$@ -r layout/cim_bitcell.py
+build/gds/%.gds: $(SIZES) $(SOURCES) layout/%.py layout/draw.py
+	mkdir -p build/tmp/$*
+	TMPDIR=$(abspath build/tmp/$*) klayout -zz -rd sizes=$(SIZES) -rd output=$@ -r layout/$*.py
 
 views: netlist layout
 
@@ -75,13 +72,20 @@ views: netlist layout
 # Sign-off and tests
 # ------------------------------------------------------------------------------
 
+# LU.b, which the kit's decks do not check: every N+ Activ outside an NWell within 20 um of a substrate tie
+latchup: $(GDS) $(VENV)/installed
+	@status=0; \
+	for cell in $(CELLS); do $(PYTHON) -m copcolumnsizer.measure.latchup build/gds/$$cell.gds --top $$cell || status=1; done; \
+	exit $$status
+
 signoff: views
 	signoff run signoff/cim.toml
 
-# Both halves run even when the first fails, and either failing fails the target.
+# Every part runs even when one fails, and any failing fails the target.
 test: views
 	@status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
+	$(MAKE) --no-print-directory latchup || status=1; \
 	signoff run signoff/cim.toml || status=1; \
 	exit $$status
 

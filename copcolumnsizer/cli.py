@@ -13,15 +13,19 @@ from .measure import butterfly, noise_injection
 
 
 def _netlist(arguments):
-    from .circuits import bitcell, column
+    from .circuits import bitcell, column, rwl_driver, tile
 
     rules = kit.rules(arguments.kit)
     devices = sizes.load(arguments.sizes, rules)
+    output = arguments.output or f"build/netlist/{arguments.cell}.spice"
     if arguments.cell == "cim_column":
-        path = column.write(devices, sizes.load_column(arguments.sizes), rules, arguments.output or "build/netlist/cim_column.spice",
-                            sizes.load_rows(arguments.sizes, devices))
+        path = column.write(devices, sizes.load_column(arguments.sizes), rules, output, sizes.load_rows(arguments.sizes, devices))
+    elif arguments.cell == "cim_rwl_driver":
+        path = rwl_driver.write(sizes.load_column(arguments.sizes), output)
+    elif arguments.cell == "cim_tile":
+        path = tile.write(devices, sizes.load_column(arguments.sizes), rules, output)
     else:
-        path = bitcell.write(devices, rules, arguments.output or "build/netlist/cim_bitcell.spice")
+        path = bitcell.write(devices, rules, output)
     print(f"{arguments.cell} netlist -> {path}")
 
 
@@ -174,7 +178,7 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     netlist = commands.add_parser("netlist", help="write a schematic netlist")
-    netlist.add_argument("--cell", choices=("cim_bitcell", "cim_column"), default="cim_bitcell")
+    netlist.add_argument("--cell", choices=("cim_bitcell", "cim_rwl_driver", "cim_tile", "cim_column"), default="cim_bitcell")
     netlist.add_argument("--sizes", default="design/sizes.toml")
     netlist.add_argument("--output")
     netlist.set_defaults(run=_netlist)

@@ -11,7 +11,8 @@ end-point INL. The plan of the bitcell and the column was examined before any
 design work in "Design review of the plan", section 1, which gives findings R1
 to R7. A second review added case S1 on zero products, which was run as a
 schematic study (section 2). The column plan was examined once more in the same
-document's section 3, which gives findings C1 to C5.
+document's section 3, which gives findings C1 to C5, and the column layout plan
+in its section 4, which gives findings D1 to D4.
 
 The failing case, severity and fix of each finding are listed in the following
 table.
@@ -141,6 +142,39 @@ table.
      - medium
      - The sizer bounds C_S by (pitch - 1.44 um) by (height - 1.2 um) at
        1.5 fF/um2 and counts the periphery height that a larger C_S adds.
+   * - D1
+     - With both MIM plates end to end and both tied in the periphery, the
+       far plate's TopMetal1 must pass beside the near plate's own strip.
+       Two TopMetal1 nets side by side need 6.56 um of pitch against about
+       5.7 um, and a two-column scratch layout gave a TM1.b error between
+       the columns' strips.
+     - high
+     - The VOUT plate lies next to the periphery with its strip running down
+       to its via stack. The RBL plate lies at the far end and is tied from
+       the RBL Metal2 through a via stack on a Metal5 island past the bottom
+       plate. The two strips end at least 1.64 um apart.
+   * - D2
+     - The read stack's N+ diffusion lies between the bitcell's NWell and a
+       driver on the read-stack side. A well bridge between mirrored rows
+       would be 0.15 um wide against the 0.62 um of NW.a.
+     - medium
+     - The driver sits on the read-stack side with its own NWell, ntap and
+       ptap, at the kit's well space (NW.b) from the bitcell's well.
+   * - D3
+     - The CI fallback for a missed 1.5 CPU-s evaluation named a resistor
+       reduction that signoff does not offer for an analog cell. A scratch
+       configuration with such a key ended in SIGNOFF ERROR.
+     - medium
+     - The time step is raised first, and then cim_column is extracted with
+       parasitics "c". Samples, corners and vectors are never reduced.
+   * - D4
+     - A Metal5 bottom plate over the whole column gives a Metal5 density of
+       87% against the 60% maximum (Mn.k), which fill cannot lower. It binds
+       the 16x16 macro tile of a later release.
+     - medium
+     - The bottom plate is drawn only as long as the two MIMs and their
+       enclosure, and the area that the macro tile must add is recorded in
+       the architecture, section 1.5.
 
 The test or run that covers each finding and its status are listed in the
 following table. Items not built yet are rows of signoff/pending, which
@@ -230,6 +264,24 @@ signoff does not judge.
        1.78 um by 47.68 um (about 131 fF). The chosen 245 fF adds 42.74 um of
        periphery height below the cells (doc/sizing.rst). The column
        layout's DRC is still open.
+   * - D1
+     - DRC of cim_column and of the array in CI, and a floorplan test that no
+       horizontal cut through the column crosses TopMetal1 of two nets
+     - Open. Both come with the column layout, whose issue places the rows
+       of section 8 over the periphery and the MIM plates.
+   * - D2
+     - DRC and LVS of cim_tile (two columns of bitcell and driver by two rows,
+       the upper row mirrored) in CI, and the project's LU.b measure on
+       cim_bitcell, cim_rwl_driver and cim_tile in ``make test``
+     - Fixed in the row layout (section 8).
+   * - D3
+     - column_inl run once at ff 27 C with parasitics "rc" and with "c",
+       giving CPU time, INL and least RBL for both
+     - Open. The run needs the extracted column, which the column layout
+       brings.
+   * - D4
+     - The kit's density deck on the finished macro tile
+     - Open. The macro tile is a later release.
 
 2 Zero products with the input on
 =================================

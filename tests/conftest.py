@@ -20,14 +20,14 @@ def rules():
     return kit.rules()
 
 
-def draw(sizes_path, output):
-    """The bitcell GDS drawn by the layout script from sizes_path, read back."""
+def draw(sizes_path, output, cell="cim_bitcell"):
+    """The GDS of cell drawn by its layout script from sizes_path, read back."""
     # the kit's PCell library writes fixed file names into TMPDIR
     scratch = output.parent / "tmp"
     scratch.mkdir()
     environment = dict(os.environ, KLAYOUT_PATH=str(kit.root() / "libs.tech" / "klayout"), TMPDIR=str(scratch))
     result = subprocess.run(["klayout", "-zz", "-rd", f"sizes={sizes_path}", "-rd", f"output={output}",
-                             "-r", str(ROOT / "layout" / "cim_bitcell.py")],
+                             "-r", str(ROOT / "layout" / f"{cell}.py")],
                             cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
     layout = db.Layout()

@@ -3,5 +3,7 @@
 # ==============================================================================
 
 from .cim_bitcell import bitcell
+from .cim_rwl_driver import rwl_driver
+from .cim_tile import Placement, TilePlan, tile
 from .geometry import Box, Device, Floorplan, FloorplanError, Junction, Mos, around, nm, span
 from .rules import LAYERS

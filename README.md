@@ -13,7 +13,7 @@ column from the specification, and then build every view and run the tests.
 
 ```sh
 make size               # design/sizes.toml, build/sizing/report.md and column.md from signoff/cim.limits.toml
-make test               # netlist and layout from the sizes, pytest, then signoff run signoff/cim.toml
+make test               # netlist and layout from the sizes, pytest, LU.b, then signoff run signoff/cim.toml
 ```
 
 Both need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`. `make venv`
@@ -50,21 +50,23 @@ sources are committed.
 |---|---|---|---|
 | size | `python -m copcolumnsizer size-cell` (`make size`) | `signoff/cim.limits.toml` | `design/sizes.toml`, `build/sizing/report.md` |
 | size | `python -m copcolumnsizer size-column` (`make size`, after size-cell) | `signoff/cim.limits.toml`, the bitcell of `design/sizes.toml` | the `[column]` table of `design/sizes.toml`, `build/sizing/column.md` |
-| netlist | `python -m copcolumnsizer netlist [--cell cim_column]` | `design/sizes.toml` | `build/netlist/cim_bitcell.spice`, `build/netlist/cim_column.spice` |
+| netlist | `python -m copcolumnsizer netlist --cell CELL` (cim_bitcell, cim_rwl_driver, cim_tile, cim_column) | `design/sizes.toml` | `build/netlist/CELL.spice` |
 | column decks | `python -m copcolumnsizer deck column_inl` (also column_mc, column_rows) | `design/sizes.toml` | `build/benches/column_inl.sp`, `column_mc.sp`, `column_rows.sp` |
-| layout | `klayout -zz -r layout/cim_bitcell.py` | `design/sizes.toml` | `build/gds/cim_bitcell.gds` |
+| layout | `klayout -zz -r layout/CELL.py` (cim_bitcell, cim_rwl_driver, cim_tile) | `design/sizes.toml` | `build/gds/CELL.gds` |
+| LU.b | `python -m copcolumnsizer.measure.latchup GDS --top CELL` (`make latchup`, run by `make test`) | the three layouts | the largest distance from N+ Activ outside an NWell to a substrate tie, failing above 20 um |
 | sign-off | `signoff run signoff/cim.toml` | the built views | `build/signoff/cim/report.json` |
 | bench outside sign-off | `python -m copcolumnsizer simulate BENCH --corner NAME --temp T` | `design/sizes.toml` | `build/simulate/BENCH/` |
 
-The netlist is written with Hdl21. The layout script places the kit's nmos,
-pmos and ptap1 PCells and draws the read stack and the N-well tap from plain
-shapes, all at the positions that the floorplan package
+The netlist is written with Hdl21. The layout scripts place the kit's nmos,
+pmos and ptap1 PCells and draw the read stack, the N-well taps and the wiring
+from plain shapes, all at the positions that the floorplan package
 (`copcolumnsizer/floorplan/`) computes from the sizes and the kit's rule
-values, so the floorplan's outline is the cell's bounding box. The package
+values, so each floorplan's outline is its cell's bounding box. The package
 holds the kit's layers and rule values (`rules.py`), the geometry of boxes,
-kit MOS outlines and drawn junctions (`geometry.py`), and a module a cell. `python -m copcolumnsizer floorplan` prints it. The floorplan
-also gives the read stack's drawn junctions (as, ad, ps and pd of RA and RD)
-to the netlist.
+kit MOS outlines and drawn junctions (`geometry.py`), and a module a cell.
+`python -m copcolumnsizer floorplan` prints the bitcell's outline. The
+floorplan also gives the read stack's drawn junctions (as, ad, ps and pd of
+RA and RD) to the netlist.
 
 ## 4 Bitcell
 
@@ -88,7 +90,52 @@ them, so the node between RD and RA stays small. The cell ties its own NWell,
 with Activ, Cont and Metal1 and no nBuLay as in the kit's standard cells, and
 its own substrate.
 
-## 5 Benches
+The cell is 3.480 um by 3.205 um (11.153 um2) and tiles in the column with
+every second row mirrored about its horizontal edge. The edges are listed in
+the following table. Every other shape keeps half of its layer's own space
+from the edge, which the floorplan checks.
+
+| Edge | Meets the neighbour with |
+|---|---|
+| bottom | VSS rail on Metal1, drawn to the edge |
+| top | VDD rail on Metal1 and the NWell, drawn to the edge |
+| left and right | WWL and X on Metal3 tracks across the whole width; WWL is tied down to its poly contact, X only passes through |
+| right (read stack) | RWL pin on Metal1, where the driver's output lands |
+| bottom and top | WBL, WBLB and RBL on Metal2 |
+
+A row whose RD is narrower than its RA (a per-row table of
+`design/sizes.toml`) is drawn with RD on a neck of diffusion centred in the
+stack. The neck runs 0.07 um past RD's gate on both sides (Gat.d), and the
+wide diffusion then keeps the 0.23 um drain and source extension (Act.c) from
+RA's gate, so the middle node is 0.30 um long instead of 0.18 um. RD starts
+lower, so the variant keeps the cell's outline. A stack with RA under 0.3 um
+(a dogbone), an RD wider than RA or an RD below the kit's least width is
+refused.
+
+## 5 Row
+
+Each row of the column holds a bitcell and its read wordline driver
+(`cim_rwl_driver`, RWL = X AND PULSE), a NAND2 and an inverter of the
+`[column]` table's widths, drawn at the bitcell's row height on its read-stack
+side. The driver's NWell is its own, with its own ntap and ptap, because the
+read stack's N+ diffusion lies between it and the bitcell's well. PULSE runs
+vertically on Metal2, X comes in on the row's Metal3 track and drops to the
+NAND's input, and RWL leaves on the edge that faces the bitcell's RWL pin.
+The driver is 3.735 um by 3.205 um, so the column pitch is 7.215 um.
+
+`cim_tile` holds two columns of bitcell and driver by two rows, the upper row
+mirrored, placed by instance from the same cells, so that DRC and LVS judge
+the row-to-row and column-to-column edges before the column exists. Its
+ports are X_0, X_1, WWL_0, WWL_1, PULSE_0, PULSE_1, WBL_0, WBL_1, WBLB_0,
+WBLB_1, RBL_0, RBL_1, VDD and VSS. The three cells are listed in
+`signoff/cim.toml` with their layouts and schematics. `make latchup` measures
+LU.b on each (the kit's decks check LU.a only), and `make test` runs it.
+
+The fault cut_poly_space (`signoff/faults/cut_poly_space.patch`) moves RA's
+gate 10 nm towards RD's in the floorplan, and signoff must see it fail DRC
+(Gat.b).
+
+## 6 Benches
 
 The bitcell's benches are listed in the following table. signoff runs each on
 the extracted cell at every corner, at 27 and 85 C. The decks lie in
@@ -111,7 +158,7 @@ figures. The corners are read from `signoff/cim.limits.toml`.
 The fault wide_pullup (`signoff/faults/wide_pullup.patch`) widens PU to
 1.0 um, and signoff must see it fail the write_trip row.
 
-## 6 Sizing
+## 7 Sizing
 
 `make size` runs `python -m copcolumnsizer size-cell` and then `python -m
 copcolumnsizer size-column`, which together took 47 minutes on 8 cores. The
@@ -144,7 +191,7 @@ step of 25 mV within 10% at tt 27 C. The chosen design has the least energy
 an evaluation, then the least column area. It rewrites only the `[column]`
 table, and `doc/sizing.rst` gives the results.
 
-## 7 Column
+## 8 Column
 
 `cim_column` is written by `copcolumnsizer/circuits/column.py` from the
 device tables and the `[column]` table of `design/sizes.toml`. It has no
