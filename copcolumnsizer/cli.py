@@ -51,9 +51,15 @@ def _post(arguments):
 
 def _floorplan(arguments):
     rules = kit.rules(arguments.kit)
-    plan = floorplan.bitcell(sizes.load(arguments.sizes, rules), rules)
+    cell = floorplan.bitcell(sizes.load(arguments.sizes, rules), rules)
+    if arguments.cell == "cim_bitcell":
+        plan = cell
+    else:
+        plan = floorplan.rwl_driver(sizes.load_column(arguments.sizes), rules, cell)
+        if arguments.cell == "cim_tile":
+            plan = floorplan.tile(cell, plan)
     box = plan.box
-    print(json.dumps({"cell": "cim_bitcell", "box_um": [box.x0 / 1000, box.y0 / 1000, box.x1 / 1000, box.y1 / 1000],
+    print(json.dumps({"cell": arguments.cell, "box_um": [box.x0 / 1000, box.y0 / 1000, box.x1 / 1000, box.y1 / 1000],
                       "width_um": plan.width_um, "height_um": plan.height_um, "area_um2": round(plan.area_um2, 6)}))
 
 
@@ -193,7 +199,8 @@ def main(argv=None):
     post.add_argument("bench", choices=("column_inl", "column_rows"))
     post.set_defaults(run=_post)
 
-    plan = commands.add_parser("floorplan", help="print the bitcell outline")
+    plan = commands.add_parser("floorplan", help="print a cell's outline")
+    plan.add_argument("--cell", choices=("cim_bitcell", "cim_rwl_driver", "cim_tile"), default="cim_bitcell")
     plan.add_argument("--sizes", default="design/sizes.toml")
     plan.set_defaults(run=_floorplan)
 

@@ -687,3 +687,87 @@ The sized column's read-SNM bench first found the row-0 latch at its
 metastable point at ss 27 C, because the operating point fell back to gmin
 stepping. The bench now also starts the RWLs, the driver nodes, VOUT and the
 bitlines, and tests/test_column.py runs it at ss 27 C.
+
+8 Row layout
+============
+
+Each row of the column is a bitcell beside its RWL driver, and every second
+row is mirrored about its horizontal edge (architecture, section 1.5). The
+bitcell meets its neighbours with the VSS rail at the bottom edge, the VDD rail
+and the NWell at the top edge, the WWL and X tracks on Metal3 across the whole
+width, the bitlines on Metal2 along the whole height, and the RWL pin on the
+read-stack edge. Every other shape keeps half of its layer's own space from
+the edge. The driver (finding D2) has its own NWell, ntap and ptap, takes
+PULSE on Metal2 and X from the row's track, and meets the bitcell's RWL pin.
+
+The outlines and the sign-off of the three drawn cells are listed in the
+following table, from ``signoff run signoff/cim.toml`` in the CI run at the
+commit that added the driver and the tile (``.ci/run`` on a fresh clone, 8
+cores, 438 s).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 14 38
+
+   * - Cell
+     - Outline
+     - LU.b
+     - drc, lvs, pex
+   * - cim_bitcell
+     - 3.480 um by 3.205 um, 11.153 um2
+     - 2.422 um
+     - clean, 8 devices and 7 ports, 4.412 fF
+   * - cim_rwl_driver
+     - 3.735 um by 3.205 um, 11.971 um2
+     - 2.550 um
+     - clean, 6 devices and 5 ports, 3.134 fF
+   * - cim_tile
+     - 14.430 um by 6.410 um, 92.496 um2
+     - 2.422 um
+     - clean, 56 devices and 14 ports, 27.67 fF
+
+The bitcell grew from 3.225 um by 3.055 um (9.852 um2). The RWL pin's poly
+contact moved to the far side of the read stack, the NWell keeps 0.31 um from
+the left edge, and the write strip moved up so that the WWL contact's landing
+keeps the metal space above the VSS rail. The column pitch is 7.215 um. The
+bitcell's rows were measured again on the new extraction in the same run and
+all pass: the hold SNM is 437.9 mV at ff 85 C, its agreement 0.060% at fs
+85 C, the write trip 369.6 mV at sf 27 C and the area 11.153 um2 against the
+12 um2 row. The stretch rows stand as before, with the leakage at 4493 pA at
+ff 85 C (missed) and the retention voltage at 139.8 mV at fs 27 C.
+
+The 2x2 tile judges the shared VDD edge and the edge between the first
+column's driver and the second column's bitcell. The shared VSS edge was
+judged once outside CI, on a scratch stack of three rows by two columns drawn
+from the same cells, which the kit's decks found clean through signoff's drc
+check, and which failed pSD.b and Gat.b when its third row was moved 0.1 um
+down. The column layout, which abuts 16 rows, will judge that edge in CI.
+
+The LU.b figure is measured by the project's script, which takes the largest
+distance from any point of N+ Activ outside an NWell to the nearest substrate
+tie. On the tile it is the upper left corner of the first write strip, 2.36 um
+across and 0.545 um above the upper left corner of the same cell's ptap,
+sqrt(2.36^2 + 0.545^2) = 2.422 um, which tests/test_tile.py holds to the
+script's figure within 5 nm.
+
+A row whose RD is narrower than RA draws RD on a neck of diffusion. The
+review's "0.07 um for Gat.d, then 0.11 um of wide diffusion next to RA" failed
+the kit's Act.c (0.23 um drain and source extension) at the two ledges beside
+RA's gate, so the wide diffusion below RA is 0.23 um long and the middle node
+0.30 um. RD starts lower, so the variant keeps the outline of the common cell.
+The variant of the half-width fault (RD 0.15/0.69 under RA 0.30/0.22) was built
+once as a bitcell on a scratch configuration, whose drc, lvs and pex passed.
+Its extracted netlist gives RD a width of 0.15 um and the middle node 0.0795
+um2 and 1.20 um (39.75 fF and 0.60 um on each of its two terminals), equal to
+the floorplan's figures. tests/test_stack_diffusion.py repeats that
+extraction and compares W and the middle node, and tests/test_floorplan.py
+holds the variant's junctions to the hand figures and refuses an RA under
+0.3 um, an RD wider than RA and an RD below the kit's least width.
+
+The fault cut_poly_space moves RA's gate 10 nm towards RD's in the floorplan,
+and signoff caught it in the same run on the bitcell's Gat.b (three markers).
+tests/test_tile.py checks the tile's placement, refuses a driver of another
+height, one whose tracks or rails do not line up with the bitcell's and one
+whose RWL misses the pin, and checks that each RWL joins one bitcell and one
+driver in the tile's schematic. tests/test_rwl_driver.py holds the driver's
+GDS to its floorplan and its devices to the [column] table.

@@ -3,7 +3,10 @@
 # ==============================================================================
 
 import dataclasses
+import json
 import math
+import subprocess
+import sys
 
 import pytest
 
@@ -123,3 +126,15 @@ def test_latchup_on_the_tile_against_hand_figure(plans, drawn):
     distance, place = latchup.measure(path, "cim_tile")
     assert distance == pytest.approx(math.hypot(2.36, 0.545), abs=0.005)
     assert place == pytest.approx((0.17, 1.03), abs=0.005)
+
+
+def test_command_prints_each_outline(plans):
+    cell, driver = plans
+    tile = floorplan.tile(cell, driver)
+    for name, plan in (("cim_bitcell", cell), ("cim_rwl_driver", driver), ("cim_tile", tile)):
+        result = subprocess.run([sys.executable, "-m", "copcolumnsizer", "floorplan", "--cell", name],
+                                cwd=ROOT, capture_output=True, text=True, timeout=60)
+        assert result.returncode == 0, result.stderr
+        printed = json.loads(result.stdout)
+        assert printed["cell"] == name
+        assert printed["box_um"] == [plan.box.x0 / 1000, plan.box.y0 / 1000, plan.box.x1 / 1000, plan.box.y1 / 1000]

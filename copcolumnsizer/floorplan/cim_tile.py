@@ -4,7 +4,7 @@
 
 from dataclasses import dataclass, field
 
-from .geometry import Box, FloorplanError
+from .geometry import Box, FloorplanError, Outline
 
 ROWS = 2
 COLUMNS = 2
@@ -21,18 +21,10 @@ class Placement:
 
 
 @dataclass
-class TilePlan:
+class TilePlan(Outline):
     box: Box
     placements: list = field(default_factory=list)
     labels: list = field(default_factory=list)
-
-    @property
-    def width_um(self):
-        return (self.box.x1 - self.box.x0) / 1000
-
-    @property
-    def height_um(self):
-        return (self.box.y1 - self.box.y0) / 1000
 
 
 def _centre(box):

@@ -140,8 +140,24 @@ class Junction:
                 "ps": self.source_perimeter / 1000, "pd": self.drain_perimeter / 1000}
 
 
+class Outline:
+    """Width, height and area in um of a plan's box."""
+
+    @property
+    def width_um(self):
+        return (self.box.x1 - self.box.x0) / 1000
+
+    @property
+    def height_um(self):
+        return (self.box.y1 - self.box.y0) / 1000
+
+    @property
+    def area_um2(self):
+        return self.width_um * self.height_um
+
+
 @dataclass
-class Floorplan:
+class Floorplan(Outline):
     box: Box
     devices: list = field(default_factory=list)
     taps: list = field(default_factory=list)
@@ -157,18 +173,6 @@ class Floorplan:
         self.reach.append((layer, box))
         if anchor:
             self.anchors[anchor] = box
-
-    @property
-    def width_um(self):
-        return (self.box.x1 - self.box.x0) / 1000
-
-    @property
-    def height_um(self):
-        return (self.box.y1 - self.box.y0) / 1000
-
-    @property
-    def area_um2(self):
-        return self.width_um * self.height_um
 
     def check_outline(self, margins, tap_implant=0):
         """Every shape inside the outline, and each keeps margins[layer] from its edges unless it meets a neighbour."""

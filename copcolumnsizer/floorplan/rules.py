@@ -9,6 +9,7 @@ LAYERS = {
     "Activ": (1, 0),
     "GatPoly": (5, 0),
     "Cont": (6, 0),
+    "nSD": (7, 0),
     "Metal1": (8, 0),
     "Metal1.label": (8, 25),
     "Via1": (19, 0),

@@ -10,20 +10,13 @@ from pathlib import Path
 import klayout.db as db
 import numpy as np
 
-from copcolumnsizer import kit
+from copcolumnsizer import floorplan, kit
 
 # ------------------------------------------------------------------------------
 # Layers and search settings
 # ------------------------------------------------------------------------------
 
-LAYERS = {
-    "Activ":   (1, 0),
-    "GatPoly": (5, 0),
-    "Cont":    (6, 0),
-    "nSD":     (7, 0),
-    "pSD":     (14, 0),
-    "NWell":   (31, 0),
-}
+LAYERS = {name: floorplan.LAYERS[name] for name in ("Activ", "GatPoly", "Cont", "nSD", "pSD", "NWell")}
 
 RESOLUTION = 0.001       # um, side of the smallest search cell
 CHUNK      = 2_000_000   # point-edge pairs per numpy block

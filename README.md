@@ -64,7 +64,7 @@ from plain shapes, all at the positions that the floorplan package
 values, so each floorplan's outline is its cell's bounding box. The package
 holds the kit's layers and rule values (`rules.py`), the geometry of boxes,
 kit MOS outlines and drawn junctions (`geometry.py`), and a module a cell.
-`python -m copcolumnsizer floorplan` prints the bitcell's outline. The
+`python -m copcolumnsizer floorplan --cell CELL` prints a cell's outline. The
 floorplan also gives the read stack's drawn junctions (as, ad, ps and pd of
 RA and RD) to the netlist.
 
