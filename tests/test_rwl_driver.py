@@ -73,8 +73,18 @@ def test_anchors_meet_the_bitcell(plan, row, rules):
 
 @pytest.mark.parametrize("key, width, reason", [
     ("driver_nand_n_w", 2.0, "row height"),
+    ("driver_nand_n_w", 1.195, "row height"),
+    ("driver_inv_p_w", 0.695, "row height"),
     ("driver_inv_n_w", 0.2, "dogbone"),
+    ("driver_inv_n_w", 0.29, "dogbone"),
 ])
 def test_refuses_what_it_cannot_draw(column, rules, row, key, width, reason):
     with pytest.raises(floorplan.FloorplanError, match=reason):
         floorplan.rwl_driver(dict(column, **{key: width}), rules, row)
+
+
+# the widest NAND NMOS and inverter PMOS that the row height holds, and the least width without a dogbone
+@pytest.mark.parametrize("key, width", [("driver_nand_n_w", 1.19), ("driver_inv_p_w", 0.69), ("driver_inv_n_w", 0.3)])
+def test_draws_up_to_the_limit(column, rules, row, key, width):
+    plan = floorplan.rwl_driver(dict(column, **{key: width}), rules, row)
+    assert (plan.box.y0, plan.box.y1) == (row.box.y0, row.box.y1)

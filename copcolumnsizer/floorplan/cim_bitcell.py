@@ -3,7 +3,7 @@
 # ==============================================================================
 
 from . import rules as kit_rules
-from .geometry import Box, Device, Floorplan, FloorplanError, Junction, Mos, around, nm, span
+from .geometry import Box, Device, Floorplan, FloorplanError, Junction, Mos, around, nm, span, square
 
 
 def bitcell(sizes, values):
@@ -203,8 +203,7 @@ def bitcell(sizes, values):
         add("Metal1", around(bx, by, *strip_pad) if name != "RBL" else rbl_pad)
 
     # WWL up to its metal 3 track, through a metal 2 island between WBL and WBLB
-    island = span(r["m2_area"], 10 * -(-(via + 2 * r["m2_end"]) // 10))
-    island = max(island, 10 * -(-int(r["m2_area"] ** 0.5) // 10))
+    island = square(r["m2_area"])
     island_x0 = c_wbl + r["m2_width"] // 2 + r["m2_space"]
     wwl_via = (island_x0 + island // 2, wwl_contact_y)
     add("Metal1", Box(wwl_contact[0] - half - r["m1_end"], wwl_m1[0], wwl_via[0] + via // 2 + r["via1_end"], wwl_m1[1]))

@@ -3,7 +3,7 @@
 # ==============================================================================
 
 from . import rules as kit_rules
-from .geometry import Box, Device, Floorplan, FloorplanError, Mos, around, nm, span
+from .geometry import Box, Device, Floorplan, FloorplanError, Mos, around, nm, span, square
 
 
 def well_clearance(row, r, side):
@@ -222,7 +222,7 @@ def rwl_driver(column, values, row):
     # X drops from its track through a metal 2 island onto the A contact. PULSE runs down the
     # whole row on metal 2 and lands on the B contact.
 
-    island = 10 * -(-int(r["m2_area"] ** 0.5) // 10)
+    island = square(r["m2_area"])
     island_box = Box(a_contact[0] - island // 2, min(x_y, a_contact[1]) - island // 2,
                      a_contact[0] + island // 2, max(x_y, a_contact[1]) + island // 2)
     pulse = Box(b_contact[0] - r["m2_width"] // 2, 0, b_contact[0] + r["m2_width"] // 2, top)

@@ -2,6 +2,7 @@
 # geometry.py : boxes, kit MOS outlines and drawn junctions
 # ==============================================================================
 
+import math
 from dataclasses import dataclass, field
 
 
@@ -41,6 +42,13 @@ def nm(value):
 def span(area, side):
     """The least length on a 10 nm grid that gives area with the other side."""
     return 10 * -(-area // (10 * side))
+
+
+def square(area):
+    """The least side on a 10 nm grid of a square that holds area."""
+    side = math.isqrt(area)
+    side += side * side < area
+    return 10 * -(-side // 10)
 
 
 @dataclass(frozen=True)

@@ -1,4 +1,4 @@
-# Read driver wider than the access device.
+# Read driver 5 nm wider than the access device.
 [PU]
 w = 0.15
 l = 0.13
@@ -12,7 +12,7 @@ w = 0.30
 l = 0.13
 
 [RD]
-w = 0.40
+w = 0.305
 l = 0.69
 
 [RA]
