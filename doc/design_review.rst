@@ -702,8 +702,9 @@ PULSE on Metal2 and X from the row's track, and meets the bitcell's RWL pin.
 
 The outlines and the sign-off of the three drawn cells are listed in the
 following table, from ``signoff run signoff/cim.toml`` in the CI run at the
-commit that added the driver and the tile (``.ci/run`` on a fresh clone, 8
-cores, 438 s).
+commit that drew the WWL and X landings on one square Metal2 island
+(``.ci/run`` on a fresh clone, 8 cores, 529 s). The wiring is the extracted
+coupling capacitance of each cell.
 
 .. list-table::
    :header-rows: 1
@@ -716,7 +717,7 @@ cores, 438 s).
    * - cim_bitcell
      - 3.480 um by 3.205 um, 11.153 um2
      - 2.422 um
-     - clean, 8 devices and 7 ports, 4.412 fF
+     - clean, 8 devices and 7 ports, 4.344 fF
    * - cim_rwl_driver
      - 3.735 um by 3.205 um, 11.971 um2
      - 2.550 um
@@ -724,7 +725,7 @@ cores, 438 s).
    * - cim_tile
      - 14.430 um by 6.410 um, 92.496 um2
      - 2.422 um
-     - clean, 56 devices and 14 ports, 27.67 fF
+     - clean, 56 devices and 14 ports, 27.40 fF
 
 The bitcell grew from 3.225 um by 3.055 um (9.852 um2). The RWL pin's poly
 contact moved to the far side of the read stack, the NWell keeps 0.31 um from
@@ -738,10 +739,13 @@ ff 85 C (missed) and the retention voltage at 139.8 mV at fs 27 C.
 
 The 2x2 tile judges the shared VDD edge and the edge between the first
 column's driver and the second column's bitcell. The shared VSS edge was
-judged once outside CI, on a scratch stack of three rows by two columns drawn
-from the same cells, which the kit's decks found clean through signoff's drc
-check, and which failed pSD.b and Gat.b when its third row was moved 0.1 um
-down. The column layout, which abuts 16 rows, will judge that edge in CI.
+judged outside CI, on scratch stacks placed by instance from the same cells:
+three rows by two columns at the commit that added the tile, and four rows by
+two columns at the commit of the table above. The kit's decks found both clean
+through signoff's drc check. The three-row stack failed pSD.b and Gat.b, and
+the four-row stack pSD.b, NW.b, Gat.b and M1.b, when the third row was moved
+0.1 um down. The column layout, which abuts 16 rows, will judge that edge in
+CI.
 
 The LU.b figure is measured by the project's script, which takes the largest
 distance from any point of N+ Activ outside an NWell to the nearest substrate
@@ -758,7 +762,7 @@ RA's gate, so the wide diffusion below RA is 0.23 um long and the middle node
 The variant of the half-width fault (RD 0.15/0.69 under RA 0.30/0.22) was built
 once as a bitcell on a scratch configuration, whose drc, lvs and pex passed.
 Its extracted netlist gives RD a width of 0.15 um and the middle node 0.0795
-um2 and 1.20 um (39.75 fF and 0.60 um on each of its two terminals), equal to
+um2 and 1.20 um (0.03975 um2 and 0.60 um on each of its two terminals), equal to
 the floorplan's figures. tests/test_stack_diffusion.py repeats that
 extraction and compares W and the middle node, and tests/test_floorplan.py
 holds the variant's junctions to the hand figures and refuses an RA under
