@@ -8,10 +8,8 @@ from pathlib import Path
 import hdl21 as h
 
 from .. import floorplan
+from ..floorplan.cim_tile import COLUMNS, ROWS
 from . import bitcell, rwl_driver
-
-ROWS = 2
-COLUMNS = 2
 
 
 def module(sizes, junctions, column):
