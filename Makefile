@@ -17,7 +17,7 @@ SOURCES := $(wildcard copcolumnsizer/*.py copcolumnsizer/circuits/*.py copcolumn
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: venv size mc500 netlist layout views latchup wide-metal signoff test clean
+.PHONY: venv size wiring mc500 netlist layout views latchup wide-metal signoff test clean
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -38,10 +38,15 @@ $(VENV)/installed: pyproject.toml
 
 # The cell sizer writes the bitcell's tables of design/sizes.toml and build/sizing/report.md (TPE and random
 # search, seed 1, 150 trials each), then the column sizer writes its [column] table and build/sizing/column.md
-# (seed 1, 80 trials each).
+# (TPE, random search and TPE from an analytic first cut, seed 1, 80 trials each), its trial benches
+# loaded with the extracted column's wiring of design/wiring.toml.
 size: $(VENV)/installed
 	$(PYTHON) -m copcolumnsizer size-cell
 	$(PYTHON) -m copcolumnsizer size-column
+
+# After a signoff run: the wiring capacitance of the extracted column into design/wiring.toml
+wiring: $(VENV)/installed
+	$(PYTHON) -m copcolumnsizer wiring
 
 # Outside CI: column_mc and one read stack, 500 samples (seeds 1 to 500) at tt and ss, 27 C; writes doc/mismatch.rst.
 mc500: $(VENV)/installed

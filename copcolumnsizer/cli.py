@@ -126,27 +126,43 @@ def _size_cell(arguments):
 
 
 def _size_column(arguments):
-    from . import column_sizer
+    from . import column_sizer, wiring
 
-    command = "copcolumnsizer size-column"
+    command = "copcolumnsizer size-column" + (" --no-wiring" if arguments.no_wiring else "")
     try:
+        found = None if arguments.no_wiring else wiring.load(arguments.wiring)
         result = column_sizer.size_column(arguments.limits, arguments.sizes, arguments.work, arguments.trials, arguments.seed,
                                           not arguments.no_compare, arguments.finalists, arguments.mc_samples,
-                                          workers=arguments.workers)
-    except column_sizer.SizerError as problem:
+                                          workers=arguments.workers, wiring=found)
+    except (column_sizer.SizerError, wiring.WiringError) as problem:
         print(f"copcolumnsizer size-column: {problem}", file=sys.stderr)
         return 1
-    column_sizer.write_sizes(arguments.sizes, result.chosen.table, command, arguments.trials, arguments.seed)
+    column_sizer.write_sizes(arguments.sizes, result.chosen.table, command, arguments.trials, arguments.seed, found is not None)
     Path(arguments.report).parent.mkdir(parents=True, exist_ok=True)
     Path(arguments.report).write_text(column_sizer.report_text(result, command))
     for name, outcomes in result.searches.items():
-        first, runs = column_sizer.first_met(outcomes)
-        found = "no design met every row on the screen" if first is None else f"first design meeting every row on the screen at trial {first}, after {runs} ngspice runs"
-        print(f"{name}: {found}; {sum(o.feasible for o in result.verified[name])} of {len(result.verified[name])} finalists met every row")
+        first, runs, cpu_s = column_sizer.first_met(outcomes)
+        found_text = ("no design met every row on the screen" if first is None else
+                      f"first design meeting every row on the screen at trial {first}, after {runs} ngspice runs "
+                      f"and {cpu_s / 60:.1f} CPU-minutes")
+        print(f"{name}: {found_text}; {sum(o.feasible for o in result.verified[name])} of {len(result.verified[name])} "
+              "finalists met every row")
     if result.polished:
-        print(f"compass search: {result.polished[0]} designs, {result.polished[2]:.4f} pJ to {result.polished[3]:.4f} pJ")
+        print(f"compass search: {result.polished['designs']} designs, {result.polished['before']:.4f} pJ to "
+              f"{result.polished['after']:.4f} pJ")
     print(f"chosen: {result.chosen.energy_pj:.4f} pJ, {result.chosen.area_um2:.1f} um2 -> {arguments.sizes}, report {arguments.report}; "
           f"{result.cpu_s / 60:.1f} CPU-minutes")
+
+
+def _wiring(arguments):
+    from . import wiring
+
+    try:
+        found = wiring.write(arguments.netlist, arguments.output)
+    except wiring.WiringError as problem:
+        print(f"copcolumnsizer wiring: {problem}", file=sys.stderr)
+        return 1
+    print(f"RBL {found.total_ff['RBL']:.3f} fF, VOUT {found.total_ff['VOUT']:.3f} fF -> {arguments.output}")
 
 
 def _mismatch(arguments):
@@ -242,8 +258,16 @@ def main(argv=None):
     sizer.add_argument("--finalists", type=int, default=2, help="screened designs of each sampler run at every corner")
     sizer.add_argument("--mc-samples", type=int, default=20)
     sizer.add_argument("--workers", type=int)
-    sizer.add_argument("--no-compare", action="store_true", help="skip the random search run beside TPE")
+    sizer.add_argument("--no-compare", action="store_true", help="run TPE alone, without random search and the first cut")
+    sizer.add_argument("--wiring", default="design/wiring.toml", help="wiring loads of the extracted column")
+    sizer.add_argument("--no-wiring", action="store_true", help="size the schematic column without wiring loads")
     sizer.set_defaults(run=_size_column)
+
+    wire = commands.add_parser("wiring", help="write the extracted column's wiring loads for the column sizer")
+    wire.add_argument("--netlist", default="build/signoff/cim/netlists/cim_column.spice",
+                      help="the column that signoff extracted")
+    wire.add_argument("--output", default="design/wiring.toml")
+    wire.set_defaults(run=_wiring)
 
     mc = commands.add_parser("mismatch", help="Monte Carlo of column_mc and one read stack, outside CI (make mc500)")
     mc.add_argument("--samples", type=int, default=500)

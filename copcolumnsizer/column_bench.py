@@ -45,15 +45,21 @@ def times(t_pulse_ps):
     return {"rise": rise, "fall": fall, "sample": sample, "vout": sample + 60, "recharge": sample + 100}
 
 
-def _circuit(column, title):
-    """Title, column, weights, inputs and phases of a column deck, up to its .control section."""
+def _circuit(column, title, loads=()):
+    """Title, column, weights, inputs and phases of a column deck, up to its .control section.
+
+    loads are element lines that the sizer adds beside the column (its wiring loads); signoff's decks have none.
+    """
     edge = times(column["t_pulse_ps"])
     ports = " ".join(f"x{row}" for row in reversed(range(ROWS))) + " pulse " + " ".join(["0"] * ROWS)
     lines = [title, f"* written by copcolumnsizer.column_bench for a {column['t_pulse_ps']:g} ps pulse", "",
              ".param " + " ".join(f"x{row}=0" for row in range(ROWS)),
              ".param " + " ".join(f"w{row}=1" for row in range(ROWS)), "",
              "* WWL, DIN and WE low, so the write driver holds both bitlines at VDD",
-             f"xdut {ports} 0 0 pre_n sample sample_n vout dout vdd 0 cim_column", "", "* weights"]
+             f"xdut {ports} 0 0 pre_n sample sample_n vout dout vdd 0 cim_column", ""]
+    if loads:
+        lines += ["* wiring loads of the sizing bench, beside the column", *loads, ""]
+    lines.append("* weights")
     lines += [f".ic v(xdut.xrow_{row}.q)={{w{row} * vdd}} v(xdut.xrow_{row}.qb)={{(1 - w{row}) * vdd}}" for row in range(ROWS)]
     lines += ["", "* supply and inputs", "vvdd vdd 0 {vdd}"]
     lines += [f"vx{row} x{row} 0 {{x{row} * vdd}}" for row in range(ROWS)]
@@ -93,21 +99,24 @@ def _rwl_edges():
     return lines
 
 
-def inl_deck(column, vectors=None, title=TITLE, energy=True):
+def inl_deck(column, vectors=None, title=TITLE, energy=True, edges=None, loads=()):
     """The column_inl deck for the [column] table's pulse width, or a deck of some of its vectors.
 
-    With energy, the code-16 evaluation runs on through the recharge, the supply charge is measured, and
-    so are the width and edges of every RWL.
+    With energy, the code-16 evaluation runs on through the recharge and the supply charge is measured.
+    With edges (as energy unless given), the width and edges of every RWL are measured on that evaluation.
     """
-    lines, edge = _circuit(column, title)
+    edges = energy if edges is None else edges
+    lines, edge = _circuit(column, title, loads)
     lines.append(".control")
     for vector in vectors or VECTORS:
-        recharge = energy and vector == Vector("x0", ROWS)
+        full = vector == Vector("x0", ROWS)
+        recharge = energy and full
         stop = edge["recharge"] + RECHARGE_PS if recharge else None
         lines += _evaluation(vector, edge, stop)
         lines.append(f'echo "column_inl vector {vector.kind} {vector.code} vout $&vout rbl_min $&rbl_min"')
         if recharge:
             lines += [f"meas tran supply_charge integ i(vvdd) from=0 to={stop}p", 'echo "column_inl energy_j $&supply_charge"']
+        if edges and full:
             lines += _rwl_edges()
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -118,9 +127,9 @@ ROWS_TITLE = "* column_rows : each row alone against X all 0"
 ROW_VECTORS = [Vector("x0", 0)] + [Vector("one", row) for row in range(ROWS)]
 
 
-def mc_deck(column):
+def mc_deck(column, loads=()):
     """The column_mc deck: out8_mv = VOUT(0) - VOUT(8) and step8_mv = VOUT(8) - VOUT(9) of one sample."""
-    lines, edge = _circuit(column, MC_TITLE)
+    lines, edge = _circuit(column, MC_TITLE, loads)
     # results live in the const plot, which every later tran plot can read
     lines += [".control", "let vout_0 = 0", "let vout_8 = 0", "let vout_9 = 0"]
     for code in (0, 8, 9):
@@ -131,9 +140,9 @@ def mc_deck(column):
     return "\n".join(lines) + "\n"
 
 
-def rows_deck(column):
+def rows_deck(column, loads=()):
     """The column_rows deck: X all 0, then each row alone with X high on it."""
-    lines, edge = _circuit(column, ROWS_TITLE)
+    lines, edge = _circuit(column, ROWS_TITLE, loads)
     lines.append(".control")
     for vector in ROW_VECTORS:
         lines += _evaluation(vector, edge)

@@ -51,6 +51,7 @@ class Run:
     folder: Path
     log: str
     values: dict = field(default_factory=dict)
+    cpu_s: float = 0.0
 
 
 def header(corner, seed=None):
@@ -99,20 +100,42 @@ def run(text, folder, files=None, name="run.sp"):
     with _lock:
         _runs += 1
     environment = dict(os.environ, PDK=kit.KIT, OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", name], cwd=folder, env=environment, capture_output=True, text=True,
-                              timeout=RUN_LIMIT_S)
-    except FileNotFoundError:
-        raise SimulationError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise SimulationError(f"ngspice ran past {RUN_LIMIT_S} s in {folder}") from None
-    log = done.stdout + done.stderr
+    returncode, log, cpu_s = _ngspice(name, folder, environment)
     (folder / (Path(name).stem + ".log")).write_text(log)
 
     found = errors(log)
-    if done.returncode != 0 or found:
-        raise SimulationError(f"ngspice failed in {folder} (exit {done.returncode}): " + "; ".join(found[:3]))
-    return Run(folder, log, values(log))
+    if returncode != 0 or found:
+        raise SimulationError(f"ngspice failed in {folder} (exit {returncode}): " + "; ".join(found[:3]))
+    return Run(folder, log, values(log), cpu_s)
+
+
+def _ngspice(name, folder, environment):
+    """(exit code, stdout and stderr, CPU seconds) of one batch ngspice, the CPU time from its own rusage."""
+    outputs = [folder / f".{name}.stdout", folder / f".{name}.stderr"]
+    with open(outputs[0], "w") as out, open(outputs[1], "w") as err:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", name], cwd=folder, env=environment, stdout=out, stderr=err)
+        except FileNotFoundError:
+            raise SimulationError("ngspice is not installed") from None
+        expired = threading.Event()
+
+        def stop():
+            expired.set()
+            process.kill()
+
+        timer = threading.Timer(RUN_LIMIT_S, stop)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+        process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise SimulationError(f"ngspice ran past {RUN_LIMIT_S} s in {folder}")
+    log = "".join(path.read_text() for path in outputs)
+    for path in outputs:
+        path.unlink()
+    return process.returncode, log, usage.ru_utime + usage.ru_stime
 
 
 def workers(asked=None):

@@ -77,11 +77,12 @@ def check_rules(sizes, rules):
 
 COLUMN = "column"
 
-# key, least value; widths and lengths in um, the MIM sides in um, the pulse in ps
+# key, least value; widths and lengths in um, C_S in fF, the pulse in ps. The column floorplan turns each
+# capacitance into a plate (architecture section 1.5); rbl_cs_ff = 0 leaves RBL without a plate.
 COLUMN_KEYS = {
     "t_pulse_ps": 1.0,
-    "cs_w": 1.14, "cs_l": 1.14,
-    "rbl_cs_w": 0.0, "rbl_cs_l": 0.0,
+    "cs_ff": 1.0,
+    "rbl_cs_ff": 0.0,
     "switch_n_w": 0.15, "switch_p_w": 0.15, "switch_l": 0.13, "switch_fingers": 1,
     "driver_nand_n_w": 0.15, "driver_nand_p_w": 0.15, "driver_inv_n_w": 0.15, "driver_inv_p_w": 0.15, "driver_l": 0.13,
     "precharge_w": 0.15, "precharge_l": 0.13,
@@ -91,7 +92,7 @@ COLUMN_KEYS = {
 
 
 def parse_column(text):
-    """The [column] table: the periphery's device sizes, the MIM sides and the pulse width."""
+    """The [column] table: the periphery's device sizes, both C_S capacitances and the pulse width."""
     try:
         table = tomllib.loads(text).get(COLUMN)
     except tomllib.TOMLDecodeError as problem:
@@ -110,10 +111,6 @@ def parse_column(text):
         if value < least - 1e-12 or (least > 0 and value <= 0):
             raise SizesError(f"column.{key} = {value} is below its least value {least}")
         column[key] = value
-    if (column["rbl_cs_w"] > 0) != (column["rbl_cs_l"] > 0):
-        raise SizesError("the MIM on RBL needs both sides or neither")
-    if column["rbl_cs_w"] > 0 and min(column["rbl_cs_w"], column["rbl_cs_l"]) < 1.14:
-        raise SizesError("the MIM on RBL is narrower than the kit's 1.14 um (Mim.a)")
     if int(column["switch_fingers"]) != column["switch_fingers"]:
         raise SizesError("column.switch_fingers must be a whole number")
     return column

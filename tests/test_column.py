@@ -14,9 +14,18 @@ from copcolumnsizer.measure import junction, noise_injection
 SIZES = ROOT / "design" / "sizes.toml"
 
 
+def plates(rules, table):
+    from copcolumnsizer import floorplan
+    from copcolumnsizer.floorplan import cim_column, cim_tile
+
+    cell = floorplan.bitcell(sizes.load(SIZES, rules), rules)
+    return cim_column.plate_sizes(table, cim_tile.pitch(cell, floorplan.rwl_driver(table, rules, cell)), rules)
+
+
 @pytest.fixture(scope="module")
 def text(rules):
-    return column.netlist(sizes.load(SIZES, rules), {"RA": None, "RD": None}, sizes.load_column(SIZES))
+    table = sizes.load_column(SIZES)
+    return column.netlist(sizes.load(SIZES, rules), {"RA": None, "RD": None}, table, plates(rules, table))
 
 
 def column_table(**changes):
@@ -53,22 +62,24 @@ def test_periphery_from_the_table(text):
     assert found["xperiphery"].model == "cim_periphery"
     assert junction.value(strip["xswitch_n"].params["w"]) == pytest.approx(table["switch_n_w"] * 1e-6)
     assert junction.value(strip["xswitch_n"].params["ng"]) == table["switch_fingers"]
-    assert junction.value(found["xcs"].params["l"]) == pytest.approx(table["cs_l"] * 1e-6)
-    assert ("xcs_rbl" in found) is (table["rbl_cs_w"] > 0)
-    if table["rbl_cs_w"] > 0:
-        assert junction.value(found["xcs_rbl"].params["l"]) == pytest.approx(table["rbl_cs_l"] * 1e-6)
+    assert ("xcs_rbl" in found) is (table["rbl_cs_ff"] > 0)
 
 
-def test_mim_width_fits_the_pitch_and_its_overflow_is_counted(rules):
-    from copcolumnsizer import column_sizer
+def test_plates_hold_the_table_capacitances(text, rules):
+    from copcolumnsizer.floorplan import cim_column
 
     table = sizes.load_column(SIZES)
-    plan = column_sizer.plan_of(sizes.load(SIZES, rules), rules)
-    assert table["cs_w"] <= plan.pitch_um - 1.44 and table["rbl_cs_w"] <= plan.pitch_um - 1.44
-    overflow = table["cs_l"] + (table["rbl_cs_l"] + 1.44 if table["rbl_cs_w"] else 0) - (16 * plan.height_um - 1.2)
-    assert column_sizer.periphery_um(table, plan) == pytest.approx(max(0.0, overflow))
-    # the sizer rounds the plate width down to the 10 nm grid
-    assert plan.mim_width_um * plan.mim_bound_um == pytest.approx(column.mim_bound_um2(rules, sizes.load(SIZES, rules)), rel=5e-3)
+    found = junction.instances(text, "cim_column")
+    for instance, key in (("xcs", "cs_ff"), ("xcs_rbl", "rbl_cs_ff")):
+        w, l = (1e6 * junction.value(found[instance].params[side]) for side in ("w", "l"))
+        assert cim_column.capacitance(w, l, rules) == pytest.approx(table[key], rel=0.01)
+
+
+def test_no_rbl_plate_at_zero_femtofarad(rules):
+    table = dict(sizes.load_column(SIZES), rbl_cs_ff=0.0)
+    found = junction.instances(column.netlist(sizes.load(SIZES, rules), {"RA": None, "RD": None}, table,
+                                              plates(rules, table)), "cim_column")
+    assert "xcs" in found and "xcs_rbl" not in found
 
 
 # ------------------------------------------------------------------------------
@@ -81,12 +92,11 @@ def test_table_reads():
 
 
 @pytest.mark.parametrize("changes, words", [
-    ({"cs_l": None}, "lacks cs_l"),
-    ({"cs_w": 0.5}, "below its least"),
+    ({"cs_ff": None}, "lacks cs_ff"),
+    ({"cs_ff": 0.5}, "below its least"),
+    ({"rbl_cs_ff": -0.01}, "below its least"),
     ({"switch_n_w": -1}, "below its least"),
     ({"t_pulse_ps": '"120 ps"'}, "must be a number"),
-    ({"rbl_cs_w": 2.0, "rbl_cs_l": 0}, "both sides"),
-    ({"rbl_cs_w": 0, "rbl_cs_l": 2.0}, "both sides"),
     ({"switch_fingers": 2.5}, "whole number"),
 ])
 def test_bad_tables_are_refused(changes, words):

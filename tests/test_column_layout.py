@@ -48,7 +48,8 @@ def test_plate_capacitance_by_hand(rules):
 
 def test_drawn_plates_hold_the_table_within_one_percent(plan, parts, rules):
     table = parts[1]
-    wanted = cim_column.table_capacitances(table, rules)
+    wanted = cim_column.table_capacitances(table)
+    assert wanted == {"VOUT": table["cs_ff"], "RBL": table["rbl_cs_ff"]}
     assert set(plan.plates) == set(wanted) == {"VOUT", "RBL"}
     for net, box in plan.plates.items():
         drawn = cim_column.capacitance((box.x1 - box.x0) / 1000, (box.y1 - box.y0) / 1000, rules)
@@ -57,7 +58,7 @@ def test_drawn_plates_hold_the_table_within_one_percent(plan, parts, rules):
 
 
 def test_plate_of_twice_the_area_is_refused(plan, rules, parts):
-    wanted = cim_column.table_capacitances(parts[1], rules)
+    wanted = cim_column.table_capacitances(parts[1])
     box = plan.plates["VOUT"]
     twice = cim_column.capacitance(2 * (box.x1 - box.x0) / 1000, (box.y1 - box.y0) / 1000, rules)
     with pytest.raises(FloorplanError, match="more than 1% apart"):
@@ -69,8 +70,7 @@ def test_plate_of_twice_the_area_is_refused(plan, rules, parts):
 
 def test_netlist_takes_the_drawn_plates(plan, parts, rules):
     devices, table = parts[:2]
-    text = column_circuit.netlist(devices, {"RA": None, "RD": None}, table,
-                                  plates=cim_column.plate_sizes(table, plan.box.x1, rules))
+    text = column_circuit.netlist(devices, {"RA": None, "RD": None}, table, cim_column.plate_sizes(table, plan.box.x1, rules))
     found = junction.instances(text, "cim_column")
     for instance, net in (("xcs", "VOUT"), ("xcs_rbl", "RBL")):
         box = plan.plates[net]

@@ -100,14 +100,14 @@ def test_bad_row_overrides_are_refused(text, words, rules):
         sizes.parse_rows(text, devices)
 
 
-def test_half_width_row_gets_its_own_cell(rules):
+def test_half_width_row_gets_its_own_cell(rules, tmp_path):
     from copcolumnsizer.circuits import column
     from copcolumnsizer.measure import junction
 
     path = ROOT / "design" / "sizes.toml"
     devices = sizes.load(path, rules)
     rows = sizes.parse_rows("[rows.5.RD]\nw = 0.15\nl = 0.69\n", devices)
-    text = column.netlist(devices, {"RA": None, "RD": None}, sizes.load_column(path), rows)
+    text = column.write(devices, sizes.load_column(path), rules, tmp_path / "cim_column.spice", rows).read_text()
     models = {name: instance.model for name, instance in junction.instances(text, "cim_column").items() if name.startswith("xrow_")}
     assert models.pop("xrow_5") == "cim_bitcell_row5" and set(models.values()) == {"cim_bitcell"}
     assert junction.value(junction.instances(text, "cim_bitcell_row5")["xrd"].params["w"]) == pytest.approx(0.15e-6)
@@ -127,7 +127,8 @@ def test_the_fault_patch_puts_the_half_width_driver_in_row_5(tmp_path, rules):
     subprocess.run(["patch", "-p1", "-s"], input=patch, text=True, cwd=tmp_path, check=True)
     path = tmp_path / "design" / "sizes.toml"
     devices = sizes.load(path, rules)
-    text = column.netlist(devices, {"RA": None, "RD": None}, sizes.load_column(path), sizes.load_rows(path, devices))
+    text = column.write(devices, sizes.load_column(path), rules, tmp_path / "cim_column.spice",
+                        sizes.load_rows(path, devices)).read_text()
     rd = junction.instances(text, "cim_bitcell_row5")["xrd"].params
     assert junction.value(rd["w"]) == pytest.approx(0.15e-6) and junction.value(rd["l"]) == pytest.approx(0.69e-6)
     assert junction.value(junction.instances(text, "cim_bitcell")["xrd"].params["w"]) == pytest.approx(0.30e-6)

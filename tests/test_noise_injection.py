@@ -128,12 +128,12 @@ def test_flat_column_without_the_row_fails():
         noise_injection.inject(text.replace("X251 ", "* X251 "), "cim_column", ("xrow_0_q", "xrow_0_qb"))
 
 
-def test_column_latch_follows_the_netlist(rules):
+def test_column_latch_follows_the_netlist(rules, tmp_path):
     from copcolumnsizer import benches
     from copcolumnsizer.circuits import column
 
-    schematic = column.netlist(sizes.load(ROOT / "design" / "sizes.toml", rules), {"RA": None, "RD": None},
-                               sizes.load_column(ROOT / "design" / "sizes.toml"))
+    schematic = column.write(sizes.load(ROOT / "design" / "sizes.toml", rules), sizes.load_column(ROOT / "design" / "sizes.toml"),
+                             rules, tmp_path / "cim_column.spice").read_text()
     assert benches.column_latch(schematic) is benches.COLUMN
     flat = benches.column_latch((CASES / "noise_flat_column.spice").read_text())
     assert flat is benches.FLAT_COLUMN

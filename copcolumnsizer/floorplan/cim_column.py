@@ -75,11 +75,11 @@ def check_capacitance(drawn_ff, table_ff, name):
                              f"table, more than {100 * CAP_TOLERANCE:g}% apart")
 
 
-def table_capacitances(column, values):
-    """C_S behind the switch and on RBL in fF, from the [column] table's sides."""
-    result = {"VOUT": capacitance(column["cs_w"], column["cs_l"], values)}
-    if column["rbl_cs_w"] > 0:
-        result["RBL"] = capacitance(column["rbl_cs_w"], column["rbl_cs_l"], values)
+def table_capacitances(column):
+    """C_S behind the switch and on RBL in fF, as the [column] table gives them; no RBL plate at 0 fF."""
+    result = {"VOUT": column["cs_ff"]}
+    if column["rbl_cs_ff"] > 0:
+        result["RBL"] = column["rbl_cs_ff"]
     return result
 
 
@@ -102,12 +102,65 @@ def plate_sizes(column, pitch, values):
     """{net: (w, l) in um} of each top plate as the column draws it, at the width that the pitch allows."""
     x0, x1 = mim_span(pitch, values)
     width = x1 - x0
+    least = _mim_rules(values)["mim_width"]
     sizes = {}
-    for net, table in table_capacitances(column, values).items():
+    for net, table in table_capacitances(column).items():
         length = plate_length(table, width, values)
+        if length < least:
+            raise FloorplanError(f"the {net} plate of {table:.2f} fF is {length} nm long at {width} nm, shorter than "
+                                 f"the MIM's least side of {least} nm (Mim.a)")
         check_capacitance(capacitance(width / 1000, length / 1000, values), table, net)
         sizes[net] = (width / 1000, length / 1000)
     return sizes
+
+
+def _check_room(plan):
+    """The plates, their ties and strips end inside the column's outline, over the rows."""
+    top = max(box.y1 for _, box in plan.shapes)
+    if top > plan.box.y1:
+        raise FloorplanError(f"the MIM plates and their ties need {top - plan.box.y1} nm more than the 16 rows give")
+
+
+def mim_bound_ff(cell, driver, periphery, column_table, values, resolution=0.1):
+    """The largest C_S in fF over both plates, split as the table splits it, that the column draws over its rows."""
+    total = column_table["cs_ff"] + column_table["rbl_cs_ff"]
+    share = column_table["rbl_cs_ff"] / total
+
+    def fits(capacitance_ff):
+        table = dict(column_table, cs_ff=capacitance_ff * (1 - share), rbl_cs_ff=capacitance_ff * share)
+        try:
+            column(cell, driver, periphery, table, values)
+        except FloorplanError:
+            return False
+        return True
+
+    low, high = 0.0, total
+    while fits(high):
+        low, high = high, 2 * high
+    while high - low > resolution:
+        middle = (low + high) / 2
+        low, high = (middle, high) if fits(middle) else (low, middle)
+    return low
+
+
+def least_rbl_ff(cell, driver, periphery, column_table, values, resolution=0.1):
+    """The least capacitance of a plate on RBL that the column draws, the table's C_S behind the switch kept."""
+    def fits(capacitance_ff):
+        try:
+            column(cell, driver, periphery, dict(column_table, rbl_cs_ff=capacitance_ff), values)
+        except FloorplanError:
+            return False
+        return True
+
+    low, high = 0.0, max(column_table["rbl_cs_ff"], 1.0)
+    while not fits(high):
+        low, high = high, 2 * high
+        if high > 1e4:
+            raise FloorplanError("the column draws no plate on RBL at any capacitance")
+    while high - low > resolution:
+        middle = (low + high) / 2
+        low, high = (low, middle) if fits(middle) else (middle, high)
+    return high
 
 
 # ------------------------------------------------------------------------------
@@ -323,6 +376,7 @@ def column(cell, driver, periphery, column_table, values, variants=None):
     check_strips(plan.strips, m["strip_space"])
     for net, box in plan.strips:
         add("TopMetal1", box)
+    _check_room(plan)
 
     # Vmim down the middle of each strip, inside the MIM by MIM.d and inside the strip by TV1.d
     for net, mim in mims.items():
