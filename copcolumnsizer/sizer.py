@@ -43,9 +43,16 @@ TIE_UM2 = 0.01
 PENALTY_UM2 = 10.0
 
 # The floorplan draws PD and PG on one strip and RD and RA on one diffusion, so each pair has one width.
+# The tileable bitcell (rails, wells and Metal3 tracks to its edges) is 11.15 um2 with every width and latch
+# length at its least, and each of them alone at the top of the earlier ranges (PU 0.45/0.25, strip and
+# stack 0.50, PD and PG 0.25) takes it to 11.7 to 11.85 um2, so only 35 of 2000 random points of those
+# ranges fit the 12 um2 row. The widths and latch lengths go a quarter of the way up their earlier ranges,
+# where every corner draws within 12 um2 while RD and RA together stay at 1 um or less (a test draws them).
+# The stack lengths keep their ranges: a longer stack lengthens the cell, but it also draws less than the
+# read window at tt 27 C (0.91 um gave 35.2 uA), and the area screen stops it before any run.
 STEP_UM = 0.01
-SPACE = {"PU.w": (0.15, 0.45), "PU.l": (0.13, 0.25), "strip.w": (0.30, 0.50), "PD.l": (0.13, 0.25),
-         "PG.l": (0.13, 0.25), "stack.w": (0.30, 0.50), "RD.l": (0.13, 0.80), "RA.l": (0.13, 0.80)}
+SPACE = {"PU.w": (0.15, 0.22), "PU.l": (0.13, 0.16), "strip.w": (0.30, 0.35), "PD.l": (0.13, 0.16),
+         "PG.l": (0.13, 0.16), "stack.w": (0.30, 0.35), "RD.l": (0.13, 0.80), "RA.l": (0.13, 0.80)}
 STACK_LENGTHS = (0.13, 0.50, 1.00)
 
 

@@ -149,3 +149,17 @@ def test_screens_stop_early(tmp_path, rules):
     fast = sizer.evaluate(short, limits, rules, tmp_path / "fast")
     assert fast.screened == "read current outside its window" and fast.runs == 2
     assert fast.read_ua["tt"] > 55 and not fast.feasible
+
+
+def test_every_corner_of_the_space_fits_the_area_row(rules):
+    import itertools
+
+    from copcolumnsizer import floorplan
+
+    # every corner with RD and RA together at 1 um or less; a longer stack lengthens the cell
+    keys = list(sizer.SPACE)
+    points = [dict(zip(keys, corner)) for corner in itertools.product(*sizer.SPACE.values())]
+    stacks = [dict(point, **{"RD.l": rd, "RA.l": 1.0 - rd}) for point in points for rd in (0.13, 0.87)]
+    areas = [floorplan.bitcell(sizer.sizes_of(point), rules).area_um2
+             for point in points + stacks if point["RD.l"] + point["RA.l"] <= 1.0 + 1e-9]
+    assert max(areas) <= 12.0 and min(areas) == pytest.approx(11.1534)

@@ -21,3 +21,9 @@ top cell and grid, and the refusal of a folder inside the repository.
 netlist that `signoff extract` wrote for the column with "rc", with the storage
 nets in NET__N pieces and the flattened names (xrow_0_q). Its resistor and
 capacitor lines were typed in with round values.
+
+`extracted_column.spice` is written here in the form of the column that
+`signoff` extracts with Magic (a `.subckt cim_column` of device, resistor and
+`Cw` capacitor lines), for the wiring reader: RBL in two pieces (`rbl`,
+`rbl__1`), VOUT, all 16 RWL and one RWL in two pieces. Its header gives the
+hand sums that `test_wiring.py` holds the reader to.
