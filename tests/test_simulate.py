@@ -76,3 +76,40 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
 def test_workers_never_exceed_the_cores():
     assert simulate.workers(10_000) == simulate.workers()
     assert simulate.workers(1) == 1
+
+
+# a deck that keeps ngspice busy for about a second of CPU, without the kit's models
+BUSY = """busy rc ladder
+v1 in 0 pulse(0 1 0 10p 10p 5n 10n)
+r1 in a 1k
+c1 a 0 1p
+r2 a b 1k
+c2 b 0 1p
+.control
+tran 1p 200n
+let top = maximum(v(b))
+print top
+.endc
+.end
+"""
+
+
+def test_cpu_time_of_each_run_against_the_process_accounting(tmp_path):
+    # second measure: the runs' own CPU time, one after another, against what the kernel charges this
+    # process for its finished children over the same span
+    import resource
+
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    runs = [simulate.run(BUSY, tmp_path / f"run_{index}") for index in range(2)]
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    charged = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    own = sum(run.cpu_s for run in runs)
+    assert all(run.cpu_s > 0.05 for run in runs)
+    assert own == pytest.approx(charged, rel=0.05, abs=0.02)
+    assert not list(tmp_path.glob("run_0/.*.stdout")), "the runner leaves its output files behind"
+
+
+def test_a_run_past_its_limit_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(simulate, "RUN_LIMIT_S", 0.05)
+    with pytest.raises(simulate.SimulationError, match="ran past 0.05 s"):
+        simulate.run(BUSY.replace("tran 1p 200n", "tran 0.01p 2000n"), tmp_path)

@@ -49,7 +49,8 @@ sources are committed.
 | Step | Command | Input | Output |
 |---|---|---|---|
 | size | `python -m copcolumnsizer size-cell` (`make size`) | `signoff/cim.limits.toml` | `design/sizes.toml`, `build/sizing/report.md` |
-| size | `python -m copcolumnsizer size-column` (`make size`, after size-cell) | `signoff/cim.limits.toml`, the bitcell of `design/sizes.toml` | the `[column]` table of `design/sizes.toml`, `build/sizing/column.md` |
+| size | `python -m copcolumnsizer size-column` (`make size`, after size-cell) | `signoff/cim.limits.toml`, the bitcell of `design/sizes.toml`, `design/wiring.toml` | the `[column]` table of `design/sizes.toml`, `build/sizing/column.md` |
+| wiring | `python -m copcolumnsizer wiring` (`make wiring`, after a signoff run) | `build/signoff/cim/netlists/cim_column.spice`, the column that signoff extracted | `design/wiring.toml` (committed, generated) |
 | netlist | `python -m copcolumnsizer netlist --cell CELL` (cim_bitcell, cim_rwl_driver, cim_tile, cim_periphery, cim_column) | `design/sizes.toml` | `build/netlist/CELL.spice` |
 | column decks | `python -m copcolumnsizer deck column_inl` (also column_mc, column_rows) | `design/sizes.toml` | `build/benches/column_inl.sp`, `column_mc.sp`, `column_rows.sp` |
 | layout | `klayout -zz -r layout/CELL.py` (cim_bitcell, cim_rwl_driver, cim_tile, cim_periphery, cim_column) | `design/sizes.toml` | `build/gds/CELL.gds` |
@@ -181,16 +182,26 @@ sizes file.
 `make size` then runs `python -m copcolumnsizer size-column`, which keeps the
 bitcell and searches the `[column]` table: the MIM capacitance and its share on
 RBL, T_pulse, the sampling switch, the four RWL driver widths and the
-precharge width (TPE, seed 1, 80 trials, then a compass search from the best
-finalist). Each trial runs a few codes of both
-zero kinds at tt and ff 27 C, fs 27 C, and ss and sf 85 C. The two designs of
-least energy that meet every constraint there run column_inl at every corner
-and temperature, column_mc with 20 samples at tt and ss 27 C and column_rows
-at ss 85 C. The constraints are INL at most 0.5 LSB, the least RBL at least
-600 mV, a row spread within 20%, a step over sigma of at least 3 and a unit
+precharge width (TPE, random search and TPE from an analytic first cut, seed
+1, 80 trials each, then a compass search from the best verified finalist).
+The `[column]` table gives each C_S in fF (`cs_ff` behind the switch,
+`rbl_cs_ff` on RBL, 0 for no plate), and the column floorplan draws the plates
+from them; the search covers only designs that the floorplans draw, and each
+trial's column area is the drawn column's outline. Each trial runs a few codes
+of both zero kinds at tt and ff 27 C, fs 27 C, and ss and sf 85 C, with the
+extracted column's wiring of `design/wiring.toml` (RBL, VOUT, each RWL, and
+RBL's coupling to WBL, WBLB and VOUT) added beside the schematic column as
+fixed loads of the sizing bench, never of the `cim_column` netlist. The two
+designs of least energy from each search that meet every constraint there run
+column_inl at every corner and temperature, column_mc with 20 samples at tt
+and ss 27 C and column_rows at ss 85 C. The constraints are INL at most 0.5
+LSB, the least RBL at least 600 mV, an RWL width of at least five of its
+edges, a row spread within 20%, a step over sigma of at least 3 and a unit
 step of 25 mV within 10% at tt 27 C. The chosen design has the least energy
 an evaluation, then the least column area. It rewrites only the `[column]`
-table, and `doc/sizing.rst` gives the results.
+table, and `doc/sizing.rst` gives the results. `make wiring`, after a signoff
+run, writes `design/wiring.toml` again from the column that signoff extracted;
+`size-column --no-wiring` sizes the schematic column alone.
 
 ## 8 Column
 
