@@ -259,13 +259,16 @@ signoff does not judge.
      - The order of the issues
      - Fixed in the order of the issues.
    * - C5
-     - tests/test_column_sizer.py (the MIM bound and the periphery that
-       longer plates add), and the DRC of the column layout
-     - Counted by the column sizer. The bound over the 3.055 um cells is
-       1.78 um by 47.68 um (about 131 fF). The chosen 245 fF adds 42.74 um of
-       periphery height below the cells (doc/sizing.rst). The drawn column
-       puts both plates over the rows, 5.77 um wide, and passes DRC
-       (section 9). The sizer's bound still counts the old periphery.
+     - tests/test_column_sizer.py (the MIM bound and the least RBL plate
+       just within and just past, the plan as the drawn column), and the DRC
+       of the column layout
+     - Fixed. The drawn column puts both plates over the rows, 5.77 um
+       wide, and passes DRC (section 9). The column sizer now takes its MIM
+       bound and its column area from the column floorplan, which draws at
+       most 462.9 fF over the rows at the sized split, so no plate adds
+       height below the cells (section 10 and doc/sizing.rst). An earlier
+       sizer, bounded by the 3.055 um cells at 1.78 um by 47.68 um (about
+       131 fF), counted 42.74 um of periphery height for the chosen 245 fF.
    * - D1
      - DRC of cim_column and of the array in CI, and a floorplan test that no
        horizontal cut through the column crosses TopMetal1 of two nets

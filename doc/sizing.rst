@@ -12,6 +12,19 @@ The floorplan draws PD and PG on one diffusion strip and RD and RA on another,
 so each pair shares one width, and the search has eight parameters. Their
 ranges are listed in the following table.
 
+Since the bitcell was made tileable (rails, wells and Metal3 tracks to its
+edges), it is 11.15 um2 with every width and latch length at its least, and
+each of them alone at the top of the earlier ranges (PU 0.45 by 0.25 um,
+both strips 0.50 um, PD and PG 0.25 um long) takes it to 11.7 to 11.85 um2.
+Only 35 of 2000 random points of the earlier ranges then fit the 12 um2 row,
+and a ``make size`` run of this issue found no design in 150 trials of either
+sampler. The widths and latch lengths therefore go a quarter of the way up
+their earlier ranges, where every corner of the space draws within 12 um2
+while RD and RA together stay at 1 um or less (a test draws them). The stack
+lengths keep their ranges, since only a stack far longer than the read window
+allows lengthens the cell, and the area screen stops such a design before any
+run.
+
 .. list-table::
    :header-rows: 1
    :widths: 40 30 30
@@ -21,16 +34,16 @@ ranges are listed in the following table.
      - To (um)
    * - PU width, PU length
      - 0.15, 0.13
-     - 0.45, 0.25
+     - 0.22, 0.16
    * - PD and PG width
      - 0.30
-     - 0.50
+     - 0.35
    * - PD length, PG length
      - 0.13
-     - 0.25
+     - 0.16
    * - RD and RA width
      - 0.30
-     - 0.50
+     - 0.35
    * - RD length, RA length
      - 0.13
      - 0.80
@@ -66,10 +79,10 @@ and each move is kept while every row still holds.
 2 Results
 =========
 
-The figures below come from one run of ``make size`` on a fresh clone of the
-repository (an empty HOME, the venv from Python 3.11.2, 8 cores), which took
-12 min 26 s of wall time and 87 CPU-minutes. The committed
-``design/sizes.toml`` is the output of that run.
+The figures below come from the ``make size`` run of section 4 (a fresh clone
+of the repository at commit bdbfc7d, an empty HOME, the venv from
+Python 3.11.2, 8 cores). The committed ``design/sizes.toml`` is the output of
+that run. The run before it, on the earlier ranges, found no design.
 
 The search against a seeded random search over the same space and trial count
 (``optuna.samplers.RandomSampler``, seed 1, 150 trials, the same screens) is
@@ -84,20 +97,21 @@ listed in the following table.
      - ngspice runs to it
      - Best area
    * - TPE
-     - trial 9
-     - 158
-     - 10.507 um2
+     - trial 5
+     - 152
+     - 11.185 um2
    * - Random
-     - trial 9
-     - 158
-     - 10.503 um2
+     - trial 5
+     - 152
+     - 11.317 um2
 
 TPE draws its first 10 trials at random from the same seed, so both searches
-found their first design at the same trial. In the remaining 140 trials TPE did
-no better than random search, and its best design was 0.004 um2 larger. The
-one-parameter pass then tried 13 designs in 1286 ngspice runs and brought the
-area from 10.507 um2 to 9.852 um2, the least area in the search space (every
-width and the latch lengths at their lower bounds).
+found their first design at the same trial. TPE's best design was 0.132 um2
+smaller than random search's. The one-parameter pass then tried 9 designs in
+718 ngspice runs and brought the area from 11.185 um2 to 11.153 um2, the least
+area in the search space (every width and the latch lengths at their lower
+bounds). An earlier run of the cell sizer, before the bitcell was made
+tileable, chose 9.852 um2 with the same widths and latch lengths.
 
 The chosen sizes are listed in the following table.
 
@@ -116,10 +130,10 @@ The chosen sizes are listed in the following table.
      - 0.13
    * - RD
      - 0.30
-     - 0.69
+     - 0.67
    * - RA
      - 0.30
-     - 0.22
+     - 0.24
 
 The worst figure of each row on the schematic netlist, from the same run, is
 listed in the following table. The margin is the distance to the limit in parts
@@ -147,17 +161,17 @@ of the limit.
    * - hold_snm_agreement
      - acceptance
      - fs 85 C
-     - 0.060%
+     - 0.0605%
      - 99.4%
    * - bitcell_area
      - binding
      - layout
-     - 9.852 um2
-     - 17.9%
+     - 11.153 um2
+     - 7.1%
    * - leakage_per_cell
      - stretch
      - ff 85 C
-     - 4500 pA
+     - 4878 pA
      - missed
    * - retention_voltage
      - stretch
@@ -165,25 +179,28 @@ of the limit.
      - 139.8 mV
      - 76.7%
 
-The read current is 35.2 uA at tt 27 C and 41.5 uA at ff 27 C. The stack is
-split unevenly (RA 0.22 um on RBL, RD 0.69 um under it), because only the sum
-of the two lengths sets the current and the one-parameter pass shortened RA
-first. The short RA also lowers the schematic's leakage at ff 85 C from
-7522 pA with two 0.50 um gates to 4500 pA, but the stretch row of 100 pA stays
-missed. The
-leakage against the stack's length (RD and RA both at each length) is given in
-``build/sizing/report.md`` and in the design review, section 4.
+The read current is 35.7 uA at tt 27 C and 42.1 uA at ff 27 C. The stack is
+split unevenly (RA 0.24 um on RBL, RD 0.67 um under it), because only the sum
+of the two lengths sets the current, and the earlier choice was RA 0.22 um
+and RD 0.69 um with the same sum. The schematic's leakage at ff 85 C is
+4878 pA (4500 pA with the earlier split), and the stretch row of 100 pA stays
+missed. The leakage against the stack's length (RD and RA both at each
+length) is given in ``build/sizing/report.md`` and in the design review,
+section 4.
 
 3 Column sizer
 ==============
 
 ``copcolumnsizer size-column`` (run by ``make size`` after the cell sizer)
 keeps the bitcell of ``design/sizes.toml`` and searches the ``[column]``
-table with optuna's TPE sampler (multivariate, seed 1, 80 trials). Its nine
-parameters are listed in the following table. Both switch devices take the
-switch width, in fingers of at most 1.25 um, and the MIM plates are as wide as
-the cell pitch allows (1.78 um), so their lengths follow from the
-capacitance at 1.5 fF/um2 and 0.04 fF/um of edge.
+table. The table gives each C_S in fF, ``cs_ff`` behind the switch and
+``rbl_cs_ff`` on RBL (0 for no plate), and the column floorplan turns each
+into a plate as wide as the column pitch allows (5.77 um at the 7.215 um
+pitch) and as long as the kit's 1.5 fF/um2 and 0.04 fF/um of edge need, on the
+10 nm grid. The netlister takes that width and length from the floorplan, so
+LVS compares the drawn plates. Both switch devices take the switch width, in
+fingers of at most 1.25 um. The nine parameters are listed in the following
+table.
 
 .. list-table::
    :header-rows: 1
@@ -207,24 +224,46 @@ capacitance at 1.5 fF/um2 and 0.04 fF/um of edge.
      - 5 ps
    * - Switch width, NMOS and PMOS each
      - 2 um
-     - 16 um
+     - 12.5 um
      - 0.5 um
-   * - RWL driver NAND2, NMOS and PMOS widths
+   * - RWL driver NAND2, NMOS width
+     - 0.95 um
+     - 1.15 um
+     - 0.05 um
+   * - RWL driver NAND2, PMOS width
      - 0.3 um
-     - 2 um
+     - 0.6 um
      - 0.05 um
    * - RWL driver inverter, NMOS width
      - 0.3 um
-     - 2 um
+     - 0.45 um
      - 0.05 um
    * - RWL driver inverter, PMOS width
+     - 0.3 um
      - 0.6 um
-     - 3 um
      - 0.05 um
    * - Precharge width
-     - 0.5 um
+     - 0.6 um
      - 4 um
      - 0.1 um
+
+Every point of the space can be drawn, and a test draws every corner of it.
+The earlier space (switch to 16 um, precharge from 0.5 um, driver widths to
+2 um and 3 um) was searched on the schematic alone, and only 1 of 400 random
+points of it can be drawn: the periphery draws at most 10 switch fingers
+beside a one-finger precharge and no precharge finger below 0.3 um, and the
+RWL driver fits the row height only with its NAND2 NMOS at least 0.5 um wider
+than the inverter's NMOS (the X contact sits above the inverter's gate
+contact) and with the NAND2 NMOS and the wider PMOS together at most 1.75 um.
+
+Each trial first builds the column floorplan, whose outline gives the column
+area (bitcell and driver pitch, the periphery strip, 16 rows and the cap
+strip) and which refuses plates that do not fit over the rows. Such a trial
+fails without a run. At the sized split the column draws at most 462.9 fF
+over its rows, found by halving on the floorplan, so the search's 300 fF
+always fits and no plate adds height below the cells. The least plate on RBL
+is 15.5 fF: shorter than that, its TopMetal1 strip leaves no room for a Vmim
+inside Mim.d. A share of C_S that would give RBL less goes behind the switch.
 
 A full check of one design (33 vectors at ten corner and temperature pairs)
 costs about 6 CPU-minutes, so each trial is screened on five ngspice runs
@@ -232,28 +271,43 @@ through the batch runner. tt 27 C and fs 27 C run codes 0 and 16, for the
 unit step and the least RBL. ff 27 C, ss 85 C and sf 85 C run codes 0, 1, 8,
 15 and 16 with the zero products as X=0 and codes 0, 1, 5, 8 and 15 with them
 as X=1, for the INL. ff 27 C also gives the least RBL and the energy of the
-code-16 evaluation. In the starting column sf 85 C set the worst INL (0.572
-LSB) ahead of ss 85 C (0.557 LSB), and the zero products as X=1 peaked near
-code 5 at ff 27 C, which is why those points carry the INL codes.
+code-16 evaluation, and ff 27 C and ss 85 C measure the width and edges of
+every RWL on their code-16 evaluation. In the starting column sf 85 C set the
+worst INL (0.572 LSB) ahead of ss 85 C (0.557 LSB), and the zero products as
+X=1 peaked near code 5 at ff 27 C, which is why those points carry the INL
+codes; the extracted column had its least RWL ratio at ss 85 C.
+
+Every trial bench carries the extracted column's wiring from
+``design/wiring.toml`` (section 5) beside the schematic column: a capacitor
+from RBL to each of WBL, WBLB and VOUT for their coupling, and the rest of
+the totals of RBL, VOUT and each RWL to ground. The capacitors name the nets
+inside the column instance (``xdut.rbl``), so they are loads of the sizing
+bench only and never elements of the ``cim_column`` netlist, whose decks for
+signoff carry none.
 
 A design meets every row when all of the following hold at its worst point:
 
 - INL at most 0.5 LSB, the budget of architecture section 1.4 (half the row),
 - least RBL during the pulse at code 16 at least 600 mV (the own row rbl_headroom),
+- RWL width at half VDD at least five of its slower 10 to 90% edges (the own
+  row rwl_pulse_edges),
 - unit step within 10% of 25 mV at tt 27 C,
 - row spread at most 20% and step over sigma at least 3 (finalists only).
 
-The samplers minimise the energy plus 1 pJ for each whole limit missed. The two
-screened designs of least energy from each sampler then run column_inl at
-every corner and temperature, column_mc with 20 samples (seeds 1 to 20) at tt
-and ss 27 C, and column_rows at ss 85 C. The best TPE finalist is moved one
-parameter at a time by a compass search on the screen (four passes, each
-trying every parameter up and down by its stride, then the helpful moves
-together), and the design it reaches runs the full check as well. The chosen
-design has the least energy, to 0.001 pJ, then the least column area. The
-column area counts the 16 cells and the height that MIM plates longer than
-the cells add below them. The periphery devices are not placed yet and are
-not counted.
+Three searches of 80 trials each run side by side through one batch runner
+of one ngspice a core: optuna's TPE (multivariate, seed 1), its random
+sampler (seed 1), and TPE (seed 1) whose first trial is the analytic first
+cut of section 7. Each minimises the energy plus 1 pJ for each whole limit
+missed. The two screened designs of least energy from each search then run
+column_inl at every corner and temperature, column_mc with 20 samples (seeds
+1 to 20) at tt and ss 27 C, and column_rows at ss 85 C, all with the wiring.
+The best of these finalists is moved one parameter at a time by a compass
+search on the screen (four passes, each trying every parameter up and down by
+its stride, then the helpful moves together), and the design it reaches runs
+the full check as well. The chosen design has the least energy, to 0.001 pJ,
+then the least column area, among the finalists and that design. Before the
+searches, the ``[column]`` table as it stood runs the same full check on the
+schematic without wiring, which gives the first column of section 6.
 
 4 Column results
 ================
