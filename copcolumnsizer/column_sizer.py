@@ -48,7 +48,7 @@ ROWS_POINT = ("ss", 85.0)
 # Every point can be drawn: the periphery draws at most 10 switch fingers of 1.25 um and a precharge of
 # 0.6 um or more; the RWL driver fits the row height of the bitcell only with its NAND2 NMOS 0.5 um wider
 # than the inverter's (the X contact sits above the inverter's gate contact) and with the NAND2 NMOS and the
-# wider PMOS together at most 1.75 um. A test draws every corner of the space.
+# wider PMOS together at most 1.79 um. A test draws every corner of the space.
 SPACE = {
     "cs_ff":           (100.0, 300.0, 5.0),
     "rbl_share":       (0.0, 0.5, 0.05),

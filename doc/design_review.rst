@@ -1006,3 +1006,43 @@ other 15 rows. wide_pullup widens PU to 1.0 um, which makes the bitcell 60 nm
 narrower, and the periphery then draws its precharge as one finger (a strip
 of 9.315 um instead of 7.850 um), so the fault's column builds and signoff
 catches it on write_trip as before.
+
+10 Column sized against its layout
+==================================
+
+The column sizer now sizes the column that the layout draws (doc/sizing.rst,
+sections 3 to 7). The ``[column]`` table gives C_S in fF and the column
+floorplan draws the plates from it; the sizer takes the column area and the
+MIM bound (462.5 fF over the rows at the sized split) from that floorplan,
+searches only designs that the floorplans can draw, and loads every trial
+bench with the wiring that signoff extracted from the column as sized before
+(``design/wiring.toml``: RBL 21.52 fF, VOUT 8.23 fF, each RWL about 0.69 fF,
+and RBL's 7.76 fF to WBLB). It also holds the own row rwl_pulse_edges, which
+the earlier sizer did not know.
+
+The re-sized column has 92.5 fF behind the switch and 92.5 fF on RBL (185 fF
+against 245 fF), a 145 ps pulse, a 9 um switch and slightly narrower RWL
+drivers. After extraction it meets every row at every corner and temperature
+with 0.312 pJ an evaluation against 0.328 pJ for the extracted column as sized
+before; its margins are smaller on rbl_headroom (698.3 mV), rwl_pulse_edges
+(5.25 at ss 85 C) and step8_over_sigma (9.41 at ss 27 C). The figures and the
+runs that made them are in doc/sizing.rst, section 6.
+
+Three things seen while doing this are left open:
+
+- The sizer's screen runs the INL codes at ff 27 C, ss 85 C and sf 85 C, but
+  two finalists of this run had their worst INL at fs 27 C (random search's
+  least screened design at 0.797 LSB, which therefore missed on the full
+  check, and TPE's first finalist at 0.486 LSB). The screen was not changed.
+- The wiring as the trial benches add it (couplings to WBL, WBLB and VOUT,
+  the rest to ground) is harder on the RWL than the extraction: the column as
+  sized before gave 5.21 edges at ss 85 C with the wiring on the schematic
+  against 5.43 extracted, and the re-sized column 5.01 against 5.25. The
+  difference was not examined. The least RBL came out 11.5 mV lower after
+  extraction than the sizer predicted (698.3 mV against 709.8 mV).
+- The chosen design sits on the RWL ratio (5.01 with the sizer's loads, 0.2%
+  inside the row), so the RWL drivers set the energy that the search reached.
+  The sizer's space is a box inside what the driver floorplan draws, and it
+  keeps the inverter's PMOS at 0.6 um or less, while the floorplan would draw
+  it up to 1.79 um less the NAND2 NMOS (0.79 um beside the chosen 1.0 um). A
+  space shaped to the floorplan's limit was not tried.

@@ -254,7 +254,7 @@ points of it can be drawn: the periphery draws at most 10 switch fingers
 beside a one-finger precharge and no precharge finger below 0.3 um, and the
 RWL driver fits the row height only with its NAND2 NMOS at least 0.5 um wider
 than the inverter's NMOS (the X contact sits above the inverter's gate
-contact) and with the NAND2 NMOS and the wider PMOS together at most 1.75 um.
+contact) and with the NAND2 NMOS and the wider PMOS together at most 1.79 um.
 
 Each trial first builds the column floorplan, whose outline gives the column
 area (bitcell and driver pitch, the periphery strip, 16 rows and the cap
@@ -313,108 +313,368 @@ schematic without wiring, which gives the first column of section 6.
 ================
 
 The figures below come from one run of ``make size`` on a fresh clone of the
-repository (an empty HOME, the venv from Python 3.11.2, 8 cores), which took
-47 min 28 s of wall time and 353 CPU-minutes, of which the column sizer took
-315.5 CPU-minutes. The cell sizer wrote the same bitcell sizes as before, and
-the committed ``[column]`` table is the output of that run. An earlier run of
-the column search from the same code without the compass search gave the same
-trials and finalists.
+repository at commit bdbfc7d (an empty HOME, the venv from Python 3.11.2,
+8 cores), which took 1 h 50 min 10 s of wall time and 804 CPU-minutes
+(48003 s user and 254 s system), of which the column sizer took 636.7
+CPU-minutes. Other jobs of this issue (a pytest run and a schematic signoff
+simulation on two cores) shared the machine during its first hour. The cell
+sizer changed only the read stack's split (section 2), and the committed
+``[column]`` table is the output of that run, from the wiring of section 5.
 
-The search against a seeded random search over the same space and trial count
-(``optuna.samplers.RandomSampler``, seed 1, 80 trials, the same screens and
-finalist checks) is listed in the following table.
+The chosen column is listed in the following table beside the column as sized
+before (the earlier ``make size`` run on the schematic alone). The other keys
+of the table (lengths, write driver and sense inverter) are not searched.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 40 30 30
 
-   * - Sampler
-     - First design meeting every row on the screen
-     - ngspice runs to it
-     - Least screened energy
-     - Finalists meeting every row
-   * - TPE
-     - trial 19
-     - 100
-     - 0.4717 pJ
-     - 2 of 2
-   * - Random
-     - trial 25
-     - 125
-     - 0.4103 pJ
-     - 1 of 2
+   * - Parameter
+     - Re-sized
+     - As sized before
+   * - C_S behind the switch
+     - 92.5 fF (5.77 um by 10.54 um)
+     - 147.0 fF (5.77 um by 16.78 um)
+   * - C_S on RBL
+     - 92.5 fF (5.77 um by 10.54 um)
+     - 98.0 fF (5.77 um by 11.16 um)
+   * - T_pulse
+     - 145 ps
+     - 150 ps
+   * - Switch, NMOS and PMOS each
+     - 9.0 um in 8 fingers
+     - 10.5 um in 9 fingers
+   * - RWL driver NAND2, NMOS and PMOS
+     - 1.0 um, 0.5 um
+     - 1.1 um, 0.45 um
+   * - RWL driver inverter, NMOS and PMOS
+     - 0.4 um, 0.55 um
+     - 0.4 um, 0.6 um
+   * - Precharge
+     - 2.6 um
+     - 3.0 um
+   * - Column outline
+     - 7.215 um by 59.345 um (428.2 um2)
+     - 7.215 um by 59.425 um (428.8 um2)
 
-TPE found its first design that met every row six trials earlier, but in 80
-trials over nine parameters its best design used 15% more energy than the
-best of random search. The compass search from the best TPE finalist tried 72
-designs in 360 ngspice runs and brought the energy from 0.4717 pJ to
-0.3365 pJ, mostly by narrowing the RWL drivers and lowering C_S. That design
-met every row on every corner and was chosen.
+The wiring adds about 30 fF to RBL and VOUT together, which lowers the unit
+step as C_S would; the search took 60 fF out of C_S (245 fF to 185 fF) and
+5 ps out of the pulse, so the step at tt 27 C is 24.63 mV with the wiring
+against 23.19 mV before without it. The column floorplan draws at most
+462.5 fF over the rows at the new split, so the plates again need no height
+below the cells, and the narrower switch and precharge shorten the periphery
+strip from 7.850 um to 7.770 um.
 
-The chosen column is listed in the following table. The other keys of the
-table (lengths, write driver and sense inverter) are not searched.
+The worst figure of each constraint over the corners and temperatures that
+ran it, from the same run, is listed in the following table for the chosen
+column with the wiring, and for the ``[column]`` table as it stood at the
+start of the run (the column as sized before, with the re-sized read stack),
+on the schematic without wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Constraint
+     - Limit
+     - Chosen, with wiring
+     - As it stood, no wiring
+   * - INL
+     - at most 0.5 LSB
+     - 0.431 LSB (sf 85 C)
+     - 0.396 LSB (sf 85 C)
+   * - Least RBL, code 16
+     - at least 600 mV
+     - 709.8 mV (ff 27 C)
+     - 715.0 mV (ff 27 C)
+   * - RWL width over its slower edge
+     - at least 5
+     - 5.01 (ss 85 C)
+     - 6.32 (ss 85 C)
+   * - Row spread
+     - at most 20%
+     - 0.029% (ss 85 C)
+     - 0% (ss 85 C)
+   * - Step over sigma, 20 samples
+     - at least 3
+     - 9.71 (ss 27 C)
+     - 10.10 (ss 27 C)
+   * - Unit step
+     - 22.5 mV to 27.5 mV
+     - 24.63 mV (tt 27 C)
+     - 23.45 mV (tt 27 C)
+
+The energy of one evaluation at code 16 is 0.3344 pJ at ff 27 C with the
+wiring, against 0.3388 pJ for the column as it stood without it. The RWL ratio
+binds: the search narrowed the drivers until the ratio at ss 85 C stood at
+5.01 with the wiring, 0.2% inside the own row.
+
+5 Wiring loads
+==============
+
+``copcolumnsizer wiring`` (``make wiring``, after a signoff run) reads the
+column that signoff extracted, ``build/signoff/cim/netlists/cim_column.spice``,
+and writes ``design/wiring.toml``, which says that it is generated, by which
+command, and the SHA-256 of the netlist that it read. For RBL, VOUT and each
+RWL it sums every capacitor with one end on the net and the other end on
+another net, over the net's pieces (``NET__N``, which an "rc" extraction
+gives); a capacitor between two pieces of one net is no load. It also gives
+the part of RBL's total that couples it to WBL, WBLB and VOUT. A net without
+any capacitor, a capacitor line that is not a name, two nodes and a value, a
+value it cannot read and a netlist without the ``cim_column`` subcircuit each
+fail. ``tests/test_wiring.py`` holds the reader to the hand sums of a case
+written in Magic's form (``tests/cases/extracted_column.spice``): RBL 18.43 fF
+over two pieces, VOUT 8.23 fF, and an RWL in two pieces.
+
+The committed file was written at the start of this issue from signoff's
+extraction (``signoff run signoff/cim.toml --only pex``, "c", 1085
+capacitors) of the views of commit a24940a, the column as sized before. Its
+figures are listed in the following table.
 
 .. list-table::
    :header-rows: 1
    :widths: 50 50
 
-   * - Parameter
-     - Value
-   * - C_S behind the switch
-     - 147.0 fF (1.78 um by 53.4 um)
-   * - C_S on RBL
-     - 98.0 fF (1.78 um by 35.58 um)
-   * - T_pulse
-     - 150 ps
-   * - Switch, NMOS and PMOS each
-     - 10.5 um in 9 fingers
-   * - RWL driver NAND2, NMOS and PMOS
-     - 1.1 um, 0.45 um
-   * - RWL driver inverter, NMOS and PMOS
-     - 0.4 um, 0.6 um
-   * - Precharge
-     - 3.0 um
+   * - Net
+     - Wiring
+   * - RBL
+     - 21.52 fF, of which 7.76 fF to WBLB, 0.04 fF to WBL and 3.38 fF to VOUT
+   * - VOUT
+     - 8.23 fF, the 3.38 fF to RBL among them
+   * - RWL_0 to RWL_15
+     - 0.677 fF to 0.693 fF each
 
-The worst figure of each constraint over the corners and temperatures that
-ran it, from the same run, is listed in the following table.
+The trial benches add these as capacitors beside the schematic column
+(section 3). With them, the column as sized before moves on the screen
+from a unit step of 23.19 mV to 21.17 mV at tt 27 C, below the 22.5 mV
+bound, from a least RBL of 721.5 mV to 771.2 mV at ff 27 C, and from an RWL
+ratio of 6.39 to 5.21 at ss 85 C, while its energy rises from 0.3365 pJ to
+0.3520 pJ (one screen each of that column and bitcell, outside ``make
+size``). signoff found the
+extracted column at 5.43 edges, so the loads as placed here are somewhat
+harder on the RWL than the extraction; the remaining difference was not
+examined.
+
+The extraction of the re-sized column (signoff's run of drc, lvs and pex on
+the committed views of this issue) gives RBL 20.95 fF of wiring (7.76 fF to
+WBLB, 0.04 fF to WBL and 2.89 fF to VOUT), VOUT 6.59 fF and each RWL 0.654 fF
+to 0.669 fF, against the 21.52 fF, 8.23 fF and 0.677 fF to 0.693 fF that the
+sizer read. VOUT changed most, and its plate and strip are the parts that
+got shorter (10.54 um of plate against 16.78 um); how the change splits
+between them was not examined. ``design/wiring.toml`` keeps the figures that the sizer read, so that
+the committed table follows from the committed files.
+
+6 Schematic, extracted and re-sized
+===================================
+
+The worst figure of each column row is listed in the following table for
+three columns and the runs that made them:
+
+- as sized before, on the schematic: ``signoff sim signoff/cim.toml
+  column_inl column_rows column_mc column_snm --schematic`` on a checkout of
+  commit a24940a (the column of the earlier ``make size`` run, RD 0.69 um and
+  RA 0.22 um, 147.0 fF and 98.0 fF, 150 ps), run in this issue;
+- the same column extracted: the CI run of commit a24940a (``.ci/run`` on a
+  fresh clone, 8 cores, 1379 s), "c" extraction;
+- the re-sized column extracted: ``.ci/run`` on a fresh clone of commit
+  96244b0 (8 cores, 770 s), "c" extraction. Its tests failed where they had
+  the earlier table's values written in, so it ended with exit status 2, but
+  its signoff run judged every row of the re-sized column; the figures of the
+  final CI run of this issue are the same (the closing note gives it).
+
+The limits are the specification's, the own rows' of ``signoff/cim.toml`` and
+the goal's. step8_over_sigma is the least, over the ten points, of the mean
+code-8 step over the sigma of the code-8 output, 40 samples each.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 20 16 16 18
+   :widths: 20 16 21 21 22
 
-   * - Constraint
+   * - Row
      - Limit
-     - Worst at
-     - Figure
-     - Margin
-   * - INL
-     - at most 0.5 LSB
-     - sf 85 C
-     - 0.395 LSB
-     - 21.0%
-   * - Least RBL, code 16
+     - As sized before, schematic
+     - Same column, extracted
+     - Re-sized, extracted
+   * - column_inl
+     - at most 1 LSB
+     - 0.396 LSB (sf 85 C)
+     - 0.376 LSB (sf 85 C)
+     - 0.407 LSB (sf 85 C)
+   * - rbl_headroom (own)
      - at least 600 mV
-     - ff 27 C
-     - 722.2 mV
-     - 20.4%
-   * - Row spread
+     - 721.4 mV (ff 27 C)
+     - 765.9 mV (ff 27 C)
+     - 698.3 mV (ff 27 C)
+   * - rwl_pulse_edges (own)
+     - at least 5
+     - 6.39 (ss 85 C)
+     - 5.43 (ss 85 C)
+     - 5.25 (ss 85 C)
+   * - row_step_spread
      - at most 20%
-     - ss 85 C
-     - 0%
-     - 100%
-   * - Step over sigma, 20 samples
+     - 0% (every point)
+     - 0.042% (fs 27 C)
+     - 0.037% (tt 27 C)
+   * - step8_over_sigma (goal)
      - at least 3
-     - ss 27 C
-     - 10.12
-     - 237%
-   * - Unit step
-     - 22.5 mV to 27.5 mV
-     - tt 27 C
-     - 23.19 mV
-     - 3.1%
+     - 10.19 (ss 27 C)
+     - 12.94 (ss 27 C)
+     - 9.41 (ss 27 C)
+   * - energy_per_evaluation (stretch)
+     - at most 1 pJ
+     - 0.336 pJ (ff 27 C)
+     - 0.328 pJ (ff 27 C)
+     - 0.312 pJ (ff 27 C)
+   * - read_snm
+     - at least 200 mV
+     - 437.9 mV (ff 85 C)
+     - 437.9 mV (ff 85 C)
+     - 437.9 mV (ff 85 C)
+   * - read_snm_agreement
+     - at most 10%
+     - 0.060% (fs 85 C)
+     - 0.060% (fs 85 C)
+     - 0.061% (fs 85 C)
+   * - cim_column area
+     - -
+     - 428.8 um2
+     - 428.8 um2
+     - 428.2 um2
 
-The energy of one evaluation at code 16 is 0.3365 pJ at ff 27 C, against
-0.315 pJ for the starting column, which missed the 0.5 LSB INL budget at six
-of ten points. The 245 fF of MIM does not fit over the 16 cells, so the plates
-add 42.74 um of periphery height and the column area, cells and MIM only, is
-295.5 um2.
+Every row is met on the re-sized column after extraction at every corner and
+temperature, so none of them stands in ``signoff/pending``. The re-sized
+column spends 0.016 pJ (5%) less an evaluation than the same design as
+sized before, once both are extracted, and it meets the unit step with the
+wiring that the earlier sizing did not see: its mean code-8 step at tt
+27 C is 24.41 mV extracted against 23.22 mV for the earlier column on the
+schematic. The price is margin on the rows that the smaller C_S and the
+narrower drivers move: rbl_headroom falls to 698.3 mV (the larger step lets
+RBL fall further at code 16), the RWL ratio to 5.25 edges, and
+step8_over_sigma to 9.41 (the smaller C_S gives each read stack's mismatch a
+larger share of the output). The sizer's own prediction for the chosen
+column with the wiring (section 4) was 0.431 LSB, 709.8 mV and 5.01 edges;
+the extraction is milder on each, 0.407 LSB, 698.3 mV and 5.25 edges, the
+least RBL being the one figure that came out lower than predicted.
+
+
+7 Search cost
+=============
+
+The cost of each search in the ``make size`` run of section 4 is listed in
+the following table. CPU time is ngspice's own, from each run's resource use,
+summed over the runs. A design meets every row on the screen when its five
+screening runs meet every constraint that they measure; the trial numbers
+count from 0. The first-cut search's figures include its one read-current run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 12 12 14 16 16
+
+   * - Sampler
+     - First design meeting every row on the screen
+     - ngspice runs to it
+     - CPU-minutes to it
+     - Least screened energy
+     - Finalists meeting every row on every corner
+     - Least verified energy
+   * - TPE
+     - trial 17
+     - 90
+     - 30.2
+     - 0.3491 pJ
+     - 2 of 2
+     - 0.3491 pJ
+   * - Random
+     - trial 25
+     - 130
+     - 44.8
+     - 0.3322 pJ
+     - 1 of 2
+     - 0.3602 pJ
+   * - TPE from the first cut
+     - trial 12
+     - 66
+     - 22.1
+     - 0.3342 pJ
+     - 2 of 2
+     - 0.3342 pJ
+
+The compass search then started from the best verified finalist, TPE's from
+the first cut at 0.3342 pJ, and added 68 designs, 340 ngspice runs and
+103.3 CPU-minutes. It found no design of lower energy at the 0.001 pJ
+resolution and moved to one of equal energy and less area (0.3344 pJ), which
+met every row on every corner and was chosen. In the earlier run the compass
+search had brought 0.4717 pJ down to 0.3365 pJ; here the search from the
+first cut had already reached the floor that the RWL ratio sets (5.01 at
+ss 85 C on the chosen design).
+
+Random search's least screened design (0.3322 pJ, trial 60) missed on the
+full check with an INL of 0.797 LSB at fs 27 C, a point that the screen runs
+at codes 0 and 16 only. TPE's first finalist also had its worst INL there
+(0.486 LSB). Both finalist checks were read again from their logs with the
+sizer's own figure functions for this paragraph, since the report counts the
+finalists that meet every row without naming a miss.
+
+The energy of the best screened design that met every row, against the
+ngspice runs spent so far, was read from the trial logs of the same run with
+the sizer's own figure functions (the report gives only the end points), and
+is listed in the following table at each trial where it fell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Sampler
+     - Trial, runs so far, energy
+   * - TPE
+     - 17, 90, 0.3841 pJ; 23, 120, 0.3750 pJ; 39, 200, 0.3710 pJ;
+       47, 240, 0.3660 pJ; 50, 255, 0.3616 pJ; 51, 260, 0.3615 pJ;
+       54, 275, 0.3565 pJ; 55, 280, 0.3531 pJ; 57, 290, 0.3491 pJ;
+       68, 345, 0.3487 pJ
+   * - Random
+     - 25, 130, 0.4141 pJ; 55, 280, 0.3738 pJ; 60, 305, 0.3322 pJ
+   * - TPE from the first cut
+     - 12, 65, 0.3377 pJ; 65, 330, 0.3371 pJ; 68, 345, 0.3336 pJ
+
+Random search took 305 runs to its least screened energy, and 400 runs in
+all. A search that reached the same 0.3322 pJ in a fifth of that, about 61
+to 80 runs or 12 to 16 trials, would need three things that these searches
+lacked:
+
+- A start that already meets every row near the least energy. The analytic
+  first cut (below) was 1.7% above random search's best once TPE had moved
+  it to its first design that met every row, at 65 runs, but the cut itself
+  missed: its RWL drivers in the middle of their ranges gave 4.94 edges at
+  ss 85 C, and its C_S of 235 fF, from planning figures that leave out about
+  25 fF of device capacitance on RBL and VOUT, gave a unit step of 21.37 mV.
+  A cut that took the drivers from the table as it stood and C_S from one
+  calibration screen of that table would have met every row at trial 0.
+- Fewer free parameters. The energy follows the capacitance that one
+  evaluation charges (C VDD D(16), with D(16) held near 0.4 V by the unit
+  step), so it falls with C_S and the pulse together along the unit-step
+  line, while the switch, the drivers and the precharge only have to hold
+  their constraints. A search of C_S and T_pulse along that line, with the
+  rest fixed at a design that holds, would have two parameters instead of
+  nine.
+- A screen that sees every point where a figure binds. Random search's best
+  screened design failed on the full check at fs 27 C, where the screen runs
+  no INL codes, so its 0.3322 pJ is not a design that meets every row; the
+  least verified energies are 0.3342 pJ (TPE from the first cut) against
+  0.3602 pJ (random search).
+
+The change tried in this issue is the first of these, a start from an
+analytic first cut of C_S and T_pulse. From architecture section 1.4, the
+planning driver's slowest RWL edge (31 ps at ss 85 C) held five times with a
+quarter to spare, less its 42 ps stretch of the pulse, gives 151.75 ps, on
+the 5 ps grid 150 ps. The read current of the chosen bitcell at tt 27 C
+(35.72 uA, one run of the cell sizer's read-current deck) over a 25 mV unit
+step for 193.75 ps of RWL gives 276.8 fF in all, less 29.8 fF of wiring and
+10.6 fF of a 6 um switch (1.76 fF a um, from the planning LSB of 25.4 mV and
+22.0 mV at 10 um and 25 um), so C_S is 235 fF, half of it on RBL (the
+planning run of 65 fF on each side of a 6 um switch). The drivers and the
+precharge take the middle of their ranges. The cut is the first trial of a
+TPE study with the same seed and trial count, and its figures stand beside
+the others above: it reached its first design that met every row with 27%
+fewer runs than TPE and half those of random search, reached 0.3377 pJ by
+then, and gave the least verified energy of the three. It did not reach
+random search's least screened energy in its 80 trials.

@@ -11,10 +11,11 @@ import sys
 import pytest
 
 from conftest import ROOT
-from copcolumnsizer import kit
+from copcolumnsizer import kit, sizes
 
 PATCH = ROOT / "signoff" / "faults" / "half_width_pulldown.patch"
-RD_LENGTH = "0.69u"
+# RD's length in the committed sizes, which the fault keeps
+RD_LENGTH = f"{sizes.load(ROOT / 'design' / 'sizes.toml')['RD'].l:g}u"
 
 
 def read_stacks(text):
@@ -64,7 +65,7 @@ def test_half_width_patch_narrows_rd_of_row_five_alone(patched):
 
 
 def test_reader_refuses_a_long_device_off_a_row():
-    line = "X9 a xdriver_0_rwl_n VSS VSS sg13_lv_nmos ad=27f pd=0.48u as=0.102p ps=1.28u w=0.3u l=0.69u pre_layout=0"
+    line = f"X9 a xdriver_0_rwl_n VSS VSS sg13_lv_nmos ad=27f pd=0.48u as=0.102p ps=1.28u w=0.3u l={RD_LENGTH} pre_layout=0"
     with pytest.raises(AssertionError, match="not a row's Q"):
         read_stacks(line)
     assert read_stacks(line.replace("xdriver_0_rwl_n", "xrow_12_q__a_124_1992t0")) == {12: [0.3]}

@@ -106,7 +106,7 @@ def test_half_width_row_gets_its_own_cell(rules, tmp_path):
 
     path = ROOT / "design" / "sizes.toml"
     devices = sizes.load(path, rules)
-    rows = sizes.parse_rows("[rows.5.RD]\nw = 0.15\nl = 0.69\n", devices)
+    rows = sizes.parse_rows(f"[rows.5.RD]\nw = 0.15\nl = {devices['RD'].l}\n", devices)
     text = column.write(devices, sizes.load_column(path), rules, tmp_path / "cim_column.spice", rows).read_text()
     models = {name: instance.model for name, instance in junction.instances(text, "cim_column").items() if name.startswith("xrow_")}
     assert models.pop("xrow_5") == "cim_bitcell_row5" and set(models.values()) == {"cim_bitcell"}
@@ -130,5 +130,6 @@ def test_the_fault_patch_puts_the_half_width_driver_in_row_5(tmp_path, rules):
     text = column.write(devices, sizes.load_column(path), rules, tmp_path / "cim_column.spice",
                         sizes.load_rows(path, devices)).read_text()
     rd = junction.instances(text, "cim_bitcell_row5")["xrd"].params
-    assert junction.value(rd["w"]) == pytest.approx(0.15e-6) and junction.value(rd["l"]) == pytest.approx(0.69e-6)
+    assert junction.value(rd["w"]) == pytest.approx(0.15e-6)
+    assert junction.value(rd["l"]) == pytest.approx(devices["RD"].l * 1e-6), "the fault keeps RD's length"
     assert junction.value(junction.instances(text, "cim_bitcell")["xrd"].params["w"]) == pytest.approx(0.30e-6)

@@ -132,8 +132,10 @@ def test_shape_at_the_edge_refused_unless_it_meets(rules):
 # ------------------------------------------------------------------------------
 
 def test_narrow_driver_keeps_the_outline(rules):
-    common = floorplan.bitcell(sizes.load(ROOT / "design" / "sizes.toml", rules), rules)
-    narrow = floorplan.bitcell(sizes.load(CASES / "sizes_narrow_rd.toml", rules), rules)
+    # the same cell with RD as wide as RA
+    devices = sizes.load(CASES / "sizes_narrow_rd.toml", rules)
+    common = floorplan.bitcell(dict(devices, RD=sizes.Size(devices["RA"].w, devices["RD"].l)), rules)
+    narrow = floorplan.bitcell(devices, rules)
     assert narrow.box == common.box
     assert narrow.anchors == common.anchors
 

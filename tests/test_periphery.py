@@ -17,7 +17,8 @@ from copcolumnsizer.floorplan import rules as kit_rules
 from copcolumnsizer.floorplan.cim_column import straps as column_straps
 from copcolumnsizer.measure import junction, latchup
 
-SIZES = ROOT / "design" / "sizes.toml"
+# the placement cases below were worked out for the sizes before the column was re-sized
+SIZES = ROOT / "tests" / "cases" / "sizes_before_resizing.toml"
 PORTS = ["RBL", "VOUT", "WBL", "WBLB", "PRE_N", "SAMPLE", "SAMPLE_N", "DIN", "WE", "DOUT", "VDD", "VSS"]
 
 
@@ -433,3 +434,21 @@ def test_tall_precharge_in_the_gds(strip, column):
             params = cell.pcell_parameters_by_name()
             found.append(params["w"])
     assert f"{column['precharge_w']:g}u" in found
+
+
+# ------------------------------------------------------------------------------
+# The committed table
+# ------------------------------------------------------------------------------
+
+def test_committed_table_draws_at_its_pitch(rules):
+    committed = ROOT / "design" / "sizes.toml"
+    table = sizes.load_column(committed)
+    cell = floorplan.bitcell(sizes.load(committed, rules), rules)
+    row = cell, floorplan.rwl_driver(table, rules, cell)
+    plan = floorplan.periphery(table, rules, *row, column_straps(cell, kit_rules.in_nm(rules)))
+    assert (plan.box.x0, plan.box.y0, plan.box.x1) == (0, 0, pitch_of(row))
+    switch = next(device for device in plan.devices if device.name == "switch_n")
+    assert switch.mos.fingers == table["switch_fingers"]
+    assert switch.mos.w * switch.mos.fingers == pytest.approx(table["switch_n_w"] * 1000, rel=0.01)
+    precharge = next(device for device in plan.devices if device.name == "precharge")
+    assert precharge.mos.w * precharge.mos.fingers == pytest.approx(table["precharge_w"] * 1000, rel=0.01)

@@ -7,7 +7,8 @@ import pytest
 from conftest import ROOT, draw
 from copcolumnsizer import floorplan, kit, sizes
 
-SIZES = ROOT / "design" / "sizes.toml"
+# the placement cases below were worked out for the sizes before the column was re-sized
+SIZES = ROOT / "tests" / "cases" / "sizes_before_resizing.toml"
 
 
 @pytest.fixture(scope="module")

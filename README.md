@@ -163,7 +163,8 @@ The fault wide_pullup (`signoff/faults/wide_pullup.patch`) widens PU to
 ## 7 Sizing
 
 `make size` runs `python -m copcolumnsizer size-cell` and then `python -m
-copcolumnsizer size-column`, which together took 47 minutes on 8 cores. The
+copcolumnsizer size-column`, which together took 1 h 50 min of wall time and
+804 CPU-minutes on 8 cores (doc/sizing.rst, section 4). The
 cell sizer searches W and L of PU, PD, PG, RD and RA with optuna's TPE
 sampler (seed 1, 150 trials, no time limit) and runs each promising trial's
 four bench decks and a read-current deck on the schematic netlist at every
@@ -270,9 +271,11 @@ bottom edge. The layers carry the nets listed in the following table.
 
 Both plates are 5.77 um wide, with Metal5 0.6 um around them and 0.245 um
 between the plates of abutted columns. The floorplan takes each capacitance
-from the `[column]` table's sides (1.5 fF/um2 and 0.04 fF/um of edge) and
-draws it at that width, and the netlist takes the drawn sides, so LVS compares
-the same w and l. VOUT's strip runs down to a via stack on the periphery's
+in fF from the `[column]` table (`cs_ff` and `rbl_cs_ff`) and draws it at that
+width and the length that 1.5 fF/um2 and 0.04 fF/um of edge need, and the
+netlist takes the drawn sides, so LVS compares the same w and l. It refuses
+plates that do not fit over the 16 rows, and an RBL plate too short for one
+Vmim under its strip (below 15.5 fF at the sized split). VOUT's strip runs down to a via stack on the periphery's
 VOUT landing, and RBL's plate is tied at its far end through a Metal5 island
 0.24 um past the bottom plate, whose Via4 stands 0.84 um or more from the MIM.
 The two strips end 1.64 um apart, so no horizontal cut crosses TopMetal1 of two
