@@ -27,3 +27,8 @@ capacitor lines were typed in with round values.
 `Cw` capacitor lines), for the wiring reader: RBL in two pieces (`rbl`,
 `rbl__1`), VOUT, all 16 RWL and one RWL in two pieces. Its header gives the
 hand sums that `test_wiring.py` holds the reader to.
+
+`sizes_before_resizing.toml` holds the sizes as they stood before the column
+was re-sized against its layout (design/sizes.toml of commit a24940a, its C_S
+given in fF). The periphery and RWL driver placement tests work their
+just-past cases out for it, so that a new sizing does not move them.
