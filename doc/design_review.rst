@@ -200,7 +200,8 @@ signoff does not judge.
        copy's schematic netlist holds W = 0.15 um in row 5 alone)
      - Fixed. On the extracted column half_width_pulldown_rows is caught on
        row_step_spread at 36.1% to 39.1%, and half_width_pulldown stays a
-       listed miss at 0.455 LSB (section 9). tests/test_column_extracted.py
+       listed miss at 0.455 LSB (section 9; 0.489 LSB on the re-sized
+       column, section 10). tests/test_column_extracted.py
        holds the patched copy's extracted RD to 0.15 um in row 5 alone.
    * - R3
      - bitcell_write at every corner, 27 and 85 C, on the extracted cell;
@@ -1019,6 +1020,13 @@ bench with the wiring that signoff extracted from the column as sized before
 (``design/wiring.toml``: RBL 21.52 fF, VOUT 8.23 fF, each RWL about 0.69 fF,
 and RBL's 7.76 fF to WBLB). It also holds the own row rwl_pulse_edges, which
 the earlier sizer did not know.
+
+With the re-sized column, half_width_pulldown gives column_inl 0.489 LSB at
+ff 85 C against 0.407 LSB without it, still a listed miss, and
+half_width_pulldown_rows is caught at a row_step_spread of 38.6% (ss 27 C).
+The patch now keeps RD's committed length (0.67 um) at half width; with the
+earlier 0.69 um the variant cell no longer matched the common cell's outline
+and the fault's build failed in the first CI run of the re-sized column.
 
 The re-sized column has 92.5 fF behind the switch and 92.5 fF on RBL (185 fF
 against 245 fF), a 145 ps pulse, a 9 um switch and slightly narrower RWL

@@ -478,9 +478,10 @@ three columns and the runs that made them:
   fresh clone, 8 cores, 1379 s), "c" extraction;
 - the re-sized column extracted: ``.ci/run`` on a fresh clone of commit
   96244b0 (8 cores, 770 s), "c" extraction. Its tests failed where they had
-  the earlier table's values written in, so it ended with exit status 2, but
-  its signoff run judged every row of the re-sized column; the figures of the
-  final CI run of this issue are the same (the closing note gives it).
+  the earlier table's values written in, and the half-width faults did not
+  build, so it ended with exit status 2, but its signoff run judged every
+  row of the re-sized column. ``signoff run signoff/cim.toml`` on the views
+  of commit ac555d8, after those were mended, gave the same figures.
 
 The limits are the specification's, the own rows' of ``signoff/cim.toml`` and
 the goal's. step8_over_sigma is the least, over the ten points, of the mean
