@@ -247,3 +247,15 @@ def test_garbled_kit_mim_figure_fails(rules, figure):
     values = dict(rules, cmim_caspec=figure)
     with pytest.raises(FloorplanError, match="MIM figure"):
         cim_column.mim_density(values)
+
+
+def test_plate_shorter_than_mim_a_is_refused(plan, parts, rules):
+    # at the drawn 5.77 um, Mim.a's 1.14 um holds 1.5 x 6.5778 + 0.04 x 2 x 6.91 = 10.42 fF
+    table = parts[1]
+    width = (plan.plates["VOUT"].x1 - plan.plates["VOUT"].x0) / 1000
+    least = cim_column.capacitance(width, 1.14, rules)
+    assert least == pytest.approx(10.42, abs=0.01)
+    sizes = cim_column.plate_sizes(dict(table, rbl_cs_ff=least), plan.box.x1, rules)
+    assert sizes["RBL"] == pytest.approx((width, 1.14))
+    with pytest.raises(FloorplanError, match="shorter than the MIM's least side of 1140 nm"):
+        cim_column.plate_sizes(dict(table, rbl_cs_ff=least - 0.2), plan.box.x1, rules)
