@@ -13,7 +13,7 @@ from pathlib import Path
 import optuna
 
 from . import benches, column_bench, kit, mismatch, simulate, sizer, sizes as sizes_module, spec, wiring as wiring_module
-from .circuits import column as column_circuit
+from .circuits import bitcell, column as column_circuit
 from .column_bench import Vector
 from .floorplan import FloorplanError, cim_column
 
@@ -452,7 +452,6 @@ def first_cut(read_ua, wiring=None, space=SPACE):
 
 def read_current(devices, rules, limits, folder):
     """(uA, the Run) of the read stack at tt 27 C, from the cell sizer's read-current deck."""
-    from .circuits import bitcell
     folder = _fresh(folder)
     netlist = bitcell.write(devices, rules, folder / "cim_bitcell.spice")
     text = simulate.deck(benches.DECKS["bitcell_read"].read_text(), limits.corner(*STEP_POINT))
@@ -710,10 +709,8 @@ def report_text(result, command):
              "[column] table as it stood, on the schematic without wiring; the second is the chosen column with the "
              "trial benches' wiring.", "",
              "| Figure | Limit | As it stood, schematic | Chosen, with wiring |", "|---|---|---|---|"]
-    limits = {"inl_lsb": bounds["inl_lsb"], "rbl_least_mv": bounds["rbl_least_mv"], "rwl_pulse_edges": bounds["rwl_pulse_edges"],
-              "spread_pct": bounds["spread_pct"], "step_over_sigma": bounds["step_over_sigma"]}
     for name, label, form in FIGURES:
-        limit = limits.get(name)
+        limit = bounds.get(name)
         text = "-" if limit is None else f"{'at least' if limit.sense == 'min' else 'at most'} {limit.value:g}"
         if name == "step_mv":
             text = f"{bounds['step_low_mv'].value:g} to {bounds['step_high_mv'].value:g}"

@@ -68,7 +68,7 @@ def capacitors(text, cell="cim_column"):
         if words[0].lower() == ".ends":
             inside = False
             continue
-        if not inside or not words[0][0] in "Cc":
+        if not inside or words[0][0] not in "Cc":
             continue
         if len(words) != 4:
             raise WiringError(f"line {number}: a capacitor needs a name, two nodes and a value: {line!r}")

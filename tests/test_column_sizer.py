@@ -341,3 +341,16 @@ def test_compass_search_goes_downhill_and_keeps_the_constraints():
     moved, tried = column_sizer.polish(start, lambda points, label: [one(point) for point in points], space, passes=8)
     assert moved.met and moved.parameters["a"] + moved.parameters["b"] == pytest.approx(6)
     assert tried and all(outcome.parameters for outcome in tried)
+
+
+@pytest.mark.parametrize("name, pick, values, kept", [
+    ("rwl_pulse_edges", min, ((("ff", 27.0), 6.2), (("ss", 85.0), 5.3)), ("ss 85 C", 5.3)),
+    ("rwl_pulse_edges", min, ((("ss", 85.0), 5.3), (("ff", 27.0), 6.2)), ("ss 85 C", 5.3)),
+    ("inl_lsb", max, ((("ff", 27.0), 0.31), (("sf", 85.0), 0.41)), ("sf 85 C", 0.41)),
+    ("inl_lsb", max, ((("sf", 85.0), 0.41), (("ff", 27.0), 0.31)), ("sf 85 C", 0.41)),
+])
+def test_the_worse_point_is_kept_in_both_orders(name, pick, values, kept):
+    figures = {}
+    for point, value in values:
+        column_sizer._worse(figures, name, point, value, pick)
+    assert figures[name] == kept

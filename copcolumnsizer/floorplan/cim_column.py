@@ -121,6 +121,15 @@ def _check_room(plan):
         raise FloorplanError(f"the MIM plates and their ties need {top - plan.box.y1} nm more than the 16 rows give")
 
 
+def _draws(cell, driver, periphery, column_table, values):
+    """Whether the column draws this table."""
+    try:
+        column(cell, driver, periphery, column_table, values)
+    except FloorplanError:
+        return False
+    return True
+
+
 def mim_bound_ff(cell, driver, periphery, column_table, values, resolution=0.1):
     """The largest C_S in fF over both plates, split as the table splits it, that the column draws over its rows."""
     total = column_table["cs_ff"] + column_table["rbl_cs_ff"]
@@ -128,11 +137,7 @@ def mim_bound_ff(cell, driver, periphery, column_table, values, resolution=0.1):
 
     def fits(capacitance_ff):
         table = dict(column_table, cs_ff=capacitance_ff * (1 - share), rbl_cs_ff=capacitance_ff * share)
-        try:
-            column(cell, driver, periphery, table, values)
-        except FloorplanError:
-            return False
-        return True
+        return _draws(cell, driver, periphery, table, values)
 
     low, high = 0.0, total
     while fits(high):
@@ -146,11 +151,7 @@ def mim_bound_ff(cell, driver, periphery, column_table, values, resolution=0.1):
 def least_rbl_ff(cell, driver, periphery, column_table, values, resolution=0.1):
     """The least capacitance of a plate on RBL that the column draws, the table's C_S behind the switch kept."""
     def fits(capacitance_ff):
-        try:
-            column(cell, driver, periphery, dict(column_table, rbl_cs_ff=capacitance_ff), values)
-        except FloorplanError:
-            return False
-        return True
+        return _draws(cell, driver, periphery, dict(column_table, rbl_cs_ff=capacitance_ff), values)
 
     low, high = 0.0, max(column_table["rbl_cs_ff"], 1.0)
     while not fits(high):
