@@ -9,9 +9,9 @@ VENV    := build/venv
 VENV_PYTHON ?= $(shell for version in 3.12 3.11; do command -v python$$version >/dev/null && python$$version -c '' 2>/dev/null && { command -v python$$version; break; }; done)
 PYTHON  := $(VENV)/bin/python
 SIZES   := design/sizes.toml
-CELLS   := cim_bitcell cim_rwl_driver cim_tile cim_periphery cim_column
+CELLS   := cim_bitcell cim_rwl_driver cim_tile cim_periphery cim_column cim_array16x8
 NETLIST := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
-DECKS   := build/benches/column_inl.sp build/benches/column_mc.sp build/benches/column_rows.sp
+DECKS   := build/benches/column_inl.sp build/benches/column_mc.sp build/benches/column_rows.sp build/benches/array_pattern.sp
 GDS     := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 SOURCES := $(wildcard copcolumnsizer/*.py copcolumnsizer/circuits/*.py copcolumnsizer/floorplan/*.py)
 
@@ -71,6 +71,9 @@ build/gds/%.gds: $(SIZES) $(SOURCES) layout/%.py layout/draw.py
 	mkdir -p build/tmp/$*
 	TMPDIR=$(abspath build/tmp/$*) klayout -zz -rd sizes=$(SIZES) -rd output=$@ -r layout/$*.py
 
+# the array places the column as drawn
+build/gds/cim_array16x8.gds: build/gds/cim_column.gds
+
 views: netlist layout
 
 # ------------------------------------------------------------------------------
@@ -87,7 +90,7 @@ latchup: $(GDS) $(VENV)/installed
 wide-metal: $(GDS) $(VENV)/installed
 	@status=0; \
 	for cell in $(CELLS); do \
-	    case $$cell in cim_column) upper="Metal4 Metal5";; cim_periphery) upper="Metal4";; *) upper="";; esac; \
+	    case $$cell in cim_column|cim_array16x8) upper="Metal4 Metal5";; cim_periphery) upper="Metal4";; *) upper="";; esac; \
 	    $(PYTHON) -m copcolumnsizer.measure.wide_space build/gds/$$cell.gds --top $$cell --layers Metal1 Metal2 Metal3 $$upper || status=1; \
 	done; \
 	exit $$status

@@ -8,17 +8,19 @@ import os
 import sys
 from pathlib import Path
 
-from . import benches, column_bench, floorplan, kit, mismatch, simulate, sizes, spec
+from . import array_bench, benches, column_bench, floorplan, kit, mismatch, simulate, sizes, spec
 from .measure import butterfly, noise_injection
 
 
 def _netlist(arguments):
-    from .circuits import bitcell, column, periphery, rwl_driver, tile
+    from .circuits import array, bitcell, column, periphery, rwl_driver, tile
 
     rules = kit.rules(arguments.kit)
     devices = sizes.load(arguments.sizes, rules)
     output = arguments.output or f"build/netlist/{arguments.cell}.spice"
-    if arguments.cell == "cim_column":
+    if arguments.cell == "cim_array16x8":
+        path = array.write(devices, sizes.load_column(arguments.sizes), rules, output, sizes.load_rows(arguments.sizes, devices))
+    elif arguments.cell == "cim_column":
         path = column.write(devices, sizes.load_column(arguments.sizes), rules, output, sizes.load_rows(arguments.sizes, devices))
     elif arguments.cell == "cim_rwl_driver":
         path = rwl_driver.write(sizes.load_column(arguments.sizes), output)
@@ -31,7 +33,8 @@ def _netlist(arguments):
     print(f"{arguments.cell} netlist -> {path}")
 
 
-DECKS = {"column_inl": column_bench.inl_deck, "column_mc": column_bench.mc_deck, "column_rows": column_bench.rows_deck}
+DECKS = {"column_inl": column_bench.inl_deck, "column_mc": column_bench.mc_deck, "column_rows": column_bench.rows_deck,
+         "array_pattern": array_bench.deck}
 
 
 def _deck(arguments):
@@ -47,6 +50,9 @@ def _post(arguments):
         raise column_bench.InlError("not run by signoff: SIGNOFF_DIR or SIGNOFF_VDD unset")
     if arguments.bench == "column_rows":
         print(benches.report(column_bench.rows_post(folder)))
+    elif arguments.bench == "array_pattern":
+        figures, misses = array_bench.post(folder, float(vdd))
+        print("\n".join([*(f"array_pattern miss: {miss}" for miss in misses), benches.report(figures)]))
     else:
         print(benches.report(column_bench.post(folder, float(vdd))))
 
@@ -79,11 +85,14 @@ def _simulate(arguments):
         if not netlist.is_file():
             raise simulate.SimulationError(f"no netlist {netlist}")
     else:
-        from .circuits import bitcell, column
+        from .circuits import array, bitcell, column
 
         rules = kit.rules(arguments.kit)
         devices = sizes.load(arguments.sizes, rules)
-        if arguments.bench.startswith("column"):
+        if arguments.bench.startswith("array"):
+            netlist = array.write(devices, sizes.load_column(arguments.sizes), rules, folder / "schematic.spice",
+                                  sizes.load_rows(arguments.sizes, devices))
+        elif arguments.bench.startswith("column"):
             netlist = column.write(devices, sizes.load_column(arguments.sizes), rules, folder / "schematic.spice",
                                    sizes.load_rows(arguments.sizes, devices))
         else:
@@ -99,6 +108,10 @@ def _simulate(arguments):
             figures = column_bench.figures(run.log, corner.vdd)
         elif arguments.bench == "column_rows":
             figures = column_bench.rows_post(folder)
+        elif arguments.bench == "array_pattern":
+            figures, misses = array_bench.judge(run.log, corner.vdd)
+            for miss in misses:
+                print(f"array_pattern miss: {miss}")
         else:
             figures = run.values
     else:
@@ -202,8 +215,8 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
 
     netlist = commands.add_parser("netlist", help="write a schematic netlist")
-    netlist.add_argument("--cell", choices=("cim_bitcell", "cim_rwl_driver", "cim_periphery", "cim_tile", "cim_column"),
-                         default="cim_bitcell")
+    netlist.add_argument("--cell", default="cim_bitcell", choices=("cim_bitcell", "cim_rwl_driver", "cim_periphery",
+                                                                   "cim_tile", "cim_column", "cim_array16x8"))
     netlist.add_argument("--sizes", default="design/sizes.toml")
     netlist.add_argument("--output")
     netlist.set_defaults(run=_netlist)
@@ -215,7 +228,7 @@ def main(argv=None):
     deck.set_defaults(run=_deck)
 
     post = commands.add_parser("post", help="the post script of a deck bench, run by signoff")
-    post.add_argument("bench", choices=("column_inl", "column_rows"))
+    post.add_argument("bench", choices=("column_inl", "column_rows", "array_pattern"))
     post.set_defaults(run=_post)
 
     plan = commands.add_parser("floorplan", help="print a cell's outline")
@@ -285,7 +298,7 @@ def main(argv=None):
         code = arguments.run(arguments)
     except (kit.KitError, sizes.SizesError, floorplan.FloorplanError, spec.SpecError, simulate.SimulationError,
             butterfly.ButterflyError, noise_injection.InjectionError, benches.BenchError,
-            column_bench.InlError, mismatch.MismatchError) as problem:
+            column_bench.InlError, array_bench.PatternError, mismatch.MismatchError) as problem:
         print(f"copcolumnsizer: {problem}", file=sys.stderr)
         return 2
     return code or 0

@@ -13,6 +13,10 @@ sys.path.insert(0, str(ROOT))
 from copcolumnsizer import floorplan  # noqa: E402
 
 
+class LayoutError(RuntimeError):
+    pass
+
+
 def new_layout():
     layout = pya.Layout()
     layout.dbu = 0.001
@@ -23,7 +27,8 @@ def new_layout():
 def pcell(layout, kind, params):
     cell = layout.create_cell(kind, "SG13_dev", params)
     if cell is None:
-        raise SystemExit(f"the kit's PCell {kind} is missing; is KLAYOUT_PATH set to the kit's klayout folder?")
+        # klayout -zz exits 0 on SystemExit, so a missing PCell raises an error instead
+        raise LayoutError(f"the kit's PCell {kind} is missing; is KLAYOUT_PATH set to the kit's klayout folder?")
     return cell
 
 

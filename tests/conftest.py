@@ -20,13 +20,14 @@ def rules():
     return kit.rules()
 
 
-def draw(sizes_path, output, cell="cim_bitcell"):
-    """The GDS of cell drawn by its layout script from sizes_path, read back."""
+def draw(sizes_path, output, cell="cim_bitcell", **defines):
+    """The GDS of cell drawn by its layout script from sizes_path, read back; defines are more -rd values."""
     # the kit's PCell library writes fixed file names into TMPDIR
-    scratch = output.parent / "tmp"
+    scratch = output.parent / f"tmp_{cell}"
     scratch.mkdir()
     environment = dict(os.environ, KLAYOUT_PATH=str(kit.root() / "libs.tech" / "klayout"), TMPDIR=str(scratch))
-    result = subprocess.run(["klayout", "-zz", "-rd", f"sizes={sizes_path}", "-rd", f"output={output}",
+    more = [word for name, value in defines.items() for word in ("-rd", f"{name}={value}")]
+    result = subprocess.run(["klayout", "-zz", "-rd", f"sizes={sizes_path}", "-rd", f"output={output}", *more,
                              "-r", str(ROOT / "layout" / f"{cell}.py")],
                             cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr

@@ -2,6 +2,7 @@
 # __init__.py : cell floorplans from the sizes and the kit's rules
 # ==============================================================================
 
+from .cim_array16x8 import ArrayPlan, array
 from .cim_bitcell import bitcell
 from .cim_column import column
 from .cim_periphery import periphery

@@ -1,0 +1,361 @@
+# ==============================================================================
+# array_bench.py : write-and-read pattern deck of the array and its post script
+# ==============================================================================
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+ROWS = 16
+COLUMNS = 8
+TITLE = "* array_pattern : checkerboard and march over 16 cycles, then one compute read"
+
+# Every cell holds 1 before the first cycle, as the .ic lines set it.
+BACKGROUND = 1
+
+# rows of each pattern, reads after every write and in falling row order
+CHECKERBOARD_ROWS = (12, 13, 14, 15)
+MARCH_ROWS = (0, 1, 2, 3)
+READ_ORDER = (15, 14, 13, 12, 3, 2, 1, 0)
+
+# X of the compute read, on march, background and checkerboard rows, so neighbouring columns count differently
+COMPUTE_X = (0, 1, 4, 5, 6, 7, 12, 14)
+
+# Phase lengths and edges in ps. A read holds PULSE for 5 ns, against the longest read access time of
+# 2.95 ns that the bench found (sf 85 C). An evaluation precharges RBL and C_S for 4 ns, because a read
+# of 1 leaves RBL at 0 V: with 0.6 ns the compute read came out 0.5 to 2.5 LSB high on the schematic.
+EVALUATE_PS = 4700
+PRECHARGE_PS = 4000
+WRITE_PS = 2000
+READ_PS = 6500
+READ_PULSE_PS = 5000
+EDGE_PS = 20
+PULSE_EDGE_PS = 10
+SETTLE_PS = 200
+STEP_PS = 10
+
+# A DOUT level between these fractions of VDD is no logic value, so such a read counts as wrong.
+LOW, HIGH = 0.2, 0.8
+
+
+class PatternError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Program
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Cycle:
+    """One cycle: a row written with word, or a row read through its X alone."""
+    kind: str
+    row: int
+    word: tuple = ()
+
+
+@dataclass(frozen=True)
+class Evaluation:
+    """A compute evaluation with X high on the rows listed."""
+    name: str
+    rows: tuple
+
+
+def checkerboard(row):
+    return tuple((row + column) % 2 for column in range(COLUMNS))
+
+
+def march(row):
+    """A pair of ones that moves two columns on with each row."""
+    return tuple(int(column // 2 == row % (COLUMNS // 2)) for column in range(COLUMNS))
+
+
+PROGRAM = ([Cycle("write", row, checkerboard(row)) for row in CHECKERBOARD_ROWS]
+           + [Cycle("write", row, march(row)) for row in MARCH_ROWS]
+           + [Cycle("read", row) for row in READ_ORDER])
+
+# VOUT with X all 0 and with X all 1 on the background give each column's VOUT(0) and LSB before the cycles.
+EVALUATIONS = {"zero": Evaluation("zero", ()), "full": Evaluation("full", tuple(range(ROWS))),
+               "compute": Evaluation("compute", COMPUTE_X)}
+PHASES = [EVALUATIONS["zero"], EVALUATIONS["full"], *PROGRAM, EVALUATIONS["compute"]]
+
+
+def stored(program=PROGRAM, cycles=None):
+    """The array's bits [row][column] after the first cycles of program (all of them when None)."""
+    bits = [[BACKGROUND] * COLUMNS for _ in range(ROWS)]
+    for cycle in program[:cycles]:
+        if cycle.kind == "write":
+            bits[cycle.row] = list(cycle.word)
+    return bits
+
+
+def expected_reads(program=PROGRAM):
+    """{cycle number: (row, word)} of every read, the cycles numbered from 1."""
+    found = {}
+    for index, cycle in enumerate(program):
+        if cycle.kind == "read":
+            found[index + 1] = (cycle.row, tuple(stored(program, index)[cycle.row]))
+    return found
+
+
+def counts(bits, rows):
+    """The products that each column sums with X high on rows."""
+    return [sum(bits[row][column] for row in rows) for column in range(COLUMNS)]
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+class Waveform:
+    """A digital input as a list of (time ps, level 0 or 1), written as a PWL source with finite edges."""
+
+    def __init__(self, start=0, edge=EDGE_PS):
+        self.changes = [(0, start)]
+        self.edge = edge
+
+    def at(self, time, level):
+        last_time, last_level = self.changes[-1]
+        if level == last_level:
+            return
+        if time < last_time + self.edge:
+            raise PatternError(f"a change at {time} ps comes before the previous edge ends")
+        self.changes.append((time, level))
+
+    def inverse(self):
+        other = Waveform(1 - self.changes[0][1], self.edge)
+        other.changes += [(time, 1 - level) for time, level in self.changes[1:]]
+        return other
+
+    def pwl(self):
+        points = [f"0 {{{self.changes[0][1]} * vdd}}"]
+        for (time, level), (_, before) in zip(self.changes[1:], self.changes):
+            points.append(f"{time}p {{{before} * vdd}} {time + self.edge}p {{{level} * vdd}}")
+        return "pwl(" + " ".join(points) + ")"
+
+
+@dataclass
+class Timing:
+    """Start of each phase and the moments that the measures read, in ps."""
+    starts: list
+    stop: int
+    samples: dict
+    pulses: dict
+
+
+def schedule(t_pulse_ps, phases=PHASES):
+    """The waveform of every input and the timing of each phase."""
+    signals = {"pulse": Waveform(edge=PULSE_EDGE_PS), "sample": Waveform(1), "pre_n": Waveform()}
+    for row in range(ROWS):
+        signals[f"x{row}"], signals[f"wwl{row}"] = Waveform(), Waveform()
+    for column in range(COLUMNS):
+        signals[f"din{column}"], signals[f"we{column}"] = Waveform(), Waveform()
+
+    time, starts, samples, pulses = 0, [], {}, {}
+    for index, phase in enumerate(phases):
+        starts.append(time)
+        if isinstance(phase, Evaluation):
+            # precharge with the switch closed, pulse, settle, and SAMPLE falls to hold VOUT
+            signals["sample"].at(time, 1)
+            signals["pre_n"].at(time, 0)
+            for row in phase.rows:
+                signals[f"x{row}"].at(time + 100, 1)
+            signals["pre_n"].at(time + PRECHARGE_PS, 1)
+            rise = time + PRECHARGE_PS + 100
+            signals["pulse"].at(rise, 1)
+            signals["pulse"].at(rise + t_pulse_ps, 0)
+            sample = rise + t_pulse_ps + SETTLE_PS
+            signals["sample"].at(sample, 0)
+            samples[index] = sample + 60
+            for row in phase.rows:
+                signals[f"x{row}"].at(sample + 100, 0)
+            time += EVALUATE_PS
+        elif phase.kind == "write":
+            signals["pre_n"].at(time, 0)
+            for column in range(COLUMNS):
+                signals[f"din{column}"].at(time, phase.word[column])
+                signals[f"we{column}"].at(time, 1)
+            signals[f"wwl{phase.row}"].at(time + 300, 1)
+            signals[f"wwl{phase.row}"].at(time + 1500, 0)
+            for column in range(COLUMNS):
+                signals[f"we{column}"].at(time + 1700, 0)
+            time += WRITE_PS
+        else:
+            signals["pre_n"].at(time, 0)
+            signals[f"x{phase.row}"].at(time + 400, 1)
+            signals["pre_n"].at(time + 1000, 1)
+            rise = time + 1100
+            signals["pulse"].at(rise, 1)
+            signals["pulse"].at(rise + READ_PULSE_PS, 0)
+            pulses[index] = rise
+            samples[index] = rise + READ_PULSE_PS - 100
+            signals[f"x{phase.row}"].at(rise + READ_PULSE_PS + 200, 0)
+            time += READ_PS
+    signals["sample_n"] = signals["sample"].inverse()
+    return signals, Timing(starts, time, samples, pulses)
+
+
+def _ports():
+    rows = lambda name: [f"{name}{row}" for row in reversed(range(ROWS))]
+    columns = lambda name: [f"{name}{column}" for column in reversed(range(COLUMNS))]
+    return " ".join([*rows("x"), "pulse", *rows("wwl"), *columns("din"), *columns("we"), "pre_n", "sample", "sample_n",
+                     *columns("vout"), *columns("dout"), "vdd", "0"])
+
+
+def _background():
+    lines = []
+    for column in range(COLUMNS):
+        for row in range(ROWS):
+            cell = f"xdut.xcol_{column}.xrow_{row}"
+            lines.append(f".ic v({cell}.q)={{{BACKGROUND} * vdd}} v({cell}.qb)={{{1 - BACKGROUND} * vdd}}")
+    return lines
+
+
+def _measures(phases, timing):
+    """Control lines: VOUT of each evaluation, DOUT of each read and its access time where it reads 1."""
+    lines = ["let half = 0.5 * v(vdd)[0]"]
+    cycle = 0
+    for index, phase in enumerate(phases):
+        if isinstance(phase, Evaluation):
+            for column in range(COLUMNS):
+                name = f"vout_{phase.name}_{column}"
+                lines += [f"meas tran {name} find v(vout{column}) at={timing.samples[index]}p",
+                          f'echo "array_pattern evaluate {phase.name} column {column} vout $&{name}"']
+            continue
+        cycle += 1
+        if phase.kind != "read":
+            continue
+        for column in range(COLUMNS):
+            level, access = f"dout_{cycle}_{column}", f"access_{cycle}_{column}"
+            lines += [f"meas tran {level} find v(dout{column}) at={timing.samples[index]}p",
+                      f'echo "array_pattern read {cycle} row {phase.row} column {column} dout $&{level}"',
+                      f"if {level} > half",
+                      f"  meas tran {access} trig v(pulse) val=$&half td={timing.pulses[index] - 50}p rise=1 "
+                      f"targ v(dout{column}) val=$&half td={timing.pulses[index] - 50}p rise=1",
+                      f'  echo "array_pattern access {cycle} column {column} $&{access}"',
+                      "end"]
+    return lines
+
+
+def deck(column, phases=PHASES, title=TITLE):
+    """The array_pattern deck for the [column] table's compute pulse."""
+    signals, timing = schedule(column["t_pulse_ps"], phases)
+    lines = [title, f"* written by copcolumnsizer.array_bench for a {column['t_pulse_ps']:g} ps compute pulse", "",
+             f"xdut {_ports()} cim_array16x8", "", "* background", *_background(), "", "* supply and inputs",
+             "vvdd vdd 0 {vdd}"]
+    for name, waveform in signals.items():
+        lines.append(f"v{name} {name} 0 {waveform.pwl()}")
+    lines += ["", ".control", f"tran {STEP_PS}p {timing.stop}p", *_measures(phases, timing), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Post script
+# ------------------------------------------------------------------------------
+
+_NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+_EVALUATE = re.compile(rf"^array_pattern evaluate (\w+) column (\d+) vout {_NUMBER}$")
+_READ = re.compile(rf"^array_pattern read (\d+) row (\d+) column (\d+) dout {_NUMBER}$")
+_ACCESS = re.compile(rf"^array_pattern access (\d+) column (\d+) {_NUMBER}$")
+
+
+@dataclass
+class Log:
+    vout: dict
+    dout: dict
+    rows: dict
+    access: dict
+
+
+def _store(found, key, value, line):
+    if key in found:
+        raise PatternError(f"a second value for {key} in {line!r}")
+    found[key] = value
+
+
+def read(log):
+    """VOUT of each evaluation by (name, column), DOUT and the row of each read by (cycle, column), and the
+    access time in s of each read of 1, from the deck's log. Lines may come in any order."""
+    vout, dout, rows, access = {}, {}, {}, {}
+    for line in log.split("\n"):
+        line = line.strip()
+        if not line.startswith("array_pattern"):
+            continue
+        if match := _EVALUATE.match(line):
+            _store(vout, (match[1], int(match[2])), float(match[3]), line)
+        elif match := _READ.match(line):
+            key = (int(match[1]), int(match[3]))
+            _store(dout, key, float(match[4]), line)
+            rows[key] = int(match[2])
+        elif match := _ACCESS.match(line):
+            _store(access, (int(match[1]), int(match[2])), float(match[3]), line)
+        else:
+            raise PatternError(f"cannot read the line {line!r}")
+    return Log(vout, dout, rows, access)
+
+
+def bit(level, vdd):
+    """1 or 0 for a DOUT level, None between the two bands."""
+    if level >= HIGH * vdd:
+        return 1
+    if level <= LOW * vdd:
+        return 0
+    return None
+
+
+def judge(log, vdd, program=PROGRAM):
+    """Figures of one run: errors (wrong bits and wrong counts), the longest read access time and the misses."""
+    found = read(log)
+    misses, access = [], []
+
+    # reads
+    for cycle, (row, word) in expected_reads(program).items():
+        for column in range(COLUMNS):
+            key = (cycle, column)
+            if key not in found.dout:
+                raise PatternError(f"the log has no read of column {column} in cycle {cycle}")
+            if found.rows[key] != row:
+                raise PatternError(f"cycle {cycle} read row {found.rows[key]}, not row {row}")
+            value = bit(found.dout[key], vdd)
+            if (value == 1) != (key in found.access):
+                raise PatternError(f"cycle {cycle}, column {column}: DOUT {found.dout[key]:.3f} V does not agree with "
+                                   f"{'an' if key in found.access else 'no'} access time")
+            if value != word[column]:
+                misses.append(f"cycle {cycle} row {row} column {column}: DOUT {found.dout[key]:.3f} V, stored "
+                              f"{word[column]}")
+            elif value == 1:
+                access.append(found.access[key])
+    extra = sorted(set(found.dout) - {(cycle, column) for cycle in expected_reads(program) for column in range(COLUMNS)})
+    if extra:
+        raise PatternError(f"the log has reads that the program does not make: {extra}")
+
+    # compute read against VOUT(0) and the LSB of each column
+    expected = counts(stored(program), COMPUTE_X)
+    worst = 0.0
+    for column in range(COLUMNS):
+        try:
+            zero, full, compute = (found.vout[(name, column)] for name in ("zero", "full", "compute"))
+        except KeyError as missing:
+            raise PatternError(f"the log has no VOUT of the {missing.args[0][0]} evaluation in column {column}") from None
+        lsb = (zero - full) / ROWS
+        error = abs((zero - compute) / lsb - expected[column]) if lsb > 0 else float("inf")
+        worst = max(worst, error)
+        if error > 0.5:
+            misses.append(f"compute read column {column}: {1000 * (zero - compute):.2f} mV against "
+                          f"{expected[column]} LSB of {1000 * lsb:.2f} mV")
+
+    reads = sum(1 for miss in misses if not miss.startswith("compute"))
+    figures = {"errors": len(misses), "wrong_bits": reads, "wrong_counts": len(misses) - reads,
+               "count_error_lsb": worst}
+    if access:
+        figures["access_ns"] = 1e9 * max(access)
+    return figures, misses
+
+
+def post(folder, vdd):
+    path = Path(folder) / "run.log"
+    try:
+        log = path.read_text()
+    except OSError as problem:
+        raise PatternError(f"cannot read {path}: {problem.strerror}") from None
+    return judge(log, vdd)

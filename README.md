@@ -51,9 +51,9 @@ sources are committed.
 | size | `python -m copcolumnsizer size-cell` (`make size`) | `signoff/cim.limits.toml` | `design/sizes.toml`, `build/sizing/report.md` |
 | size | `python -m copcolumnsizer size-column` (`make size`, after size-cell) | `signoff/cim.limits.toml`, the bitcell of `design/sizes.toml`, `design/wiring.toml` | the `[column]` table of `design/sizes.toml`, `build/sizing/column.md` |
 | wiring | `python -m copcolumnsizer wiring` (`make wiring`, after a signoff run) | `build/signoff/cim/netlists/cim_column.spice`, the column that signoff extracted | `design/wiring.toml` (committed, generated) |
-| netlist | `python -m copcolumnsizer netlist --cell CELL` (cim_bitcell, cim_rwl_driver, cim_tile, cim_periphery, cim_column) | `design/sizes.toml` | `build/netlist/CELL.spice` |
-| column decks | `python -m copcolumnsizer deck column_inl` (also column_mc, column_rows) | `design/sizes.toml` | `build/benches/column_inl.sp`, `column_mc.sp`, `column_rows.sp` |
-| layout | `klayout -zz -r layout/CELL.py` (cim_bitcell, cim_rwl_driver, cim_tile, cim_periphery, cim_column) | `design/sizes.toml` | `build/gds/CELL.gds` |
+| netlist | `python -m copcolumnsizer netlist --cell CELL` (cim_bitcell, cim_rwl_driver, cim_tile, cim_periphery, cim_column, cim_array16x8) | `design/sizes.toml` | `build/netlist/CELL.spice` |
+| decks | `python -m copcolumnsizer deck column_inl` (also column_mc, column_rows, array_pattern) | `design/sizes.toml` | `build/benches/column_inl.sp`, `column_mc.sp`, `column_rows.sp`, `array_pattern.sp` |
+| layout | `klayout -zz -r layout/CELL.py` (cim_bitcell, cim_rwl_driver, cim_tile, cim_periphery, cim_column, then cim_array16x8) | `design/sizes.toml`, and for the array `build/gds/cim_column.gds` | `build/gds/CELL.gds` |
 | LU.b | `python -m copcolumnsizer.measure.latchup GDS --top CELL` (`make latchup`, run by `make test`) | every layout | the largest distance from N+ Activ outside an NWell to a substrate tie, failing above 20 um |
 | wide metal | `python -m copcolumnsizer.measure.wide_space GDS --top CELL --layers ...` (`make wide-metal`, run by `make test`) | every layout | the least space beside wide Metal1 to Metal5 and TopMetal2 lines (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), failing below the rule |
 | sign-off | `signoff run signoff/cim.toml` | the built views | `build/signoff/cim/report.json` |
@@ -290,3 +290,52 @@ RBL onto the VSS rails at one row edge in the layout script, and signoff must
 see it fail LVS. A per-row table such as `[rows.5.RD]` places a bitcell
 variant (`cim_bitcell_row5`) in its row, so the half-width faults change what
 the layout draws.
+
+## 10 Array
+
+`cim_array16x8` holds eight `cim_column` instances at the column pitch, written
+by `copcolumnsizer/circuits/array.py` and drawn by `layout/cim_array16x8.py`,
+which places the column as `build/gds/cim_column.gds` holds it (a column GDS of
+other sizes or plates is refused). The columns abut without a gap, so X[15:0],
+WWL[15:0], PULSE, PRE_N, SAMPLE and SAMPLE_N meet on the Metal3 tracks that
+cross each column's sides, and the rails and wells merge. The ports are listed
+in the following table, in the order of the netlist.
+
+| Port | Direction | Function |
+|---|---|---|
+| X[15:0], WWL[15:0] | input | shared by the eight columns |
+| PULSE, PRE_N, SAMPLE, SAMPLE_N | input | shared by the eight columns |
+| DIN[7:0], WE[7:0] | input | write data and write enable, one a column |
+| VOUT[7:0], DOUT[7:0] | output | sampled output and sensed RBL, one a column |
+| VDD, VSS | supply | 1.2 V and ground |
+
+The shared nets are labelled once, on column 0, and the nets of column k carry
+the suffix _k. The array is 57.720 um by 59.345 um (3425.4 um2). It is listed
+in `signoff/cim.toml` with its layout, so DRC judges every column-to-column edge
+and LVS the whole array, and it is extracted with parasitics "c".
+`make latchup` and `make wide-metal` run on it.
+
+The bench array_pattern (`build/benches/array_pattern.sp`, written by
+`copcolumnsizer/array_bench.py`, post `python -m copcolumnsizer post
+array_pattern`) runs the extracted array at tt, sf and fs, 27 and 85 C. Every
+cell holds 1 at the start (`.ic`). Two compute evaluations first give each
+column's VOUT(0) (X all 0) and its LSB (X all 1 on the 16 ones). The 16 cycles
+are listed in the following table, each one row written or one row read.
+
+| Cycles | Operation | Rows |
+|---|---|---|
+| 1 to 4 | write the checkerboard, bit (row + column) mod 2 | 12 to 15 |
+| 5 to 8 | write the march, a pair of ones two columns further on each row | 0 to 3 |
+| 9 to 16 | read back, one X high with a 5 ns PULSE, SAMPLE low | 15, 14, 13, 12, 3, 2, 1, 0 |
+
+A write holds WE and DIN of every column and raises WWL of its row for 1.2 ns.
+A read precharges RBL for 1 ns and samples DOUT 0.1 ns before PULSE falls. A
+level at or above 0.8 VDD reads 1 and one at or below 0.2 VDD reads 0, and a
+level between the two counts as wrong. A compute read then applies X on rows
+0, 1, 4 to 7, 12 and 14 to all eight columns (counts 5, 7, 5, 7, 4, 6, 4 and 6)
+after a 4 ns precharge. A count is wrong when (VOUT(0) - VOUT) / LSB lies more
+than half an LSB from it. The post script prints errors (wrong bits and wrong
+counts, held at 0 by the row pattern_errors), wrong_bits, wrong_counts,
+count_error_lsb and access_ns, the longest time from PULSE to DOUT at half VDD
+over the reads of 1, and names each miss. A missing, repeated or unreadable
+log line fails the run.
