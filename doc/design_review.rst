@@ -275,8 +275,11 @@ signoff does not judge.
        horizontal cut through the column crosses TopMetal1 of two nets
      - Fixed. cim_column passes the kit's DRC in CI, and
        tests/test_column_layout.py refuses a strip routed past the other
-       plate and strips that end 1.635 um apart (section 9). The array's DRC
-       is open.
+       plate and strips that end 1.635 um apart (section 9). The array
+       cim_array16x8 abuts eight columns, so its TopMetal1 strips and Metal5
+       plates meet those of the next column across every column edge, and it
+       passes the kit's DRC and LVS in the CI run of commit 7003865
+       (section 11).
    * - D2
      - DRC and LVS of cim_tile (two columns of bitcell and driver by two rows,
        the upper row mirrored) in CI, and the project's LU.b measure on
@@ -1054,3 +1057,109 @@ Three things seen while doing this are left open:
   keeps the inverter's PMOS at 0.6 um or less, while the floorplan would draw
   it up to 1.79 um less the NAND2 NMOS (0.79 um beside the chosen 1.0 um). A
   space shaped to the floorplan's limit was not tried.
+
+11 Array
+========
+
+The array cim_array16x8 places the column as drawn eight times at the
+7.215 um pitch, by instance (architecture, section 1.3). X, WWL, PULSE,
+PRE_N, SAMPLE and SAMPLE_N cross each column side on 36 Metal3 tracks, the
+rails on 18 Metal1 rails, and the wells merge, so the columns share these nets
+by abutment. tests/test_array.py holds the metal that meets the left side of
+the drawn column to the metal that meets its right side on Metal1 to
+TopMetal1. The figures of the array are listed in the following table, from
+the CI run of commit 7003865 on a fresh clone (8 cores, 970 s).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - Figure
+   * - cim_array16x8 outline
+     - 57.720 um by 59.345 um (3425.4 um2)
+   * - drc
+     - no violation, every column-to-column edge included
+   * - lvs
+     - 1928 devices and 70 ports match
+   * - pex
+     - 1270 fF of wiring ("c")
+   * - LU.b, wide metal
+     - 7.011 um; Mn.e on Metal5 0.240 um (the RBL island of each column),
+       the bottom plates of neighbouring columns 0.245 um apart
+
+The bench array_pattern writes and reads back a checkerboard and a march on the
+extracted array in 16 cycles, then makes one compute read (README, section
+10). Every cell holds 1 at the start, and two compute evaluations before the
+cycles give each column's VOUT(0) and LSB. The figures of the six runs are
+listed in the following table, from the same CI run. The count error is the
+largest distance of (VOUT(0) - VOUT) / LSB from the stored count over the eight
+columns, and the access time the longest from PULSE to DOUT at half VDD over
+the reads of 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 30 30
+
+   * - Corner
+     - errors
+     - Count error
+     - Read access time
+   * - tt 27 C
+     - 0
+     - 0.115 LSB
+     - 2.507 ns
+   * - tt 85 C
+     - 0
+     - 0.096 LSB
+     - 2.896 ns
+   * - sf 27 C
+     - 0
+     - 0.087 LSB
+     - 2.579 ns
+   * - sf 85 C
+     - 0
+     - 0.076 LSB
+     - 2.953 ns
+   * - fs 27 C
+     - 0
+     - 0.189 LSB
+     - 2.464 ns
+   * - fs 85 C
+     - 0
+     - 0.132 LSB
+     - 2.866 ns
+
+The 5 ns read pulse holds 1.7 times the longest access time (sf 85 C). A
+first deck precharged for 0.6 ns before the compute read. A read of 1 leaves
+RBL at 0 V, and the compute read on the schematic at tt 27 C then came out
+2.5 LSB high in the two columns that had just read 1 and up to 0.52 LSB high
+in the other six, whose C_S still held the full-scale drop. The precharge before every
+compute evaluation is therefore 4 ns long, after which the same run gave a
+count error of 0.147 LSB.
+
+The deck runs at a 10 ps step. The sf 27 C deck that signoff wrote was run once
+more with plain ngspice at 10 ps and at 5 ps, one thread each. The count error
+was 0.0871 and 0.0875 LSB, the access time 2.5787 and 2.5783 ns and the VOUT
+of the compute read moved by at most 0.5 mV, so the coarser step was kept. The
+10 ps run took 324.6 CPU-s and the 5 ps run 587.2 CPU-s. The six runs of CI
+therefore cost about 32 CPU-minutes, and each ran about 5 minutes 20 seconds of
+wall time in the CI run above, in parallel with the other benches.
+
+The post script that counts errors is tested on written logs in
+tests/test_array_pattern.py (one flipped bit with the rows in either order, a
+count just either side of half an LSB, missing, repeated and garbled lines).
+The same file runs cycle 11 (the read of row 13) as a deck of its own on one
+extracted column at tt 27 C and holds it to the array's log of that run
+(tests/fixtures/array_pattern_tt_27.txt). In column 4 both read 1, with an
+access time of 2.502 ns on the lone column against 2.507 ns in the array.
+
+Three limits of the test are left open:
+
+- The 16 cycles write and read back eight of the 16 rows. Rows 4 to 11 keep
+  the background that the .ic lines set, and only the two compute evaluations
+  and the compute read see them, as part of a count.
+- No planted fault makes pattern_errors fail, so signoff has not shown that
+  the row can fail on this array.
+- The array is extracted with "c", as the column is, so the resistance of the
+  shared supply straps across eight columns is not in these figures.
