@@ -4,7 +4,8 @@
 
 import re
 from dataclasses import dataclass
-from pathlib import Path
+
+from . import column_bench
 
 ROWS = 16
 COLUMNS = 8
@@ -325,9 +326,13 @@ def judge(log, vdd, program=PROGRAM):
                               f"{word[column]}")
             elif value == 1:
                 access.append(found.access[key])
-    extra = sorted(set(found.dout) - {(cycle, column) for cycle in expected_reads(program) for column in range(COLUMNS)})
+    made = {(cycle, column) for cycle in expected_reads(program) for column in range(COLUMNS)}
+    extra = sorted(set(found.dout) - made) + sorted(set(found.access) - made)
     if extra:
         raise PatternError(f"the log has reads that the program does not make: {extra}")
+    evaluations = sorted(set(found.vout) - {(name, column) for name in EVALUATIONS for column in range(COLUMNS)})
+    if evaluations:
+        raise PatternError(f"the log has evaluations that the deck does not make: {evaluations}")
 
     # compute read against VOUT(0) and the LSB of each column
     expected = counts(stored(program), COMPUTE_X)
@@ -353,9 +358,4 @@ def judge(log, vdd, program=PROGRAM):
 
 
 def post(folder, vdd):
-    path = Path(folder) / "run.log"
-    try:
-        log = path.read_text()
-    except OSError as problem:
-        raise PatternError(f"cannot read {path}: {problem.strerror}") from None
-    return judge(log, vdd)
+    return judge(column_bench.run_log(folder, PatternError), vdd)

@@ -259,13 +259,17 @@ def energy_pj(charge, vdd):
     return -1e12 * vdd * charge
 
 
-def post(folder, vdd):
+def run_log(folder, error=InlError):
+    """The deck's log that signoff leaves in folder; a missing log raises error."""
     path = Path(folder) / "run.log"
     try:
-        log = path.read_text()
+        return path.read_text()
     except OSError as problem:
-        raise InlError(f"cannot read {path}: {problem.strerror}") from None
-    return figures(log, vdd)
+        raise error(f"cannot read {path}: {problem.strerror}") from None
+
+
+def post(folder, vdd):
+    return figures(run_log(folder), vdd)
 
 
 # ------------------------------------------------------------------------------
@@ -303,11 +307,6 @@ def spread(steps):
 
 
 def rows_post(folder):
-    path = Path(folder) / "run.log"
-    try:
-        log = path.read_text()
-    except OSError as problem:
-        raise InlError(f"cannot read {path}: {problem.strerror}") from None
-    steps = row_steps(log)
+    steps = row_steps(run_log(folder))
     worst = max(range(ROWS), key=lambda row: abs(steps[row] - sum(steps) / ROWS))
     return {"spread_pct": spread(steps), "worst_row": worst, "mean_step_mv": 1000 * sum(steps) / ROWS}

@@ -253,7 +253,11 @@ def test_missing_line_fails(drop):
                                  "array_pattern access 10 column 1 2.0e-09 extra",
                                  "array_pattern read 13 row 3 column 5 dout 0.0000",
                                  "array_pattern read 99 row 3 column 5 dout 0.0000",
-                                 "array_pattern access 13 column 5 2.0e-09"])
+                                 "array_pattern access 13 column 5 2.0e-09",
+                                 "array_pattern access 99 column 5 2.0e-09",
+                                 "array_pattern read 9 row 15 column 8 dout 0.0000",
+                                 "array_pattern evaluate half column 0 vout 1.1",
+                                 "array_pattern evaluate zero column 8 vout 1.1"])
 def test_garbled_duplicate_or_extra_line_fails(bad):
     with pytest.raises(PatternError):
         judge(clean_lines() + [bad])
@@ -316,3 +320,24 @@ def test_one_cycle_on_one_column_agrees_with_the_array(tmp_path):
     assert array_bench.bit(run.values["read_level"], corner.vdd) == array_bench.bit(found.dout[(CYCLE, COLUMN)], corner.vdd) == 1
     assert array_bench.bit(found.dout[(CYCLE, COLUMN - 1)], corner.vdd) == 0
     assert run.values["read_access"] == pytest.approx(found.access[(CYCLE, COLUMN)], rel=0.05)
+
+
+def test_post_command_prints_the_figures_and_names_the_miss(tmp_path, monkeypatch, capsys):
+    from copcolumnsizer import cli
+
+    (tmp_path / "run.log").write_text("\n".join(flip(clean_lines(), 14, 2)) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert cli.main(["post", "array_pattern"]) == 0
+    printed = capsys.readouterr().out.split("\n")
+    assert "array_pattern miss: cycle 14 row 2 column 2: DOUT 1.200 V, stored 0" in printed
+    assert "errors = 1" in printed and "wrong_bits = 1" in printed
+
+
+def test_post_command_fails_on_a_garbled_log(tmp_path, monkeypatch):
+    from copcolumnsizer import cli
+
+    (tmp_path / "run.log").write_text("\n".join(clean_lines() + ["array_pattern read 9 row 15"]) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    assert cli.main(["post", "array_pattern"]) == 2
