@@ -226,14 +226,18 @@ def _measures(phases, timing):
         cycle += 1
         if phase.kind != "read":
             continue
+        before = timing.pulses[index] - 50
         for column in range(COLUMNS):
-            level, access = f"dout_{cycle}_{column}", f"access_{cycle}_{column}"
-            lines += [f"meas tran {level} find v(dout{column}) at={timing.samples[index]}p",
-                      f'echo "array_pattern read {cycle} row {phase.row} column {column} dout $&{level}"',
+            start, level, access = (f"{name}_{cycle}_{column}" for name in ("start", "dout", "access"))
+            lines += [f"meas tran {start} find v(dout{column}) at={before}p",
+                      f"meas tran {level} find v(dout{column}) at={timing.samples[index]}p",
+                      f'echo "array_pattern read {cycle} row {phase.row} column {column} start $&{start} dout $&{level}"',
                       f"if {level} > half",
-                      f"  meas tran {access} trig v(pulse) val=$&half td={timing.pulses[index] - 50}p rise=1 "
-                      f"targ v(dout{column}) val=$&half td={timing.pulses[index] - 50}p rise=1",
-                      f'  echo "array_pattern access {cycle} column {column} $&{access}"',
+                      f"  if {start} < half",
+                      f"    meas tran {access} trig v(pulse) val=$&half td={before}p rise=1 "
+                      f"targ v(dout{column}) val=$&half td={before}p rise=1",
+                      f'    echo "array_pattern access {cycle} column {column} $&{access}"',
+                      "  end",
                       "end"]
     return lines
 
@@ -256,13 +260,14 @@ def deck(column, phases=PHASES, title=TITLE):
 
 _NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 _EVALUATE = re.compile(rf"^array_pattern evaluate (\w+) column (\d+) vout {_NUMBER}$")
-_READ = re.compile(rf"^array_pattern read (\d+) row (\d+) column (\d+) dout {_NUMBER}$")
+_READ = re.compile(rf"^array_pattern read (\d+) row (\d+) column (\d+) start {_NUMBER} dout {_NUMBER}$")
 _ACCESS = re.compile(rf"^array_pattern access (\d+) column (\d+) {_NUMBER}$")
 
 
 @dataclass
 class Log:
     vout: dict
+    start: dict
     dout: dict
     rows: dict
     access: dict
@@ -275,9 +280,10 @@ def _store(found, key, value, line):
 
 
 def read(log):
-    """VOUT of each evaluation by (name, column), DOUT and the row of each read by (cycle, column), and the
-    access time in s of each read of 1, from the deck's log. Lines may come in any order."""
-    vout, dout, rows, access = {}, {}, {}, {}
+    """VOUT of each evaluation by (name, column), DOUT before the pulse and at its end and the row of each read
+    by (cycle, column), and the access time in s of each read that rose, from the deck's log. Lines may come in
+    any order."""
+    vout, start, dout, rows, access = {}, {}, {}, {}, {}
     for line in log.split("\n"):
         line = line.strip()
         if not line.startswith("array_pattern"):
@@ -286,13 +292,14 @@ def read(log):
             _store(vout, (match[1], int(match[2])), float(match[3]), line)
         elif match := _READ.match(line):
             key = (int(match[1]), int(match[3]))
-            _store(dout, key, float(match[4]), line)
+            _store(dout, key, float(match[5]), line)
+            start[key] = float(match[4])
             rows[key] = int(match[2])
         elif match := _ACCESS.match(line):
             _store(access, (int(match[1]), int(match[2])), float(match[3]), line)
         else:
             raise PatternError(f"cannot read the line {line!r}")
-    return Log(vout, dout, rows, access)
+    return Log(vout, start, dout, rows, access)
 
 
 def bit(level, vdd):
@@ -317,14 +324,18 @@ def judge(log, vdd, program=PROGRAM):
                 raise PatternError(f"the log has no read of column {column} in cycle {cycle}")
             if found.rows[key] != row:
                 raise PatternError(f"cycle {cycle} read row {found.rows[key]}, not row {row}")
-            value = bit(found.dout[key], vdd)
-            if (value == 1) != (key in found.access):
-                raise PatternError(f"cycle {cycle}, column {column}: DOUT {found.dout[key]:.3f} V does not agree with "
-                                   f"{'an' if key in found.access else 'no'} access time")
-            if value != word[column]:
-                misses.append(f"cycle {cycle} row {row} column {column}: DOUT {found.dout[key]:.3f} V, stored "
-                              f"{word[column]}")
-            elif value == 1:
+            start, level = found.start[key], found.dout[key]
+
+            # the deck times a read that rose from below half VDD to above it
+            if (start < vdd / 2 < level) != (key in found.access):
+                raise PatternError(f"cycle {cycle}, column {column}: DOUT {start:.3f} V to {level:.3f} V does not agree "
+                                   f"with {'an' if key in found.access else 'no'} access time")
+            if bit(start, vdd) != 0:
+                misses.append(f"cycle {cycle} row {row} column {column}: DOUT {start:.3f} V before the pulse, so RBL "
+                              "was not precharged")
+            elif bit(level, vdd) != word[column]:
+                misses.append(f"cycle {cycle} row {row} column {column}: DOUT {level:.3f} V, stored {word[column]}")
+            elif word[column] == 1:
                 access.append(found.access[key])
     made = {(cycle, column) for cycle in expected_reads(program) for column in range(COLUMNS)}
     extra = sorted(set(found.dout) - made) + sorted(set(found.access) - made)

@@ -1148,7 +1148,8 @@ wall time in the CI run above, in parallel with the other benches.
 
 The post script that counts errors is tested on written logs in
 tests/test_array_pattern.py (one flipped bit with the rows in either order, a
-count just either side of half an LSB, missing, repeated and garbled lines).
+read whose DOUT is high before the pulse, a count just either side of half an
+LSB, missing, repeated and garbled lines).
 The same file runs cycle 11 (the read of row 13) as a deck of its own on one
 extracted column at tt 27 C and holds it to the array's log of that run
 (tests/fixtures/array_pattern_tt_27.txt). In column 4 both read 1, with an
@@ -1159,7 +1160,15 @@ Three limits of the test are left open:
 - The 16 cycles write and read back eight of the 16 rows. Rows 4 to 11 keep
   the background that the .ic lines set, and only the two compute evaluations
   and the compute read see them, as part of a count.
-- No planted fault makes pattern_errors fail, so signoff has not shown that
-  the row can fail on this array.
+- No planted fault in CI makes pattern_errors fail. A fault that narrowed
+  every precharge device from 2.6 um to 0.6 um (two fingers of 0.3 um, the
+  least that the periphery draws) was run once as a [[fault]] entry, in a
+  ``make test`` on the working tree after commit dad4e20 (8 cores). The column
+  benches start precharged and cannot see it. The pattern test caught it at
+  fs 27 C and fs 85 C, where the compute read was 0.597 and 0.623 LSB off in
+  the two columns that had just read 1, and missed it at tt and sf (0.20 to
+  0.39 LSB). signoff ran the six pattern runs of the fault one corner after
+  another, and the faults step took 2224 s against 306 s without it (48.6
+  minutes for the whole ``make test``), so the entry was taken out again.
 - The array is extracted with "c", as the column is, so the resistance of the
   shared supply straps across eight columns is not in these figures.

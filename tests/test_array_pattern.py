@@ -25,7 +25,7 @@ def clean_lines(program=array_bench.PROGRAM, access=2.0e-9):
         lines += [f"array_pattern evaluate {name} column {column} vout {value:.6f}" for column, value in enumerate(values)]
     for cycle, (row, word) in array_bench.expected_reads(program).items():
         for column in range(COLUMNS):
-            lines.append(f"array_pattern read {cycle} row {row} column {column} dout {VDD * word[column]:.4f}")
+            lines.append(f"array_pattern read {cycle} row {row} column {column} start 0.0001 dout {VDD * word[column]:.4f}")
             if word[column]:
                 lines.append(f"array_pattern access {cycle} column {column} {access:.5e}")
     lines += [f"array_pattern evaluate compute column {column} vout {zero - count * LSB:.6f}"
@@ -203,6 +203,30 @@ def test_undecided_level_counts_as_wrong():
              else line for line in clean_lines() if line != "array_pattern access 9 column 0 2.00000e-09"]
     figures, _ = judge(lines)
     assert figures["wrong_bits"] == 1
+
+    # above half VDD the deck times the read, which still gives no logic value
+    lines = [line.replace("dout 1.2000", "dout 0.9000") if line.startswith("array_pattern read 9 row 15 column 0 ")
+             else line for line in clean_lines()]
+    figures, misses = judge(lines)
+    assert figures["wrong_bits"] == 1 and misses == ["cycle 9 row 15 column 0: DOUT 0.900 V, stored 1"]
+
+
+def test_read_that_starts_high_counts_as_wrong():
+    # the precharge left DOUT high, so a read of 1 was never timed and a read of 0 reads high
+    for cycle, column, stored in ((9, 0, 1), (9, 1, 0)):
+        lines = [line.replace("start 0.0001 dout 0.0000", "start 1.1000 dout 1.2000").replace("start 0.0001", "start 1.1000")
+                 if line.startswith(f"array_pattern read {cycle} row 15 column {column} ") else line
+                 for line in clean_lines() if line != f"array_pattern access {cycle} column {column} 2.00000e-09"]
+        figures, misses = judge(lines)
+        assert figures["wrong_bits"] == 1
+        assert misses == [f"cycle 9 row 15 column {column}: DOUT 1.100 V before the pulse, so RBL was not precharged"]
+
+
+def test_access_time_that_the_levels_deny_fails():
+    lines = [line.replace("start 0.0001", "start 1.1000") if line.startswith("array_pattern read 9 row 15 column 0 ")
+             else line for line in clean_lines()]
+    with pytest.raises(PatternError, match="does not agree with an access time"):
+        judge(lines)
     assert array_bench.bit(0.8 * VDD, VDD) == 1 and array_bench.bit(0.7999 * VDD, VDD) is None
     assert array_bench.bit(0.2 * VDD, VDD) == 0 and array_bench.bit(0.2001 * VDD, VDD) is None
 
@@ -236,7 +260,7 @@ def test_longest_access_and_largest_count_error_in_either_order(order):
     assert figures["count_error_lsb"] == pytest.approx(0.3, abs=1e-3)
 
 
-@pytest.mark.parametrize("drop", ["array_pattern read 13 row 3 column 5 dout 0.0000",
+@pytest.mark.parametrize("drop", ["array_pattern read 13 row 3 column 5 start 0.0001 dout 0.0000",
                                   "array_pattern evaluate zero column 0 vout 1.150000",
                                   "array_pattern evaluate compute column 7 vout 1.000000",
                                   "array_pattern access 10 column 1 2.00000e-09"])
@@ -247,15 +271,16 @@ def test_missing_line_fails(drop):
         judge([line for line in lines if line != drop])
 
 
-@pytest.mark.parametrize("bad", ["array_pattern read 13 row 3 column 5 dout nan",
-                                 "array_pattern read 13 row 3 column 5 dout",
+@pytest.mark.parametrize("bad", ["array_pattern read 13 row 3 column 5 start 0.0001 dout nan",
+                                 "array_pattern read 13 row 3 column 5 start 0.0001 dout",
+                                 "array_pattern read 13 row 3 column 5 dout 0.0000",
                                  "array_pattern evaluate zero column 0 vout 1.1.5",
                                  "array_pattern access 10 column 1 2.0e-09 extra",
-                                 "array_pattern read 13 row 3 column 5 dout 0.0000",
-                                 "array_pattern read 99 row 3 column 5 dout 0.0000",
+                                 "array_pattern read 13 row 3 column 5 start 0.0001 dout 0.0000",
+                                 "array_pattern read 99 row 3 column 5 start 0.0001 dout 0.0000",
                                  "array_pattern access 13 column 5 2.0e-09",
                                  "array_pattern access 99 column 5 2.0e-09",
-                                 "array_pattern read 9 row 15 column 8 dout 0.0000",
+                                 "array_pattern read 9 row 15 column 8 start 0.0001 dout 0.0000",
                                  "array_pattern evaluate half column 0 vout 1.1",
                                  "array_pattern evaluate zero column 8 vout 1.1"])
 def test_garbled_duplicate_or_extra_line_fails(bad):

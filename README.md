@@ -329,9 +329,11 @@ are listed in the following table, each one row written or one row read.
 | 9 to 16 | read back, one X high with a 5 ns PULSE, SAMPLE low | 15, 14, 13, 12, 3, 2, 1, 0 |
 
 A write holds WE and DIN of every column and raises WWL of its row for 1.2 ns.
-A read precharges RBL for 1 ns and samples DOUT 0.1 ns before PULSE falls. A
-level at or above 0.8 VDD reads 1 and one at or below 0.2 VDD reads 0, and a
-level between the two counts as wrong. A compute read then applies X on rows
+A read precharges RBL for 1 ns and samples DOUT just before PULSE rises and
+0.1 ns before it falls. A read whose DOUT is not at or below 0.2 VDD before the
+pulse counts as wrong, because RBL was not precharged. Otherwise a level at or
+above 0.8 VDD reads 1 and one at or below 0.2 VDD reads 0, and a level between
+the two counts as wrong. A compute read then applies X on rows
 0, 1, 4 to 7, 12 and 14 to all eight columns (counts 5, 7, 5, 7, 4, 6, 4 and 6)
 after a 4 ns precharge. A count is wrong when (VOUT(0) - VOUT) / LSB lies more
 than half an LSB from it. The post script prints errors (wrong bits and wrong
