@@ -9,22 +9,13 @@ import pya
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from draw import ROOT, LayoutError, new_layout, write  # noqa: E402
+from draw import ROOT, LayoutError, column_floorplans, new_layout, write  # noqa: E402
 
-from copcolumnsizer import floorplan, kit, sizes as sizes_file  # noqa: E402
-from copcolumnsizer.floorplan import cim_column  # noqa: E402
+from copcolumnsizer import floorplan  # noqa: E402
 
 sizes_path = globals().get("sizes", str(ROOT / "design" / "sizes.toml"))
 column_gds = globals().get("column", str(ROOT / "build" / "gds" / "cim_column.gds"))
 output = globals().get("output", str(ROOT / "build" / "gds" / "cim_array16x8.gds"))
-
-
-def column_plan():
-    rules = kit.rules()
-    devices = sizes_file.load(sizes_path, rules)
-    table = sizes_file.load_column(sizes_path)
-    parts = cim_column.parts(devices, table, sizes_file.load_rows(sizes_path, devices), rules)
-    return floorplan.column(*parts[:3], table, rules, parts[3])
 
 
 def built_column(layout, plan):
@@ -57,7 +48,7 @@ def draw_pins(layout, top, plan):
         top.shapes(layout.layer(*floorplan.LAYERS[layer])).insert(pya.Text(text, pya.Trans(x, y)))
 
 
-column = column_plan()
+column = column_floorplans(sizes_path)[-1]
 plan = floorplan.array(column)
 layout = new_layout()
 cell = built_column(layout, column)

@@ -9,10 +9,9 @@ import pya
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from draw import ROOT, draw, new_layout, write  # noqa: E402
+from draw import ROOT, column_floorplans, draw, new_layout, write  # noqa: E402
 
-from copcolumnsizer import floorplan, kit, sizes as sizes_file  # noqa: E402
-from copcolumnsizer.floorplan import cim_column  # noqa: E402
+from copcolumnsizer import floorplan  # noqa: E402
 
 sizes_path = globals().get("sizes", str(ROOT / "design" / "sizes.toml"))
 output = globals().get("output", str(ROOT / "build" / "gds" / "cim_column.gds"))
@@ -21,12 +20,7 @@ output = globals().get("output", str(ROOT / "build" / "gds" / "cim_column.gds"))
 # Floorplans
 # ------------------------------------------------------------------------------
 
-rules = kit.rules()
-devices = sizes_file.load(sizes_path, rules)
-table = sizes_file.load_column(sizes_path)
-cell_plan, driver_plan, periphery_plan, variants = cim_column.parts(devices, table, sizes_file.load_rows(sizes_path, devices),
-                                                                    rules)
-plan = floorplan.column(cell_plan, driver_plan, periphery_plan, table, rules, variants)
+cell_plan, driver_plan, periphery_plan, variants, plan = column_floorplans(sizes_path)
 
 # ------------------------------------------------------------------------------
 # Cells

@@ -10,7 +10,8 @@ import pya
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from copcolumnsizer import floorplan  # noqa: E402
+from copcolumnsizer import floorplan, kit, sizes  # noqa: E402
+from copcolumnsizer.floorplan import cim_column  # noqa: E402
 
 
 class LayoutError(RuntimeError):
@@ -22,6 +23,15 @@ def new_layout():
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     return layout
+
+
+def column_floorplans(sizes_path):
+    """(bitcell, driver, periphery, {row: bitcell variant}, column) floorplans of the column of sizes_path."""
+    rules = kit.rules()
+    devices = sizes.load(sizes_path, rules)
+    table = sizes.load_column(sizes_path)
+    cell, driver, periphery, variants = cim_column.parts(devices, table, sizes.load_rows(sizes_path, devices), rules)
+    return cell, driver, periphery, variants, floorplan.column(cell, driver, periphery, table, rules, variants)
 
 
 def pcell(layout, kind, params):
