@@ -175,7 +175,12 @@ def _wiring(arguments):
     except wiring.WiringError as problem:
         print(f"copcolumnsizer wiring: {problem}", file=sys.stderr)
         return 1
-    print(f"RBL {found.total_ff['RBL']:.3f} fF, VOUT {found.total_ff['VOUT']:.3f} fF -> {arguments.output}")
+    print(f"RBL {found.total_ff['RBL']:.3f} fF, VOUT {found.total_ff['VOUT']:.3f} fF; shared "
+          + ", ".join(f"{key} {found.shared_ohm[key]:.3f}" for key in wiring.SHARED)
+          + f"; PULSE {min(found.pulse_ohm.values()):.2f} to {max(found.pulse_ohm.values()):.2f} ohm -> {arguments.output}")
+    for miss in wiring.misses(found):
+        print(f"copcolumnsizer wiring: {miss}", file=sys.stderr)
+    return 1 if wiring.misses(found) else 0
 
 
 def _mismatch(arguments):

@@ -6,6 +6,8 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import wiring
+
 ROWS = 16
 STEP_PS = 5
 SETTLE_PS = 200
@@ -51,12 +53,13 @@ def _circuit(column, title, loads=()):
     loads are element lines that the sizer adds beside the column (its wiring loads); signoff's decks have none.
     """
     edge = times(column["t_pulse_ps"])
-    ports = " ".join(f"x{row}" for row in reversed(range(ROWS))) + " pulse " + " ".join(["0"] * ROWS)
+    node = wiring.port_nodes(loads)
+    ports = " ".join(f"x{row}" for row in reversed(range(ROWS))) + f" {node['pulse']} " + " ".join(["0"] * ROWS)
     lines = [title, f"* written by copcolumnsizer.column_bench for a {column['t_pulse_ps']:g} ps pulse", "",
              ".param " + " ".join(f"x{row}=0" for row in range(ROWS)),
              ".param " + " ".join(f"w{row}=1" for row in range(ROWS)), "",
              "* WWL, DIN and WE low, so the write driver holds both bitlines at VDD",
-             f"xdut {ports} 0 0 pre_n sample sample_n vout dout vdd 0 cim_column", ""]
+             f"xdut {ports} 0 0 pre_n sample sample_n vout dout {node['vdd']} {node['0']} cim_column", ""]
     if loads:
         lines += ["* wiring loads of the sizing bench, beside the column", *loads, ""]
     lines.append("* weights")

@@ -84,11 +84,22 @@ def errors(log):
     return [line.strip() for line in log.split("\n") if _ERROR.search(line)]
 
 
+# OMP_NUM_THREADS=1 alone left a column deck at 144% of a core, so each run folder's .spiceinit holds ngspice
+# to one thread as well (project design review, section 5).
+ONE_THREAD = "set num_threads=1"
+
+
+def write_spiceinit(folder):
+    """The kit's .spiceinit in folder, with ngspice held to one thread."""
+    text = (kit.root() / "libs.tech" / "ngspice" / ".spiceinit").read_text()
+    Path(folder, ".spiceinit").write_text(text.rstrip("\n") + f"\n{ONE_THREAD}\n")
+
+
 def run(text, folder, files=None, name="run.sp"):
     """Runs one deck in its own folder beside the kit's .spiceinit; files maps names to text or source paths."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(kit.root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    write_spiceinit(folder)
     for target, source in (files or {}).items():
         if isinstance(source, Path):
             shutil.copy(source, folder / target)

@@ -175,6 +175,48 @@ table.
      - The bottom plate is drawn only as long as the two MIMs and their
        enclosure, and the area that the macro tile must add is recorded in
        the architecture, section 1.5.
+   * - E1
+     - On the "rc" extraction of commit ba5cbae the RWL pulse held 4.65 of its
+       edges at ss 85 C at a 5 ps step, and lower supply resistance alone
+       took it only to 5.20.
+     - high
+     - The shared-resistance target covers the drivers' VDD as well, the
+       column benches keep a 5 ps step, and the column is re-sized on "rc" if
+       the row still misses after the mend; the limit of 5 edges stays.
+   * - E2
+     - Each Metal4 strap was 0.30 um wide with one cut a level at each row
+       pair, so mirrored rows shared 30 to 42 ohm of VSS and the drivers 31
+       to 37 ohm of VDD, and RBL's stack to its plate about 40 ohm.
+     - medium
+     - The largest transfer resistance between two rows is held at 5 ohm on
+       VSS, the drivers' VDD and RBL, and the straps are widened with tie
+       landings wide enough for several cuts.
+   * - E3
+     - signoff's arcs check keeps only the steps for which a model gives
+       expected levels, so a Verilog judged only by the project's tests
+       leaves no delay to simulate.
+     - high
+     - A core Verilog module with the transistor ports, VOUT open through
+       bias, vectors that write, precharge and read, and the constraints as
+       the project's own test.
+   * - E4
+     - Magic's lef write on the built GDS gives no pins, since the labels lie
+       on text purpose.
+     - medium
+     - The LEF step runs port makeall and sets the supplies' use before lef
+       write, and a test holds one PIN to each schematic port.
+   * - E5
+     - The crossings study varied only the MIM, while the wiring resistance
+       has corners of its own in the Magic technology (hrhc, lrlc).
+     - medium
+     - The study extracts the column with the hrhc and lrlc styles outside CI
+       and runs column_inl on them at the slow and fast corners.
+   * - Threads (section 5)
+     - OMP_NUM_THREADS=1 did not hold ngspice-45 to one thread: a column deck
+       ran at 144% of a core.
+     - low
+     - The runner adds ``set num_threads=1`` to each run folder's
+       .spiceinit.
 
 The test or run that covers each finding and its status are listed in the
 following table. Items not built yet are rows of signoff/pending, which
@@ -201,8 +243,9 @@ signoff does not judge.
      - Fixed. On the extracted column half_width_pulldown_rows is caught on
        row_step_spread at 36.1% to 39.1%, and half_width_pulldown stays a
        listed miss at 0.455 LSB (section 9; 0.489 LSB on the re-sized
-       column, section 10). tests/test_column_extracted.py
-       holds the patched copy's extracted RD to 0.15 um in row 5 alone.
+       column, section 10; 0.469 LSB on its "rc" extraction, section 12).
+       tests/test_column_extracted.py holds the patched copy's extracted RD
+       to 0.15 um in row 5 alone.
    * - R3
      - bitcell_write at every corner, 27 and 85 C, on the extracted cell;
        tests/test_bitcell_benches.py (each side lower in turn, a cell with no
@@ -288,13 +331,42 @@ signoff does not judge.
    * - D3
      - column_inl run once at ff 27 C with parasitics "rc" and with "c",
        giving CPU time, INL and least RBL for both
-     - Fixed. The "rc" extraction missed the budget at a 5 and a 10 ps step,
-       so cim_column is extracted with "c" (section 9).
+     - Withdrawn by the plan's design review, section 5: the "c" fallback
+       is replaced by the "rc" sign-off with the KLU solver, and cim_column
+       is extracted with "rc" (section 12).
    * - D4
      - The kit's density deck on the finished macro tile
      - Open. The column's bottom plate is only as long as the MIMs, their
        enclosure and the Via4 tie (30.22 um of the 59.425 um column,
        section 9). The macro tile is a later release.
+   * - E1
+     - rwl_pulse_edges at every corner and temperature on the "rc" extraction
+       in CI, at the column benches' 5 ps step
+     - Fixed by the layout mend without re-sizing: 5.09 at ss 85 C, against
+       4.65 on the "rc" extraction before it (section 12).
+   * - E2
+     - The wiring command's transfer resistances on the "rc" extraction, with
+       a hand sum beside the VSS figure, and column_inl at ff 27 C on "rc"
+       against "c"
+     - Fixed at the kit's default 9 ohm a cut: VSS 3.08, VDD 2.77 and RBL
+       3.43 ohm, against 68.0, 70.8 and 41.4 before; the INL at ff 27 C is
+       0.316 LSB on "rc" and 0.311 on "c" (section 12). Not checked at
+       20 ohm a cut (section 12).
+   * - E3
+     - liberty, logic and arcs in ``signoff run signoff/cim_read.toml``, and
+       the constraint test
+     - Open: the Liberty and Verilog views are not built yet
+       (unbuilt:view:liberty, unbuilt:view:verilog).
+   * - E4
+     - lef in CI for the three cells
+     - Open: the LEF views are not built yet (unbuilt:view:lef).
+   * - E5
+     - ``make crossings`` and its report
+     - Open: the study is not run yet (unbuilt:study:crossings).
+   * - Threads (section 5)
+     - tests/test_simulate.py runs a deck through the runner and reads
+       num_threads back from ngspice
+     - Fixed (section 12).
 
 2 Zero products with the input on
 =================================
@@ -1172,3 +1244,296 @@ Three limits of the test are left open:
   minutes for the whole ``make test``), so the entry was taken out again.
 - The array is extracted with "c", as the column is, so the resistance of the
   shared supply straps across eight columns is not in these figures.
+
+12 Column signed off on its RC extraction
+=========================================
+
+cim_column is now listed with parasitics "rc" and judged on that extraction at
+every corner and temperature, and every simulation of ``signoff run
+signoff/cim.toml`` runs with ngspice's KLU solver (``[spice] options =
+"klu"``). This section covers findings E1 and E2 and the runner's thread
+finding of the plan's design review, section 5, and closes finding D3.
+
+Resistance of the read-current paths
+------------------------------------
+
+The wiring command reads the column's "rc" extraction and solves each net's
+resistor network for the transfer resistance between every two rows, the
+voltage at one row's node for a unit current drawn at another's with the port
+(VSS, VDD) or the RBL plate held (README, section 7). The largest of each net
+and the pair of rows that shares it are listed in the following table, before
+the mend (the layout of commit c37fec3, extracted with "rc" by ``signoff
+extract`` in a scratch configuration) and after it (``design/wiring.toml``,
+written by ``make wiring`` from signoff's extraction of this issue's layout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Figure
+     - Before the mend
+     - After the mend
+   * - vss_shared_ohm
+     - 68.04 ohm (rows 13 and 14)
+     - 3.08 ohm (rows 1 and 2)
+   * - vdd_shared_ohm
+     - 70.79 ohm (rows 14 and 15)
+     - 2.77 ohm (rows 0 and 1)
+   * - rbl_shared_ohm
+     - 41.39 ohm (rows 14 and 15)
+     - 3.43 ohm (rows 0 and 1)
+   * - VSS port to each RD source
+     - 17.8 ohm (row 0), 74.1 to 87.6 ohm (rows 1 to 15)
+     - 19.8 to 24.1 ohm
+   * - VDD port to each driver's PMOS source
+     - 74.8 to 87.8 ohm
+     - 19.5 to 20.2 ohm
+   * - RBL plate to each RA drain
+     - 56.1 to 67.9 ohm
+     - 28.2 to 29.7 ohm
+   * - PULSE port to each driver's gates
+     - 24.0 to 45.1 ohm
+     - 24.0 to 45.1 ohm
+
+Before the mend, 29.5 ohm of VSS lay between the port, labelled in the
+periphery, and the 0.30 um Metal4 strap, and each mirrored pair of rows met the
+strap through one Via1, Via2 and Via3 cut. The port-to-node figures after the
+mend are mostly each row's own contact and Via1 to its rail or line, which no
+other row shares. PULSE was not part of the mend.
+
+The layout (README, section 9) now holds three Metal4 straps: VSS 2.03 um
+wide over the bitcell's left part, RBL 1.60 um wide over its Metal2 line and
+VDD 2.865 um wide over the driver, 0.24 um apart. A pair of rows meets its VSS
+strap through 10 Via1, 30 Via2 and 15 Via3 cuts, and its VDD strap through 8
+Via1 (11 at the first VDD edge), 25 Via2 and 35 Via3; RBL's Metal2 line meets
+its strap at every VDD edge through 6 Via2 and 20 Via3 (3 and 8 at the first,
+where the periphery's VDD leg crosses), and the strap meets its plate through
+24 Via4 and four TopVia1. The VDD and VSS
+ports are labelled on their straps at the edge between rows 7 and 8. The kit's
+DRC and LVS and the project's LU.b and wide-metal scripts pass on the column and
+on the array.
+
+The VSS figure was compared with a hand sum of its path in
+tests/test_column_layout.py: rows 1 and 2 share the strap from the port down to
+their edge (19.23 um of a 2.03 um strap at 88 mohm a square, 0.83 ohm) and that
+edge's cuts in parallel at 9 ohm a cut (0.90, 0.30 and 0.60 ohm), 2.63 ohm in
+all against the solved 3.08 ohm. The hand sum leaves out the spreading in the
+rail, the landings and the Metal3 bands, so it lies 14% below.
+
+The architecture asks the targets to hold at 20 ohm a cut as well, the
+high-resistance variant of the kit's Magic technology. ``signoff extract``
+offers no extraction style, so this was not extracted. The same hand sum at
+20 ohm a cut and 103 mohm a square gives 4.98 ohm for VSS before the spreading,
+so the VSS figure would likely lie a little above 5 ohm there; the crossings
+study (architecture, section 6) extracts the hrhc style and will give it.
+
+The wider RBL strap and its ties added capacitance to RBL: the extraction gives
+RBL 66.8 fF of wiring against 21.5 fF before (23.3 fF of it to VDD and 23.0 fF to
+VSS, where the RBL strap and its pads lie beside and over the supply straps and
+bands), and VOUT 6.6 fF. The LSB at ff 27 C fell from 30.17 mV to 25.16 mV on
+"c" and the least RBL rose accordingly; the array's read access time at tt
+27 C rose from 2.507 ns to 3.276 ns.
+
+Integral nonlinearity at ff 27 C
+--------------------------------
+
+column_inl at ff 27 C gave the figures listed in the following table
+(``signoff sim`` of column_inl at ff with cim_column set to "c" or "rc" in a
+scratch configuration with KLU, on a checkout of commit c37fec3 for "before"
+and on this issue's working tree for "after").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - Before, "c"
+     - Before, "rc"
+     - After, "c"
+     - After, "rc"
+   * - INL, worse zero kind
+     - 0.344 LSB
+     - 0.441 LSB
+     - 0.311 LSB
+     - 0.316 LSB
+   * - INL, zero products as X = 0
+     - 0.171 LSB
+     - 0.441 LSB
+     - 0.117 LSB
+     - 0.125 LSB
+   * - INL, zero products as X = 1
+     - 0.344 LSB
+     - 0.435 LSB
+     - 0.311 LSB
+     - 0.316 LSB
+   * - LSB
+     - 30.17 mV
+     - 28.27 mV
+     - 25.16 mV
+     - 25.00 mV
+   * - Least RBL, code 16
+     - 698.3 mV
+     - 750.0 mV
+     - 792.9 mV
+     - 789.2 mV
+
+After the mend the "rc" INL lies 0.005 LSB (worse kind) and 0.008 LSB (zero
+products as X = 0) above the "c" INL, against 0.097 and 0.270 LSB before.
+
+Rows on the "rc" extraction
+---------------------------
+
+The worst figure of each column row on the "rc" extraction is listed in the
+following table, from ``signoff run signoff/cim.toml --only spec`` on this
+issue's working tree (8 cores, 604 s for the spec check), beside the "c"
+figures of the same column before the mend (doc/sizing.rst, section 6, and for
+pattern_errors section 11). The "rc" figures before the mend come from
+``signoff sim`` of column_inl with cim_column set to "rc" in a scratch
+configuration on commit c37fec3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 18 19 19 19
+
+   * - Row
+     - Limit
+     - "c", before the mend
+     - "rc", before the mend
+     - "rc", signed off
+   * - column_inl
+     - at most 1 LSB
+     - 0.407 LSB (sf 85 C)
+     - 0.488 LSB (fs 27 C)
+     - 0.405 LSB (sf 85 C)
+   * - read_snm
+     - at least 200 mV
+     - 437.9 mV (ff 85 C)
+     - not run
+     - 439.2 mV (ff 85 C)
+   * - read_snm_agreement
+     - at most 10%
+     - 0.061% (fs 85 C)
+     - not run
+     - 0.344% (fs 27 C)
+   * - row_step_spread
+     - at most 20%
+     - 0.037% (tt 27 C)
+     - not run
+     - 0.111% (sf 27 C)
+   * - step8_over_sigma (goal)
+     - at least 3
+     - 9.41 (ss 27 C)
+     - not run
+     - 9.36 (ss 27 C)
+   * - rbl_headroom (own)
+     - at least 600 mV
+     - 698.3 mV (ff 27 C)
+     - 750.0 mV (ff 27 C)
+     - 789.2 mV (ff 27 C)
+   * - rwl_pulse_edges (own)
+     - at least 5
+     - 5.25 (ss 85 C)
+     - 4.65 (ss 85 C), missed
+     - 5.09 (ss 85 C)
+   * - pattern_errors
+     - at most 0
+     - 0
+     - not run
+     - 0 (access time 3.864 ns at sf 85 C)
+
+Every row is met on "rc" without re-sizing the column, so the column sizer was
+not run again and doc/sizing.rst keeps its three-way table on "c". The RWL row
+holds 1.9% inside its limit at ss 85 C. The sizer's trial benches now place
+the shared VSS and VDD resistances and PULSE's largest resistance to a driver
+of ``design/wiring.toml`` in series with those ports (README, section 7), but no
+sizer run has used them yet, so ``make size``'s CPU time before and after was
+not measured.
+
+Solvers
+-------
+
+Each bench was run once with KLU and once with ngspice's default Sparse
+solver at tt, 27 and 85 C, on this issue's working tree (``signoff sim``
+of the bench in two scratch copies of signoff/cim.toml, with and without
+``[spice] options``; column_mc with two samples, since ``--samples`` takes 0 or
+at least 2). Every figure that the benches print at tt 27 C, and every line of
+the column_inl deck (33 VOUT and least-RBL values, 16 RWL widths and edges, and
+the supply charge), came out the same to the printed digits with both solvers;
+only bitcell_leakage differed, in its eighth digit (175.97178614 against
+175.97178329 pA). No figure differed by 0.1% or more, so the column is signed
+off with KLU. The figures and the CPU time of each pair of runs (both
+temperatures, from ``/usr/bin/time`` of signoff, the runs of one solver side by
+side on 8 cores) are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 42 18 18
+
+   * - Bench
+     - Figures at tt 27 C, both solvers
+     - KLU, CPU-s
+     - Sparse, CPU-s
+   * - column_inl
+     - inl_lsb 0.30651, lsb_mv 20.5332, rbl_least_mv 858.471, energy_pj
+       0.295102, rwl_width_ps 172.886
+     - 106.7
+     - 377.0
+   * - column_rows
+     - spread_pct 0.0803308, mean_step_mv 21.0069
+     - 53.1
+     - 182.0
+   * - column_mc, samples 1 and 2
+     - out8_mv 165.335, step8_mv 21.054 (sample 1)
+     - 25.9
+     - 70.7
+   * - column_snm
+     - read_snm_mv 487.037, disagreement_pct 0.205701
+     - 55.0
+     - 214.9
+   * - bitcell_snm
+     - hold_snm_mv 485.896, disagreement_pct 0.0286056
+     - 2.4
+     - 2.3
+   * - bitcell_write
+     - write_trip_mv 421.619
+     - 1.6
+     - 1.7
+   * - bitcell_leakage
+     - leakage_pa 175.97178614 and 175.97178329
+     - 1.2
+     - 1.3
+   * - bitcell_retention
+     - drv_mv 70.7031
+     - 5.4
+     - 5.3
+   * - array_pattern
+     - errors 0, count_error_lsb 0.089467, access_ns 3.27573
+     - 570.7
+     - 681.9
+
+One "rc" evaluation of the column therefore costs about 1.6 CPU-s with KLU
+(106.7 CPU-s for the 66 evaluations of column_inl at two temperatures, models
+and operating points included) and 5.7 CPU-s with Sparse, within the 2.5 CPU-s
+budget of the architecture, section 4, only with KLU. The array stays on "c",
+and one pattern run took 285 CPU-s with KLU and 341 CPU-s with Sparse.
+
+Threads
+-------
+
+The runner writes the kit's .spiceinit into each run folder with ``set
+num_threads=1`` appended, and tests/test_simulate.py runs a deck through it and
+reads ``num_threads`` back from ngspice as 1. The runs that signoff starts were
+seen at one thread each (``ps`` during the spec run above).
+
+Faults
+------
+
+``signoff run signoff/cim.toml --only faults`` on this issue's working tree
+(stopped once the fault runs below had ended, since with ``--only`` it also
+runs the clean design's rows one corner after another) gave the following.
+half_width_pulldown_rows is caught on row_step_spread at 35.5% to 38.5% (ss
+27 C), and half_width_pulldown stays a listed miss at 0.469 LSB (fs 85 C)
+against 0.405 LSB without it. rbl_short_to_vss fails LVS on cim_column and on
+the array, and cut_poly_space fails DRC (Gat.b) on the bitcell, the tile and
+the column. wide_pullup had not run when the run was stopped; the whole run of
+CI judges all five.

@@ -679,3 +679,22 @@ the others above: it reached its first design that met every row with 27%
 fewer runs than TPE and half those of random search, reached 0.3377 pJ by
 then, and gave the least verified energy of the three. It did not reach
 random search's least screened energy in its 80 trials.
+
+8 Resistance in the trial benches
+=================================
+
+``design/wiring.toml`` now also holds the resistance of the read-current paths
+that the wiring command solves from the column's "rc" extraction (README,
+section 7): the largest transfer resistance between two rows on VSS, VDD and
+RBL, and the resistance from PULSE to each driver. The trial benches place the
+shared VSS and VDD resistances and PULSE's largest resistance to a driver in
+series with those ports of the schematic column, as fixed elements of the
+sizing bench beside the capacitances; ``tests/test_wiring.py`` holds them out
+of the decks that signoff runs. RBL's shared resistance lies between its plate
+and the stacks inside the schematic column, so the bench has no place for it.
+
+After the layout mend of the column's straps (project design review, section
+12) the shared resistances are 3.08 ohm on VSS, 2.77 ohm on VDD and 3.43 ohm on
+RBL, and every row of the column is met on its "rc" extraction, so the column
+was not sized again and the tables above stand on the "c" extraction. No sizer
+run has used the resistances yet.

@@ -7,7 +7,7 @@ import dataclasses
 import pytest
 
 from conftest import ROOT, draw
-from copcolumnsizer import floorplan, sizes
+from copcolumnsizer import floorplan, sizes, wiring
 from copcolumnsizer.circuits import column as column_circuit
 from copcolumnsizer.floorplan import cim_column
 from copcolumnsizer.floorplan.geometry import Box, FloorplanError
@@ -169,18 +169,61 @@ def test_rows_alternate_and_the_outline_holds_them(plan, parts):
     assert plan.box.y1 > base + ROWS * height
 
 
-def test_every_row_edge_is_tied_to_its_strap(plan, parts):
+def _near(plan, layer, y, reach=1600):
+    return [box for box in shapes(plan, layer) if abs(box.centre_y - y) < reach]
+
+
+def test_every_row_edge_is_tied_to_its_strap_through_several_cuts(plan, parts):
     cell, periphery = parts[2], parts[4]
     height = cell.box.y1 - cell.box.y0
     base = periphery.box.y1 - periphery.box.y0
-    straps = {net: plan.anchors[net] for net in ("VDD", "VSS")}
-    vias = shapes(plan, "Via3")
-    for edge in range(1, ROWS + 1):
+    straps = {net: plan.anchors[net] for net in ("VDD", "VSS", "RBL")}
+    for edge in range(ROWS + 1):
         net = "VDD" if edge % 2 else "VSS"
         y = base + edge * height
-        found = [via for via in vias if via.y0 < y < via.y1]
-        assert len(found) == 1 and straps[net].x0 <= found[0].x0 and found[0].x1 <= straps[net].x1, edge
-    assert straps["VDD"].x0 - straps["VSS"].x1 >= 210
+        ties = [via for via in _near(plan, "Via3", y) if straps[net].x0 <= via.x0 and via.x1 <= straps[net].x1]
+        # a pair of rows meets its strap through at least eight cuts at every level; rows 0 and 15 are alone
+        least = 3 if edge in (0, ROWS) else 8
+        assert len(ties) >= least and len(_near(plan, "Via1", y, 200)) >= min(least, 6), edge
+        if net == "VDD":
+            rbl = [via for via in _near(plan, "Via3", y) if straps["RBL"].x0 <= via.x0 and via.x1 <= straps["RBL"].x1]
+            assert len(rbl) >= 8, edge
+    # three straps on Metal4 at the wide-metal space, each 120 nm inside the column's edge
+    assert straps["VSS"].x0 == 120 and straps["VDD"].x1 == plan.box.x1 - 120
+    assert straps["RBL"].x0 - straps["VSS"].x1 == 240 and straps["VDD"].x0 - straps["RBL"].x1 == 240
+
+
+def test_supply_ports_stand_on_their_straps(plan, parts):
+    cell, periphery = parts[2], parts[4]
+    y = periphery.box.y1 - periphery.box.y0 + cim_column.PORT_EDGE * (cell.box.y1 - cell.box.y0)
+    labels = {text: (layer, x, label_y) for layer, text, x, label_y in plan.labels}
+    for net in ("VDD", "VSS"):
+        layer, x, label_y = labels[net]
+        assert layer == "Metal4.label" and label_y == y and plan.anchors[net].x0 < x < plan.anchors[net].x1
+    assert y > plan.anchors["bottom_plate"].y1 and y > plan.anchors["RBL_TIE"].y1
+
+
+# Magic's extraction technology of the kit, style ngspice: Via1 to Via4 at 9 ohm a cut, Metal4 at 88 mohm a square
+VIA_OHM = 9.0
+METAL4_OHM = 0.088
+
+
+def test_vss_shared_resistance_against_a_hand_sum(plan, parts):
+    # Rows 1 and 2 share the VSS edge between them (edge 2): the VSS strap from the port at edge 8 down to it,
+    # and that edge's Via3, Via2 and Via1 cuts in parallel. The hand sum leaves out the spreading in the rail,
+    # the landings and the Metal3 bands, so it must lie below the solved figure, though not by a third.
+    cell, periphery = parts[2], parts[4]
+    height = cell.box.y1 - cell.box.y0
+    base = periphery.box.y1 - periphery.box.y0
+    y, port = base + 2 * height, base + cim_column.PORT_EDGE * height
+    strap = plan.anchors["VSS"]
+    cuts = {layer: len([via for via in _near(plan, layer, y) if layer != "Via3" or strap.x0 <= via.x0 <= strap.x1])
+            for layer in ("Via1", "Via2", "Via3")}
+    assert cuts == {"Via1": 10, "Via2": 30, "Via3": 15}
+    hand = METAL4_OHM * (port - y) / (strap.x1 - strap.x0) + sum(VIA_OHM / count for count in cuts.values())
+    assert hand == pytest.approx(2.634, abs=0.01)
+    solved = wiring.load(ROOT / "design" / "wiring.toml")
+    assert 0.7 * solved.shared_ohm["vss_shared_ohm"] <= hand <= solved.shared_ohm["vss_shared_ohm"]
 
 
 def test_variant_row_is_placed_as_its_own_cell(parts, rules):

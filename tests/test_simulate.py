@@ -113,3 +113,14 @@ def test_a_run_past_its_limit_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(simulate, "RUN_LIMIT_S", 0.05)
     with pytest.raises(simulate.SimulationError, match="ran past 0.05 s"):
         simulate.run(BUSY.replace("tran 1p 200n", "tran 0.01p 2000n"), tmp_path)
+
+
+def test_each_run_holds_ngspice_to_one_thread(tmp_path):
+    # OMP_NUM_THREADS=1 alone did not hold ngspice-45 to one thread; the run folder's .spiceinit must
+    text = simulate.deck("threads\nr1 a 0 1k\nv1 a 0 1\n.control\nop\necho \"threads = $num_threads\"\n.endc\n",
+                         simulate.Corner("tt", "tt", 1.2, 27), netlist=None)
+    run = simulate.run(text, tmp_path / "run")
+    init = (run.folder / ".spiceinit").read_text()
+    assert init.rstrip("\n").split("\n")[-1] == "set num_threads=1"
+    assert "psp103.osdi" in init
+    assert run.values["threads"] == 1

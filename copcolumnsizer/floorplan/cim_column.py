@@ -18,7 +18,7 @@ CAP_TOLERANCE = 0.01
 # Vmim under a top plate's strip, 0.42 um squares 0.84 um apart as the kit's cmim PCell draws them
 VMIM_SPACE = 840
 
-# Metal4 supply straps, wide enough for a via with its end enclosure
+# the periphery's Metal4 supply straps, wide enough for a via with its end enclosure
 STRAP = 300
 
 # Via4 keeps this far from a MIM. The kit's KLayout decks have no such rule, Magic asks 0.81 um.
@@ -190,18 +190,6 @@ def _flip(box, base, mirrored):
     return Box(box.x0, base - box.y1, box.x1, base - box.y0) if mirrored else box.moved(0, base)
 
 
-def _free(y, height, blocked, space):
-    """The least centre at or above y of a pad of height that keeps space from every blocked (y0, y1)."""
-    moved = True
-    while moved:
-        moved = False
-        for low, high in blocked:
-            if y + height // 2 + space > low and y - height // 2 - space < high:
-                y = high + space + height // 2
-                moved = True
-    return y
-
-
 def straps(cell, r):
     """VSS and VDD Metal4 straps in the column's frame, VSS over the write strip's VSS column and VDD beside it."""
     column_box = cell.anchors["VSS_COLUMN"]
@@ -210,21 +198,265 @@ def straps(cell, r):
     return {"VSS": Box(vss_x - STRAP // 2, 0, vss_x + STRAP // 2, 1), "VDD": Box(vdd_x - STRAP // 2, 0, vdd_x + STRAP // 2, 1)}
 
 
-def _metal2_pad(cell, x, net, height, pad, space):
-    """x0 of a Metal2 pad at a row edge, as near to centred on x as the bitcell's Metal2 near that edge allows."""
-    reach = pad // 2 + space
-    near = []
-    for layer, box in cell.shapes:
-        if layer != "Metal2":
+# ------------------------------------------------------------------------------
+# Straps and ties
+# ------------------------------------------------------------------------------
+# Every strap and landing drawn here keeps the wide-metal space (Mn.e) from other metal, since most are
+# wider than 0.39 um over long runs. Cuts stand 0.41 um apart along a row, and rows of cuts 0.48 um apart,
+# since an array of more than three by three cuts needs 0.29 um in one direction (V1.b1 to V4.b1).
+
+CUT = 190
+CUT_END = 50
+CUT_PITCH = 410
+ARRAY_PITCH = 480
+
+# RBL's strap from this far left of its Metal2 line's centre, and its width
+RBL_STRAP_LEFT = 480
+RBL_STRAP = 1600
+
+# the VDD and VSS labels stand on their straps at this row edge
+PORT_EDGE = 8
+
+# TopVia1 cuts from the RBL island to the RBL plate's strip
+PLATE_CUTS = 4
+
+# reaches of a Metal2 landing from its row edge, tallest first; the least keeps the minimum Metal2 area
+REACHES = (1265, 1175, 1000, 800, 600, 400, 180)
+
+# a Metal3 gap beside a VSS edge serves it only this near, short of the row's middle
+GAP_REACH = 1600
+
+
+def _periphery_strap(periphery, net):
+    return periphery.anchors[f"{net}_STRAP"].moved(-periphery.box.x0, -periphery.box.y0)
+
+
+def row_straps(cell, periphery, box, base, space):
+    """Metal4 straps over the rows: VSS over the bitcell's left part, RBL over its Metal2 line, VDD over the driver.
+
+    The periphery's VDD strap rises as a leg through row 0 to the first VDD edge, where a Metal3 landing
+    carries it to the VDD strap, and the VSS strap narrows beside the leg (VSS_LOW). The periphery's VSS
+    strap meets VSS_LOW, and its VSS rail is row 0's.
+    """
+    half = space // 2
+    height = cell.box.y1 - cell.box.y0
+    rbl = cell.anchors["RBL"].moved(-cell.box.x0, 0).centre_x
+    leg = _periphery_strap(periphery, "VDD")
+    leg_top = base + height + height // 2 // 5 * 5
+    return {"VSS": Box(half, leg_top + space, rbl - RBL_STRAP_LEFT - space, box.y1),
+            "VSS_LOW": Box(half, base, leg.x0 - space, leg_top + space),
+            "RBL": Box(rbl - RBL_STRAP_LEFT, base, rbl - RBL_STRAP_LEFT + RBL_STRAP, box.y1),
+            "VDD": Box(rbl - RBL_STRAP_LEFT + RBL_STRAP + space, base, box.x1 - half, box.y1),
+            "VDD_LEG": Box(leg.x0, base, leg.x1, leg_top)}
+
+
+def _placed(cell, driver, periphery, variants, base, height):
+    """{layer: [Box]} of the placed cells' Metal2, Metal3 and via shapes in the column's frame."""
+    found = {layer: [] for layer in ("Metal2", "Metal3", "Via1", "Via2", "Via3")}
+    cell_width = cell.box.x1 - cell.box.x0
+
+    def put(plan, dx, origin, mirrored):
+        for layer, box in plan.shapes:
+            if layer in found:
+                found[layer].append(_flip(box, origin, mirrored).moved(dx, 0))
+
+    for layer, box in periphery.shapes:
+        if layer in found:
+            found[layer].append(box.moved(-periphery.box.x0, -periphery.box.y0))
+    for row in range(ROWS):
+        mirrored = row % 2 == 1
+        origin = base + (row + 1) * height if mirrored else base + row * height
+        put(variants.get(row, cell), -cell.box.x0, origin, mirrored)
+        put(driver, cell_width - driver.box.x0, origin, mirrored)
+    return found
+
+
+def _clear(box, blockers, space):
+    """Whether box keeps space from every blocker (by both projections, which is the stricter reading)."""
+    return all(box.x0 - space >= other.x1 or other.x0 - space >= box.x1 or box.y0 - space >= other.y1
+               or other.y0 - space >= box.y1 for other in blockers)
+
+
+def _free_x(lo, hi, y0, y1, blockers, space):
+    """The x intervals in [lo, hi] where a shape from y0 to y1 keeps space from every blocker."""
+    spans = [(lo, hi)]
+    for other in blockers:
+        if other.y1 + space <= y0 or other.y0 - space >= y1:
             continue
-        low, high = box.y0 - cell.box.y0, box.y1 - cell.box.y0
-        if (net == "VSS" and low < reach) or (net == "VDD" and high > height - reach):
-            near.append(box.moved(-cell.box.x0, 0))
-    x0 = x - pad // 2
-    for box in sorted(near, key=lambda box: box.x0):
-        if box.x1 + space > x0 and box.x0 - space < x0 + pad:
-            x0 = box.x1 + space if box.x0 < x else box.x0 - space - pad
-    return x0
+        cut0, cut1 = other.x0 - space, other.x1 + space
+        spans = [piece for s0, s1 in spans for piece in ((s0, min(s1, cut0)), (max(s0, cut1), s1)) if piece[1] > piece[0]]
+    return spans
+
+
+def _cuts(low, high, size, end, pitch=CUT_PITCH):
+    """Centres of cuts of size on the 5 nm grid between low and high, each end kept from them, centred as a row."""
+    room = high - low - 2 * end
+    if room < size:
+        return []
+    count = (room - size) // pitch + 1
+    start = low + end + (room - (count - 1) * pitch - size) // 2 + size // 2
+    start = start // 5 * 5
+    return [start + index * pitch for index in range(count)]
+
+
+def _m3_bands(blockers, y, top):
+    """Free Metal3 y intervals (y0, y1) of the column around y, every Metal3 shape blocking the whole width.
+
+    Returns (bar, below, above): the interval that holds y, and the next free intervals below and above it,
+    None where there is none. The intervals run from blocker to blocker; the callers keep the spaces.
+    """
+    intervals = sorted((box.y0, box.y1) for box in blockers)
+    merged = []
+    for low, high in intervals:
+        if merged and low <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], high))
+        else:
+            merged.append((low, high))
+    gaps = [(merged[index][1], merged[index + 1][0]) for index in range(len(merged) - 1)]
+    if merged:
+        gaps.append((merged[-1][1], top))
+    holding = [index for index, (low, high) in enumerate(gaps) if low <= y <= high]
+    if not holding:
+        return None, None, None
+    index = holding[0]
+    pick = lambda at: gaps[at] if 0 <= at < len(gaps) else None
+    return pick(index), pick(index - 1), pick(index + 1)
+
+
+def _landings(y, lo, hi, blockers, space, up, down, reach_x=None):
+    """Metal2 landings at a row edge: [(column x, Box)], a landing a cut column, each as tall as its blockers allow.
+
+    up and down are the greatest reaches above and below y that are asked for. The landings of one free
+    interval touch, so they form one Metal2 shape; with reach_x, only intervals that reach into it are drawn.
+    """
+    result = []
+    for x0, x1 in _free_x(lo, hi, y - REACHES[-1], y + REACHES[-1], blockers, space):
+        if reach_x and (x1 <= reach_x[0] or x0 >= reach_x[1]):
+            continue
+        for x in _cuts(x0, x1, CUT, CUT_END):
+            foot = (max(x0, x - CUT_PITCH // 2), min(x1, x + CUT_PITCH // 2))
+
+            def reach(limit, sign):
+                for value in REACHES:
+                    if value > limit:
+                        continue
+                    span = (y - REACHES[-1], y + value) if sign > 0 else (y - value, y + REACHES[-1])
+                    if _clear(Box(foot[0], span[0], foot[1], span[1]), blockers, space):
+                        return value
+                return REACHES[-1]
+
+            result.append((x, Box(foot[0], y - reach(down, -1), foot[1], y + reach(up, 1))))
+    return result
+
+
+def _cut_rows(low, high, size, enclosure):
+    return _cuts(low, high, size, enclosure, ARRAY_PITCH)
+
+
+def _tie(plan, placed, y, landings, bands, m3_x, m4_boxes, r):
+    """Via1 on the rail, Via2 from each landing into each band, Via3 from each band into the strap boxes."""
+    add = lambda layer, box: plan.shapes.append((layer, box))
+    via, space = r["via1"], r["via_space"]
+    for x, box in landings:
+        cut = around(x, y, via, via)
+        if _clear(cut, placed["Via1"], space):
+            add("Via1", cut)
+        add("Metal2", box)
+        for low, high in bands:
+            if not (m3_x[0] + CUT_END <= x - via // 2 and x + via // 2 <= m3_x[1] - CUT_END):
+                continue
+            for row_y in _cut_rows(max(low, box.y0), min(high, box.y1), via, 5):
+                cut = around(x, row_y, via, via)
+                if _clear(cut, placed["Via2"], space):
+                    add("Via2", cut)
+    for low, high in bands:
+        add("Metal3", Box(m3_x[0], low, m3_x[1], high))
+        for strap in m4_boxes:
+            if strap.y0 > low or strap.y1 < high:
+                continue
+            for x in _cuts(max(strap.x0, m3_x[0]), min(strap.x1, m3_x[1]), via, CUT_END):
+                for row_y in _cut_rows(low, high, via, 5):
+                    cut = around(x, row_y, via, via)
+                    if _clear(cut, placed["Via3"], space):
+                        add("Via3", cut)
+
+
+def _vss_ties(plan, placed, strap, y, r, wide, base):
+    """A VSS row edge: landings from the rail to the Metal3 bar at the edge and to the gaps of the rows beside it."""
+    bar, below, above = _m3_bands(placed["Metal3"], y, plan.box.y1)
+    bands = []
+    if bar and min(bar[1] - r["m2_space"], plan.box.y1 - wide // 2) - (bar[0] + r["m2_space"]) >= r["via2"] + 10:
+        bands.append((bar[0] + r["m2_space"], min(bar[1] - r["m2_space"], plan.box.y1 - wide // 2)))
+    for gap in (below, above):
+        if gap is None or gap[0] < base:
+            continue
+        low, high = gap[0] + wide, gap[1] - wide
+        # a gap belongs to this edge only if it lies in a row beside it, short of the row's middle
+        if high - low >= r["via2"] + 10 and max(abs(low - y), abs(high - y)) < GAP_REACH:
+            bands.append((low, high))
+    if not bands:
+        raise FloorplanError(f"the VSS edge at y = {y} finds no room on Metal3")
+    up = max([high - y for low, high in bands] + [REACHES[-1]])
+    down = max([y - low for low, high in bands] + [REACHES[-1]])
+    landings = _landings(y, wide // 2, plan.box.x1 - wide // 2, placed["Metal2"], wide, up, down)
+    _tie(plan, placed, y, landings, bands, (wide // 2, plan.box.x1 - wide // 2), [strap["VSS"], strap["VSS_LOW"]], r)
+
+
+def _vdd_ties(plan, placed, strap, y, r, wide, rbl, rbl_x):
+    """A VDD row edge: landings from the rail into the Metal3 region beside it, and RBL's Metal2 line to its strap."""
+    band, _, _ = _m3_bands(placed["Metal3"], y, plan.box.y1)
+    if band is None:
+        raise FloorplanError(f"the VDD edge at y = {y} finds no room on Metal3")
+    low, high = band[0] + wide, band[1] - wide
+    m3_x = (strap["RBL"].x1 + wide, plan.box.x1 - wide // 2)
+    landings = _landings(y, wide // 2, plan.box.x1 - wide // 2, placed["Metal2"], wide, high - y, y - low, m3_x)
+    if not landings:
+        raise FloorplanError(f"the VDD edge at y = {y} finds no Metal2 landing under its Metal3")
+    if rbl:
+        _rbl_tie(plan, placed, strap["RBL"], rbl_x, low, high, r)
+        _tie(plan, placed, y, landings, [(low, high)], m3_x, [strap["VDD"]], r)
+    else:
+        # the first VDD edge also carries the periphery's leg: RBL's pad takes the band's lower part, and
+        # VDD's Metal3 crosses above it from the leg to the strap
+        leg = strap["VDD_LEG"]
+        _rbl_tie(plan, placed, strap["RBL"], rbl_x, low, y - wide // 2, r)
+        corridor_x = (leg.x0 - CUT_END, m3_x[0] + CUT_END)
+        beside = _landings(y, wide // 2, strap["RBL"].x0, placed["Metal2"], wide, high - y, REACHES[-1], corridor_x)
+        _tie(plan, placed, y, landings, [(low, high)], m3_x, [strap["VDD"]], r)
+        _tie(plan, placed, y, beside, [(y + wide // 2, high)], corridor_x, [leg], r)
+
+
+def _rbl_tie(plan, placed, strap, x, low, high, r):
+    """RBL's Metal2 line at x to its strap: a column of Via2 on the line and Via3 under the strap, over one Metal3 pad."""
+    add = lambda layer, box: plan.shapes.append((layer, box))
+    via, space = r["via2"], r["via_space"]
+    add("Metal3", Box(strap.x0, low, strap.x1, high))
+    for row_y in _cuts(low, high, via, 5):
+        cut = around(x, row_y, via, via)
+        if _clear(cut, placed["Via2"], space):
+            add("Via2", cut)
+    for column in _cuts(strap.x0, strap.x1, via, CUT_END):
+        for row_y in _cut_rows(low, high, via, 5):
+            add("Via3", around(column, row_y, via, via))
+
+
+def _plate_tie(plan, strap, island_y0, centre, via, via_end, m):
+    """RBL's strap to its plate: a Metal5 island past the bottom plate, Via4 from the strap, TopVia1 to the strip.
+
+    Returns the top of the last TopVia1.
+    """
+    add = lambda layer, box: plan.shapes.append((layer, box))
+    topvia, enclosure = m["topvia"], m["topvia_m5"]
+    tops = [island_y0 + enclosure + index * 2 * topvia for index in range(PLATE_CUTS)]
+    island = Box(strap.x0, island_y0, max(strap.x1, centre + topvia // 2 + enclosure), tops[-1] + topvia + enclosure)
+    add("Metal5", island)
+    for y in tops:
+        add("TopVia1", Box(centre - topvia // 2, y, centre + topvia // 2, y + topvia))
+    for x in _cuts(strap.x0, min(strap.x1, island.x1), via, via_end):
+        for y in _cut_rows(island.y0, island.y1, via, via_end):
+            add("Via4", around(x, y, via, via))
+    plan.anchors["RBL_TIE"] = island
+    return tops[-1] + topvia
 
 
 def parts(devices, column_table, rows, values):
@@ -264,7 +496,6 @@ def column(cell, driver, periphery, column_table, values, variants=None):
     # ------------------------------------------------------------------------------
 
     plan.placements.append(Placement("cim_periphery", -periphery.box.x0, -periphery.box.y0))
-    tracks = []
     for row in range(ROWS):
         mirrored = row % 2 == 1
         origin = base + (row + 1) * height if mirrored else base + row * height
@@ -273,7 +504,6 @@ def column(cell, driver, periphery, column_table, values, variants=None):
         plan.placements.append(Placement("cim_rwl_driver", cell_width - driver.box.x0, origin, mirrored))
         for net in ("WWL", "X"):
             track = _flip(cell.anchors[net], origin, mirrored).moved(-cell.box.x0, 0)
-            tracks.append((track.y0, track.y1))
             plan.labels.append(("Metal3.label", f"{net}_{row}", track.centre_x, track.centre_y))
 
     # the top row's VSS rail grows into a cap strip, so that its via lands as on a shared edge
@@ -281,32 +511,23 @@ def column(cell, driver, periphery, column_table, values, variants=None):
     add("Metal1", Box(0, top_edge, pitch, top_edge + rail))
 
     # ------------------------------------------------------------------------------
-    # Supply straps
+    # Straps and their ties
     # ------------------------------------------------------------------------------
-    # Each row edge holds two rails, VDD at odd edges and VSS at even ones. Via1 lands on the merged
-    # rails, and a Metal3 pad at a VSS edge stays between the two rows' WWL tracks.
+    # Metal4 holds three straps over the rows (VSS over the bitcell, RBL over its Metal2 line, VDD over
+    # the driver). Each row edge is tied to its strap through as many cuts as its landings hold.
 
-    strap = straps(cell, r)
+    placed = _placed(cell, driver, periphery, variants or {}, base, height)
+    wide = m["wide_space"]
+    strap = row_straps(cell, periphery, plan.box, base, wide)
+    edges = [base + edge * height for edge in range(ROWS + 1)]
+    for edge, y in enumerate(edges):
+        if edge % 2 == 0:
+            _vss_ties(plan, placed, strap, y, r, wide, base)
+        else:
+            _vdd_ties(plan, placed, strap, y, r, wide, edge > 1, cell.anchors["RBL"].centre_x - cell.box.x0)
     for net, box in strap.items():
-        add("Metal4", Box(box.x0, base, box.x1, plan.box.y1))
-    for edge in range(1, ROWS + 1):
-        y = base + edge * height
-        net = "VDD" if edge % 2 else "VSS"
-        x = strap[net].centre_x
-        m2_x0 = _metal2_pad(cell, x, net, height, pad, r["m2_space"])
-        if not m2_x0 + r["via2_enclosure"] <= x - via // 2 < x + via // 2 <= m2_x0 + pad - r["via2_enclosure"]:
-            raise FloorplanError(f"the {net} stack at edge {edge} finds no room on Metal2 beside the bitcell's landings")
-        room = min(low - y if low >= y else y - high for low, high in tracks)
-        m3_half = min(pad // 2, room - r["m2_space"])
-        if m3_half < via // 2 + r["via2_enclosure"]:
-            raise FloorplanError(f"the {net} stack at edge {edge} finds no room on Metal3 between the rows' tracks")
-        m3_width = max(pad, 10 * -(-r["m2_area"] // (20 * m3_half)))
-        add("Via1", around(x, y, via, via))
-        add("Metal2", Box(m2_x0, y - pad // 2, m2_x0 + pad, y + pad // 2))
-        add("Via2", around(x, y, via, via))
-        add("Metal3", Box(x - m3_width // 2, y - m3_half, x + m3_width - m3_width // 2, y + m3_half))
-        add("Via3", around(x, y, via, via))
-    plan.anchors.update(strap)
+        add("Metal4", box)
+    plan.anchors.update({net: box for net, box in strap.items() if net in ("VSS", "VDD", "RBL")})
 
     # ------------------------------------------------------------------------------
     # MIM plates
@@ -347,7 +568,8 @@ def column(cell, driver, periphery, column_table, values, variants=None):
     plate_y1 = y - m["mim_space"] + m["mim_enclosure"]
     bottom = Box(plate_x0, plate_y0, plate_x1, plate_y1)
     add("Metal5", bottom)
-    vss_x = strap["VSS"].centre_x
+    # the bottom plate's tie lands on the periphery's VSS strap, below the rows
+    vss_x = straps(cell, r)["VSS"].centre_x
     add("Via4", around(vss_x, plate_y0 + via_end + via // 2, via, via))
     for net, box in mims.items():
         add("MIM", box)
@@ -359,21 +581,9 @@ def column(cell, driver, periphery, column_table, values, variants=None):
     vout_top = mims["VOUT"].y1 - end if "RBL" in mims else mims["VOUT"].y1
     plan.strips.append(("VOUT", Box(strip_x[0], topvia_y - m["topvia"] // 2 - m["topvia_tm1"], strip_x[1], vout_top)))
     if "RBL" in mims:
-        rbl_line = _flip(cell.anchors["RBL"], 0, False).moved(-cell.box.x0, 0)
-        rbl_x = rbl_line.centre_x
         island_y0 = plate_y1 + m["wide_space"]
-        rbl_y = _free(island_y0 + via // 2 + via_end, pad, tracks, r["m2_space"])
-        rbl_topvia = island_y0 + m["topvia_m5"] + m["topvia"] // 2
-        add("Metal5", Box(rbl_x - via // 2 - via_end, island_y0, centre + via_island,
-                          max(rbl_y + via // 2 + via_end, rbl_topvia + via_island)))
-        for layer in ("Via2", "Via3", "Via4"):
-            add(layer, around(rbl_x, rbl_y, via, via))
-        add("Metal3", around(rbl_x, rbl_y, pad, pad))
-        add("Metal4", around(rbl_x, rbl_y, pad, pad))
-        add("TopVia1", around(centre, rbl_topvia, m["topvia"], m["topvia"]))
-        plan.strips.append(("RBL", Box(strip_x[0], mims["RBL"].y0 + end, strip_x[1],
-                                       rbl_topvia + m["topvia"] // 2 + m["topvia_tm1"])))
-        plan.anchors["RBL_TIE"] = around(rbl_x, rbl_y, pad, pad)
+        top_via = _plate_tie(plan, strap["RBL"], island_y0, centre, via, via_end, m)
+        plan.strips.append(("RBL", Box(strip_x[0], mims["RBL"].y0 + end, strip_x[1], top_via + m["topvia_tm1"])))
     check_strips(plan.strips, m["strip_space"])
     for net, box in plan.strips:
         add("TopMetal1", box)
@@ -400,9 +610,14 @@ def column(cell, driver, periphery, column_table, values, variants=None):
 
     pulse = driver.anchors["PULSE"].moved(cell_width - driver.box.x0, base)
     plan.labels.append(("Metal2.label", "PULSE", pulse.centre_x, base + height // 2))
-    ports = {"DIN", "WE", "PRE_N", "SAMPLE", "SAMPLE_N", "VOUT", "DOUT", "VDD", "VSS"}
+    ports = {"DIN", "WE", "PRE_N", "SAMPLE", "SAMPLE_N", "VOUT", "DOUT"}
     for layer, text, x, y in periphery.labels:
         if text in ports:
             plan.labels.append((layer, text, x - periphery.box.x0, y - periphery.box.y0))
+    # the supplies where the array's grid reaches the column: on their straps at the middle row edge,
+    # above the bottom plate, where Metal5 rails across the array can drop Via4 onto them
+    port_y = base + PORT_EDGE * height
+    for net in ("VDD", "VSS"):
+        plan.labels.append(("Metal4.label", net, strap[net].centre_x, port_y))
     add("prBoundary", plan.box)
     return plan

@@ -50,7 +50,7 @@ sources are committed.
 |---|---|---|---|
 | size | `python -m copcolumnsizer size-cell` (`make size`) | `signoff/cim.limits.toml` | `design/sizes.toml`, `build/sizing/report.md` |
 | size | `python -m copcolumnsizer size-column` (`make size`, after size-cell) | `signoff/cim.limits.toml`, the bitcell of `design/sizes.toml`, `design/wiring.toml` | the `[column]` table of `design/sizes.toml`, `build/sizing/column.md` |
-| wiring | `python -m copcolumnsizer wiring` (`make wiring`, after a signoff run) | `build/signoff/cim/netlists/cim_column.spice`, the column that signoff extracted | `design/wiring.toml` (committed, generated) |
+| wiring | `python -m copcolumnsizer wiring` (`make wiring`, after a signoff run) | `build/signoff/cim/netlists/cim_column.spice`, the column's "rc" extraction by signoff | `design/wiring.toml` (committed, generated): wiring capacitance, shared resistances and PULSE's resistance to each driver |
 | netlist | `python -m copcolumnsizer netlist --cell CELL` (cim_bitcell, cim_rwl_driver, cim_tile, cim_periphery, cim_column, cim_array16x8) | `design/sizes.toml` | `build/netlist/CELL.spice` |
 | decks | `python -m copcolumnsizer deck column_inl` (also column_mc, column_rows, array_pattern) | `design/sizes.toml` | `build/benches/column_inl.sp`, `column_mc.sp`, `column_rows.sp`, `array_pattern.sp` |
 | layout | `klayout -zz -r layout/CELL.py` (cim_bitcell, cim_rwl_driver, cim_tile, cim_periphery, cim_column, then cim_array16x8) | `design/sizes.toml`, and for the array `build/gds/cim_column.gds` | `build/gds/CELL.gds` |
@@ -143,7 +143,9 @@ The bitcell's benches are listed in the following table. signoff runs each on
 the extracted cell at every corner, at 27 and 85 C. The decks lie in
 `benches/`, and the two command benches call `python -m copcolumnsizer bench
 NAME` from the venv, which runs its decks through the project's batch runner
-(`copcolumnsizer/simulate.py`).
+(`copcolumnsizer/simulate.py`). The runner gives each run its own folder with
+the kit's `.spiceinit` and `set num_threads=1` appended, since
+OMP_NUM_THREADS=1 alone did not hold ngspice to one thread.
 
 | Bench | Kind | Prints | Method |
 |---|---|---|---|
@@ -192,7 +194,11 @@ trial's column area is the drawn column's outline. Each trial runs a few codes
 of both zero kinds at tt and ff 27 C, fs 27 C, and ss and sf 85 C, with the
 extracted column's wiring of `design/wiring.toml` (RBL, VOUT, each RWL, and
 RBL's coupling to WBL, WBLB and VOUT) added beside the schematic column as
-fixed loads of the sizing bench, never of the `cim_column` netlist. The two
+fixed loads of the sizing bench, never of the `cim_column` netlist, and the
+shared VSS and VDD resistances and PULSE's largest resistance to a driver in
+series with those ports of the column. RBL's shared resistance lies between
+its plate and the read stacks inside the schematic column, so the sizing bench
+has no place for it. The two
 designs of least energy from each search that meet every constraint there run
 column_inl at every corner and temperature, column_mc with 20 samples at tt
 and ss 27 C and column_rows at ss 85 C. The constraints are INL at most 0.5
@@ -203,6 +209,18 @@ an evaluation, then the least column area. It rewrites only the `[column]`
 table, and `doc/sizing.rst` gives the results. `make wiring`, after a signoff
 run, writes `design/wiring.toml` again from the column that signoff extracted;
 `size-column --no-wiring` sizes the schematic column alone.
+
+The wiring command reads the column's "rc" extraction and solves each net's
+resistor network (`copcolumnsizer/measure/transfer.py`) for the transfer
+resistance between every two rows: the voltage at one row's node for a unit
+current drawn at another's, with the port or plate held. It writes the largest
+on VSS between the RD sources (`vss_shared_ohm`), on VDD between the RWL
+drivers' PMOS sources (`vdd_shared_ohm`) and on RBL between the RA drains with
+the RBL plate held (`rbl_shared_ohm`), the pair of rows that shares it, and the
+resistance from the PULSE port to each driver's gates. It exits 1, after
+writing the file, when a shared resistance is above 5 ohm (architecture,
+section 1.6), and fails on an extraction without resistors, a row whose node
+it cannot find, two nodes that no resistor joins or a garbled resistor line.
 
 ## 8 Column
 
@@ -265,7 +283,7 @@ bottom edge. The layers carry the nets listed in the following table.
 | Metal1 | VDD and VSS rails at the row edges, merged where two rows meet |
 | Metal2 | WBL, WBLB and RBL over the bitcells, PULSE over the drivers |
 | Metal3 | WWL[i] and X[i], one track each a row; the periphery's tracks |
-| Metal4 | VSS and VDD straps over the bitcells, tied to the rails at every row edge |
+| Metal4 | three straps: VSS over the bitcell's left part, RBL over its Metal2 line, VDD over the driver |
 | Metal5 | the MIM bottom plate (VSS), and one island for each top plate's via stack |
 | MIM, TopMetal1 | the VOUT plate next to the periphery and the RBL plate at the far end, each with one strip |
 
@@ -280,11 +298,30 @@ VOUT landing, and RBL's plate is tied at its far end through a Metal5 island
 0.24 um past the bottom plate, whose Via4 stands 0.84 um or more from the MIM.
 The two strips end 1.64 um apart, so no horizontal cut crosses TopMetal1 of two
 nets. The bottom plate is only as long as the two MIMs, their enclosure and the
-Via4 that ties it to the VSS strap.
+Via4 that ties it to the periphery's VSS strap.
+
+The straps carry the read current that the 16 rows share, so each is wide and
+each row edge meets its strap through as many cuts as its landings hold. At a
+VSS edge, Via1 cuts stand along the merged rail wherever Metal2 is free, and
+their Metal2 landings reach up and down to three Metal3 bands (one on the edge
+between the rows' WWL tracks, and one in each row between its WWL and X
+tracks), which meet the VSS strap through rows of Via3. At a VDD edge, the
+landings under the driver reach a Metal3 region of 2.5 um between the two
+rows' X tracks, with Via2 and Via3 arrays, and RBL's Metal2 line meets its
+strap through a column of Via2 and a Via3 array on a Metal3 pad of its own.
+RBL's strap meets its plate through a Via4 array on the Metal5 island and four
+TopVia1. The periphery's narrow VDD strap rises as a leg through row 0 to the
+first VDD edge, where a Metal3 band carries it across to the VDD strap, and the
+VSS strap narrows beside the leg. The VDD and VSS ports are labelled on Metal4,
+on their straps at the edge between rows 7 and 8, above the bottom plate, where
+Metal5 rails of an array's supply grid can drop Via4 onto them.
+`design/wiring.toml` gives the shared resistances of the extraction.
 
 The column is listed in `signoff/cim.toml` with its layout and extracted with
-parasitics "c", because one evaluation of the "rc" extraction took more than
-the 1.5 CPU-s budget (project design review, section 9). The fault
+parasitics "rc", so the benches run on net pieces NET__N, and every simulation
+runs with ngspice's KLU solver (`[spice] options = "klu"`), which ran the "rc"
+column about four times faster than the default Sparse solver (project design
+review, section 12). The fault
 rbl_short_to_vss (`signoff/faults/rbl_short_to_vss.patch`) puts a Via1 from
 RBL onto the VSS rails at one row edge in the layout script, and signoff must
 see it fail LVS. A per-row table such as `[rows.5.RD]` places a bitcell

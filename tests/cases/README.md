@@ -28,6 +28,13 @@ capacitor lines were typed in with round values.
 `rbl__1`), VOUT, all 16 RWL and one RWL in two pieces. Its header gives the
 hand sums that `test_wiring.py` holds the reader to.
 
+`extracted_column_rc.spice` is written by `make_rc_column_case.py` (run from
+the project's root) in the form of the column's "rc" extraction: the read
+stacks, the RWL drivers' PMOS and the RBL plate of 16 rows, with VSS, VDD, RBL
+and PULSE each a resistor ladder whose transfer resistances have hand values,
+given in its header. `test_wiring.py` holds the wiring command's shared
+resistances and PULSE resistances to them.
+
 `sizes_before_resizing.toml` holds the sizes as they stood before the column
 was re-sized against its layout (design/sizes.toml of commit a24940a, its C_S
 given in fF). The periphery and RWL driver placement tests work their
