@@ -171,38 +171,32 @@ def misses(found, limit=SHARED_LIMIT_OHM):
             if found.shared_ohm[key] > limit]
 
 
+def _section(table, name, keys, what, hint=""):
+    """The table's [name], holding exactly keys, each a finite figure of 0 or more (what names its unit)."""
+    section = table.get(name)
+    if not isinstance(section, dict):
+        raise WiringError(f"the wiring file has no [{name}] table{hint}")
+    missing = [key for key in keys if key not in section]
+    unknown = sorted(set(section) - set(keys))
+    if missing or unknown:
+        raise WiringError(f"[{name}] lacks {', '.join(missing) or 'nothing'} and has unknown {', '.join(unknown) or 'nothing'}")
+    for key in keys:
+        value = section[key]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+            raise WiringError(f"{name}.{key} must be {what} or more, not {value!r}")
+    return section
+
+
 def parse(text):
     try:
         table = tomllib.loads(text)
     except tomllib.TOMLDecodeError as problem:
         raise WiringError(f"the wiring file is not valid TOML: {problem}") from None
-    sections = {}
-    for name, keys in (("total_ff", NETS), ("coupling_ff", [_key(pair) for pair in COUPLED])):
-        section = table.get(name)
-        if not isinstance(section, dict):
-            raise WiringError(f"the wiring file has no [{name}] table")
-        missing = [key for key in keys if key not in section]
-        unknown = sorted(set(section) - set(keys))
-        if missing or unknown:
-            raise WiringError(f"[{name}] lacks {', '.join(missing) or 'nothing'} and has unknown {', '.join(unknown) or 'nothing'}")
-        for key in keys:
-            value = section[key]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
-                raise WiringError(f"{name}.{key} must be a capacitance of 0 fF or more, not {value!r}")
-        sections[name] = section
-    for name, keys in (("shared_ohm", SHARED), ("pulse_ohm", [f"row_{row}" for row in range(ROWS)])):
-        section = table.get(name)
-        if not isinstance(section, dict):
-            raise WiringError(f"the wiring file has no [{name}] table; write it from an \"rc\" extraction")
-        missing = [key for key in keys if key not in section]
-        unknown = sorted(set(section) - set(keys))
-        if missing or unknown:
-            raise WiringError(f"[{name}] lacks {', '.join(missing) or 'nothing'} and has unknown {', '.join(unknown) or 'nothing'}")
-        for key in keys:
-            value = section[key]
-            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
-                raise WiringError(f"{name}.{key} must be a resistance of 0 ohm or more, not {value!r}")
-        sections[name] = section
+    rc = "; write it from an \"rc\" extraction"
+    sections = {"total_ff": _section(table, "total_ff", NETS, "a capacitance of 0 fF"),
+                "coupling_ff": _section(table, "coupling_ff", [_key(pair) for pair in COUPLED], "a capacitance of 0 fF"),
+                "shared_ohm": _section(table, "shared_ohm", SHARED, "a resistance of 0 ohm", rc),
+                "pulse_ohm": _section(table, "pulse_ohm", [f"row_{row}" for row in range(ROWS)], "a resistance of 0 ohm", rc)}
     coupling = {pair: float(sections["coupling_ff"][_key(pair)]) for pair in COUPLED}
     total = {net: float(sections["total_ff"][net]) for net in NETS}
     shared_ohm = {key: float(sections["shared_ohm"][key]) for key in SHARED}
@@ -351,23 +345,21 @@ def read_nodes(devices):
             continue
         if not device.model.startswith(("sg13_lv_nmos", "sg13_lv_pmos")) or len(nets) != 4:
             continue
+        nmos = device.model.startswith("sg13_lv_nmos")
         drain, gate, source = device.nodes[:3]
-        channel = [(drain, nets[0]), (source, nets[2])]
-        gate_row = _row(_ROW_NET, nets[1])
-        if device.model.startswith("sg13_lv_nmos") and gate_row is not None and nets[1].endswith("_Q"):
-            ends = {net: node for node, net in channel}
-            if set(ends) == {"VSS", f"XROW_{gate_row}_STACK"}:
-                found["VSS"].setdefault(gate_row, []).append(ends["VSS"])
-        for node, net in channel:
-            other = [other_net for other_node, other_net in channel if other_node != node or other_net != net]
-            stack_row = _row(_ROW_NET, other[0]) if other else None
-            if net == "RBL" and stack_row is not None and other[0].endswith("_STACK"):
-                found["RBL"].setdefault(stack_row, []).append(node)
-        driver_rows = {_row(_DRIVER_NET, net) for _, net in channel} - {None}
+        # each end of the channel with the net at the other end
+        ends = [(drain, nets[0], nets[2]), (source, nets[2], nets[0])]
+        for node, net, other in ends:
+            row = _row(_ROW_NET, other)
+            if nmos and net == "VSS" and other.endswith("_STACK") and nets[1] == f"XROW_{row}_Q":
+                found["VSS"].setdefault(row, []).append(node)
+            if nmos and net == "RBL" and other.endswith("_STACK") and row is not None:
+                found["RBL"].setdefault(row, []).append(node)
+        driver_rows = {_row(_DRIVER_NET, net) for net in (nets[0], nets[2])} - {None}
         if len(driver_rows) == 1:
             row = driver_rows.pop()
-            if device.model.startswith("sg13_lv_pmos"):
-                found["VDD"].setdefault(row, []) .extend(node for node, net in channel if net == "VDD")
+            if not nmos:
+                found["VDD"].setdefault(row, []).extend(node for node, net, _ in ends if net == "VDD")
             if nets[1] == "PULSE":
                 found["PULSE"].setdefault(row, []).append(gate)
     for name, rows in found.items():

@@ -260,3 +260,9 @@ def test_shared_resistance_just_at_and_just_past_the_target(value, missed):
 def test_committed_shared_resistances_meet_the_target():
     found = wiring.load(ROOT / "design" / "wiring.toml")
     assert wiring.misses(found) == []
+
+
+def test_a_wiring_file_without_resistances_fails():
+    lines = (ROOT / "design" / "wiring.toml").read_text().split("[shared_ohm]")[0]
+    with pytest.raises(wiring.WiringError, match=r'no \[shared_ohm\] table; write it from an "rc" extraction'):
+        wiring.parse(lines)
