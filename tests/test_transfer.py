@@ -85,3 +85,9 @@ def test_values_with_a_suffix():
 def test_a_shared_figure_needs_two_groups():
     with pytest.raises(TransferError, match="at least two groups"):
         transfer.shared(LADDER, ["P"], {0: ["n0"]})
+
+
+@pytest.mark.parametrize("members", [["n2", "n2b"], ["n2b", "n2"]])
+def test_driving_resistance_takes_the_farther_node_in_either_order(members):
+    # P-t0-t1-t2 is 2.0 ohm; n2 hangs 9 ohm further, n2b 20 ohm
+    assert transfer.driving(LADDER, ["P"], {"row": members}) == {"row": pytest.approx(22.0)}
