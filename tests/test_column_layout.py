@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import dataclasses
+import subprocess
 
 import pytest
 
@@ -191,6 +192,25 @@ def test_every_row_edge_is_tied_to_its_strap_through_several_cuts(plan, parts):
     # three straps on Metal4 at the wide-metal space, each 120 nm inside the column's edge
     assert straps["VSS"].x0 == 120 and straps["VDD"].x1 == plan.box.x1 - 120
     assert straps["RBL"].x0 - straps["VSS"].x1 == 240 and straps["VDD"].x0 - straps["RBL"].x1 == 240
+
+
+def test_taller_rows_of_the_wide_pullup_fault_are_tied_too(rules, tmp_path):
+    # the fault wide_pullup makes the rows 4.0 um tall, so the ties must follow the rows' own tracks
+    sized = tmp_path / "sizes.toml"
+    sized.write_text(SIZES.read_text())
+    patch = ROOT / "signoff" / "faults" / "wide_pullup.patch"
+    subprocess.run(["patch", "-s", str(sized), str(patch)], check=True)
+    devices = sizes.load(sized, rules)
+    cell, driver, periphery, variants = cim_column.parts(devices, sizes.load_column(sized), {}, rules)
+    plan = floorplan.column(cell, driver, periphery, sizes.load_column(sized), rules, variants)
+    height = cell.box.y1 - cell.box.y0
+    base = periphery.box.y1 - periphery.box.y0
+    assert height == 4000
+    for edge in range(ROWS + 1):
+        net = "VDD" if edge % 2 else "VSS"
+        strap = plan.anchors[net]
+        ties = [via for via in _near(plan, "Via3", base + edge * height) if strap.x0 <= via.x0 and via.x1 <= strap.x1]
+        assert len(ties) >= (3 if edge in (0, ROWS) else 8), edge
 
 
 def test_supply_ports_stand_on_their_straps(plan, parts):

@@ -223,9 +223,6 @@ PLATE_CUTS = 4
 # reaches of a Metal2 landing from its row edge, tallest first; the least keeps the minimum Metal2 area
 REACHES = (1265, 1175, 1000, 800, 600, 400, 180)
 
-# a Metal3 gap beside a VSS edge serves it only this near, short of the row's middle
-GAP_REACH = 1600
-
 
 def _periphery_strap(periphery, net):
     return periphery.anchors[f"{net}_STRAP"].moved(-periphery.box.x0, -periphery.box.y0)
@@ -381,7 +378,7 @@ def _tie(plan, placed, y, landings, bands, m3_x, m4_boxes, r):
                         add("Via3", cut)
 
 
-def _vss_ties(plan, placed, strap, y, r, wide, base):
+def _vss_ties(plan, placed, strap, y, r, wide, base, height):
     """A VSS row edge: landings from the rail to the Metal3 bar at the edge and to the gaps of the rows beside it."""
     bar, below, above = _m3_bands(placed["Metal3"], y, plan.box.y1)
     bands = []
@@ -392,7 +389,7 @@ def _vss_ties(plan, placed, strap, y, r, wide, base):
             continue
         low, high = gap[0] + wide, gap[1] - wide
         # a gap belongs to this edge only if it lies in a row beside it, short of the row's middle
-        if high - low >= r["via2"] + 10 and max(abs(low - y), abs(high - y)) < GAP_REACH:
+        if high - low >= r["via2"] + 10 and max(abs(low - y), abs(high - y)) < height // 2:
             bands.append((low, high))
     if not bands:
         raise FloorplanError(f"the VSS edge at y = {y} finds no room on Metal3")
@@ -522,7 +519,7 @@ def column(cell, driver, periphery, column_table, values, variants=None):
     edges = [base + edge * height for edge in range(ROWS + 1)]
     for edge, y in enumerate(edges):
         if edge % 2 == 0:
-            _vss_ties(plan, placed, strap, y, r, wide, base)
+            _vss_ties(plan, placed, strap, y, r, wide, base, height)
         else:
             _vdd_ties(plan, placed, strap, y, r, wide, edge > 1, cell.anchors["RBL"].centre_x - cell.box.x0)
     for net, box in strap.items():
