@@ -1384,8 +1384,9 @@ Rows on the "rc" extraction
 ---------------------------
 
 The worst figure of each column row on the "rc" extraction is listed in the
-following table, from ``signoff run signoff/cim.toml --only spec`` on this
-issue's working tree (8 cores, 604 s for the spec check), beside the "c"
+following table, from the CI run of commit b8d4a93 (the same figures as
+``signoff run signoff/cim.toml --only spec`` on the working tree before it,
+8 cores, 604 s for the spec check), beside the "c"
 figures of the same column before the mend (doc/sizing.rst, section 6, and for
 pattern_errors section 11). The "rc" figures before the mend come from
 ``signoff sim`` of column_inl with cim_column set to "rc" in a scratch
@@ -1528,12 +1529,23 @@ seen at one thread each (``ps`` during the spec run above).
 Faults
 ------
 
-``signoff run signoff/cim.toml --only faults`` on this issue's working tree
-(stopped once the fault runs below had ended, since with ``--only`` it also
-runs the clean design's rows one corner after another) gave the following.
-half_width_pulldown_rows is caught on row_step_spread at 35.5% to 38.5% (ss
-27 C), and half_width_pulldown stays a listed miss at 0.469 LSB (fs 85 C)
-against 0.405 LSB without it. rbl_short_to_vss fails LVS on cim_column and on
-the array, and cut_poly_space fails DRC (Gat.b) on the bitcell, the tile and
-the column. wide_pullup had not run when the run was stopped; the whole run of
-CI judges all five.
+The faults were judged in the CI run of commit b8d4a93 (``.ci/run`` on a fresh
+clone, 8 cores, 1496 s), which ended SIGNOFF OPEN with every row of the column
+met on "rc". half_width_pulldown_rows is caught on row_step_spread at 35.5% to
+38.5% (ss 27 C), and half_width_pulldown stays a listed miss at 0.469 LSB (fs
+85 C) against 0.405 LSB without it. rbl_short_to_vss fails LVS on cim_column
+and on the array, cut_poly_space fails DRC (Gat.b) on the bitcell, the tile,
+the column and the array, and wide_pullup fails write_trip at 105.7 mV (sf
+85 C). The first CI run of this issue (commit e0bcfaa) could not build the
+wide_pullup column: its 4.0 um rows put row 0's Metal3 gap beyond the reach
+that the ties took from the 3.205 um row, so the floorplan found no Metal3 at
+the first VSS edge. The gap's reach now follows the row height, and
+tests/test_column_layout.py draws the column of the fault's sizes. A
+``signoff run --only faults`` outside CI also runs the clean design's rows one
+corner after another, which the whole run does not, so it is not the way to
+time the faults.
+
+The CI run of commit b8d4a93 took 1496 s on 8 cores, against 1050 s for commit
+c37fec3 with the column on "c": its spec check took 670 s and its faults check
+602 s, the half-width fault's ten column_inl runs one after another being the
+longest part (579 s).
