@@ -85,7 +85,7 @@ def errors(log):
 
 
 # OMP_NUM_THREADS=1 alone left a column deck at 144% of a core, so each run folder's .spiceinit holds ngspice
-# to one thread as well (project design review, section 5).
+# to one thread as well (Design review of the plan, section 5).
 ONE_THREAD = "set num_threads=1"
 
 

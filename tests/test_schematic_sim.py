@@ -10,7 +10,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT
-from copcolumnsizer import kit, sizes
+from copcolumnsizer import kit, simulate, sizes
 from copcolumnsizer.circuits import bitcell
 
 DECK = """cim_bitcell hold and read current, schematic at tt 27 C
@@ -39,7 +39,7 @@ def run(folder, q):
     folder.mkdir()
     rules = kit.rules()
     bitcell.write(sizes.load(ROOT / "design" / "sizes.toml", rules), rules, folder / "cim_bitcell.spice")
-    shutil.copy(kit.root() / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    simulate.write_spiceinit(folder)
     (folder / "hold.cir").write_text(DECK.format(q=q, qb=1.2 - q))
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "hold.cir"], cwd=folder, env=environment,
@@ -50,8 +50,9 @@ def run(folder, q):
     return {name: float(value) for name, value in figures.items()}
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_cell_holds_and_reads_only_a_one(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed, so the cell cannot be simulated")
     one = run(tmp_path / "one", 1.2)
     zero = run(tmp_path / "zero", 0.0)
 
