@@ -266,3 +266,12 @@ def test_a_wiring_file_without_resistances_fails():
     lines = (ROOT / "design" / "wiring.toml").read_text().split("[shared_ohm]")[0]
     with pytest.raises(wiring.WiringError, match=r'no \[shared_ohm\] table; write it from an "rc" extraction'):
         wiring.parse(lines)
+
+
+@pytest.mark.parametrize("largest", [0, 15])
+def test_pulse_resistor_takes_the_largest_driver_in_either_order(largest):
+    pulse = {row: 10.0 + row for row in range(16)}
+    pulse[largest] = 50.0
+    found = wiring.Wiring({net: 1.0 for net in wiring.NETS}, {pair: 0.0 for pair in wiring.COUPLED},
+                          {key: 1.0 for key in wiring.SHARED}, pulse)
+    assert "rwire_pulse pulse pulse_dut 50.0000" in wiring.loads(found)

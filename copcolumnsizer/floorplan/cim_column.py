@@ -228,8 +228,9 @@ def _periphery_strap(periphery, net):
     return periphery.anchors[f"{net}_STRAP"].moved(-periphery.box.x0, -periphery.box.y0)
 
 
-def row_straps(cell, periphery, box, base, space):
-    """Metal4 straps over the rows: VSS over the bitcell's left part, RBL over its Metal2 line, VDD over the driver.
+def row_straps(cell, periphery, box, base, space, rbl):
+    """Metal4 straps over the rows: VSS over the bitcell's left part, RBL over its Metal2 line at x = rbl, VDD over
+    the driver.
 
     The periphery's VDD strap rises as a leg through row 0 to the first VDD edge, where a Metal3 landing
     carries it to the VDD strap, and the VSS strap narrows beside the leg (VSS_LOW). The periphery's VSS
@@ -237,7 +238,6 @@ def row_straps(cell, periphery, box, base, space):
     """
     half = space // 2
     height = cell.box.y1 - cell.box.y0
-    rbl = cell.anchors["RBL"].moved(-cell.box.x0, 0).centre_x
     leg = _periphery_strap(periphery, "VDD")
     leg_top = base + height + height // 2 // 5 * 5
     return {"VSS": Box(half, leg_top + space, rbl - RBL_STRAP_LEFT - space, box.y1),
@@ -382,8 +382,10 @@ def _vss_ties(plan, placed, strap, y, r, wide, base, height):
     """A VSS row edge: landings from the rail to the Metal3 bar at the edge and to the gaps of the rows beside it."""
     bar, below, above = _m3_bands(placed["Metal3"], y, plan.box.y1)
     bands = []
-    if bar and min(bar[1] - r["m2_space"], plan.box.y1 - wide // 2) - (bar[0] + r["m2_space"]) >= r["via2"] + 10:
-        bands.append((bar[0] + r["m2_space"], min(bar[1] - r["m2_space"], plan.box.y1 - wide // 2)))
+    if bar:
+        low, high = bar[0] + r["m2_space"], min(bar[1] - r["m2_space"], plan.box.y1 - wide // 2)
+        if high - low >= r["via2"] + 10:
+            bands.append((low, high))
     for gap in (below, above):
         if gap is None or gap[0] < base:
             continue
@@ -515,13 +517,14 @@ def column(cell, driver, periphery, column_table, values, variants=None):
 
     placed = _placed(cell, driver, periphery, variants or {}, base, height)
     wide = m["wide_space"]
-    strap = row_straps(cell, periphery, plan.box, base, wide)
-    edges = [base + edge * height for edge in range(ROWS + 1)]
-    for edge, y in enumerate(edges):
+    rbl_x = cell.anchors["RBL"].centre_x - cell.box.x0
+    strap = row_straps(cell, periphery, plan.box, base, wide, rbl_x)
+    for edge in range(ROWS + 1):
+        y = base + edge * height
         if edge % 2 == 0:
             _vss_ties(plan, placed, strap, y, r, wide, base, height)
         else:
-            _vdd_ties(plan, placed, strap, y, r, wide, edge > 1, cell.anchors["RBL"].centre_x - cell.box.x0)
+            _vdd_ties(plan, placed, strap, y, r, wide, edge > 1, rbl_x)
     for net, box in strap.items():
         add("Metal4", box)
     plan.anchors.update({net: box for net, box in strap.items() if net in ("VSS", "VDD", "RBL")})
