@@ -11,13 +11,16 @@ PYTHON  := $(VENV)/bin/python
 SIZES   := design/sizes.toml
 CELLS   := cim_bitcell cim_rwl_driver cim_tile cim_periphery cim_column cim_array16x8
 NETLIST := $(foreach cell,$(CELLS),build/netlist/$(cell).spice)
-DECKS   := build/benches/column_inl.sp build/benches/column_mc.sp build/benches/column_rows.sp build/benches/array_pattern.sp
+DECKS   := build/benches/column_inl.sp build/benches/column_mc.sp build/benches/column_rows.sp build/benches/array_pattern.sp \
+           build/benches/column_verilog.sp
 GDS     := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
+MACROS  := cim_bitcell cim_column cim_array16x8
+LEF     := $(foreach cell,$(MACROS),build/lef/$(cell).lef)
 SOURCES := $(wildcard copcolumnsizer/*.py copcolumnsizer/circuits/*.py copcolumnsizer/floorplan/*.py)
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: venv size wiring mc500 netlist layout views latchup wide-metal signoff test clean
+.PHONY: venv size wiring mc500 netlist layout views lef lef-commit verilog latchup wide-metal signoff test clean
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -76,6 +79,17 @@ build/gds/cim_array16x8.gds: build/gds/cim_column.gds
 
 views: netlist layout
 
+# LEF abstracts through Magic's lef write; signoff's rebuilt check holds views/lef/ to them.
+lef: $(LEF)
+
+build/lef/%.lef: build/gds/%.gds build/netlist/%.spice copcolumnsizer/abstract.py $(VENV)/installed
+	$(PYTHON) -m copcolumnsizer lef --cell $* --output $@
+
+# After a layout change: copy the abstracts just built into views/lef/ for the commit
+lef-commit: $(LEF)
+	mkdir -p views/lef
+	cp $(LEF) views/lef/
+
 # ------------------------------------------------------------------------------
 # Sign-off and tests
 # ------------------------------------------------------------------------------
@@ -95,13 +109,28 @@ wide-metal: $(GDS) $(VENV)/installed
 	done; \
 	exit $$status
 
-signoff: views
+# the behavioural models' testbenches under iverilog; each prints PASS or FAIL with its count of checks
+VERILOG_MODELS := $(wildcard views/verilog/*.v)
+VERILOG_BENCHES := cim_column_tb cim_array16x8_tb
+
+verilog:
+	@mkdir -p build/verilog; status=0; \
+	for bench in $(VERILOG_BENCHES); do \
+	    iverilog -g2012 -Wall -o build/verilog/$$bench.vvp $(VERILOG_MODELS) tests/verilog/$$bench.v || { status=1; continue; }; \
+	    vvp -n build/verilog/$$bench.vvp > build/verilog/$$bench.out 2>&1; \
+	    grep '^\(PASS\|FAIL\)' build/verilog/$$bench.out; \
+	    grep -q "^PASS $$bench:" build/verilog/$$bench.out && ! grep -q '^FAIL' build/verilog/$$bench.out || status=1; \
+	done; \
+	exit $$status
+
+signoff: views lef
 	signoff run signoff/cim.toml
 
 # Every part runs even when one fails, and any failing fails the target.
-test: views
+test: views lef
 	@status=0; \
 	$(PYTHON) -m pytest -q || status=1; \
+	$(MAKE) --no-print-directory verilog || status=1; \
 	$(MAKE) --no-print-directory latchup || status=1; \
 	$(MAKE) --no-print-directory wide-metal || status=1; \
 	signoff run signoff/cim.toml || status=1; \

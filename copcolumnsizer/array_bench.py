@@ -49,10 +49,12 @@ class PatternError(ValueError):
 
 @dataclass(frozen=True)
 class Cycle:
-    """One cycle: a row written with word, or a row read through its X alone."""
+    """One cycle: a row written with word where enable (every column when empty) raises WE, or a row read
+    through its X alone."""
     kind: str
     row: int
     word: tuple = ()
+    enable: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -144,15 +146,15 @@ class Timing:
     pulses: dict
 
 
-def schedule(t_pulse_ps, phases=PHASES):
-    """The waveform of every input and the timing of each phase."""
+def schedule(t_pulse_ps, phases=PHASES, columns=COLUMNS, start_ps=0, read_pulse_ps=READ_PULSE_PS, read_ps=READ_PS):
+    """The waveform of every input and the timing of each phase, the first starting at start_ps."""
     signals = {"pulse": Waveform(edge=PULSE_EDGE_PS), "sample": Waveform(1), "pre_n": Waveform()}
     for row in range(ROWS):
         signals[f"x{row}"], signals[f"wwl{row}"] = Waveform(), Waveform()
-    for column in range(COLUMNS):
+    for column in range(columns):
         signals[f"din{column}"], signals[f"we{column}"] = Waveform(), Waveform()
 
-    time, starts, samples, pulses = 0, [], {}, {}
+    time, starts, samples, pulses = start_ps, [], {}, {}
     for index, phase in enumerate(phases):
         starts.append(time)
         if isinstance(phase, Evaluation):
@@ -173,12 +175,12 @@ def schedule(t_pulse_ps, phases=PHASES):
             time += EVALUATE_PS
         elif phase.kind == "write":
             signals["pre_n"].at(time, 0)
-            for column in range(COLUMNS):
+            for column in range(columns):
                 signals[f"din{column}"].at(time, phase.word[column])
-                signals[f"we{column}"].at(time, 1)
+                signals[f"we{column}"].at(time, phase.enable[column] if phase.enable else 1)
             signals[f"wwl{phase.row}"].at(time + 300, 1)
             signals[f"wwl{phase.row}"].at(time + 1500, 0)
-            for column in range(COLUMNS):
+            for column in range(columns):
                 signals[f"we{column}"].at(time + 1700, 0)
             time += WRITE_PS
         else:
@@ -187,11 +189,11 @@ def schedule(t_pulse_ps, phases=PHASES):
             signals["pre_n"].at(time + 1000, 1)
             rise = time + 1100
             signals["pulse"].at(rise, 1)
-            signals["pulse"].at(rise + READ_PULSE_PS, 0)
+            signals["pulse"].at(rise + read_pulse_ps, 0)
             pulses[index] = rise
-            samples[index] = rise + READ_PULSE_PS - 100
-            signals[f"x{phase.row}"].at(rise + READ_PULSE_PS + 200, 0)
-            time += READ_PS
+            samples[index] = rise + read_pulse_ps - 100
+            signals[f"x{phase.row}"].at(rise + read_pulse_ps + 200, 0)
+            time += read_ps
     signals["sample_n"] = signals["sample"].inverse()
     return signals, Timing(starts, time, samples, pulses)
 
@@ -212,31 +214,31 @@ def _background():
     return lines
 
 
-def _measures(phases, timing):
+def _measures(phases, timing, prefix="array_pattern", columns=COLUMNS):
     """Control lines: VOUT of each evaluation, DOUT of each read and its access time where it reads 1."""
     lines = ["let half = 0.5 * v(vdd)[0]"]
     cycle = 0
     for index, phase in enumerate(phases):
         if isinstance(phase, Evaluation):
-            for column in range(COLUMNS):
+            for column in range(columns):
                 name = f"vout_{phase.name}_{column}"
                 lines += [f"meas tran {name} find v(vout{column}) at={timing.samples[index]}p",
-                          f'echo "array_pattern evaluate {phase.name} column {column} vout $&{name}"']
+                          f'echo "{prefix} evaluate {phase.name} column {column} vout $&{name}"']
             continue
         cycle += 1
         if phase.kind != "read":
             continue
         before = timing.pulses[index] - 50
-        for column in range(COLUMNS):
+        for column in range(columns):
             start, level, access = (f"{name}_{cycle}_{column}" for name in ("start", "dout", "access"))
             lines += [f"meas tran {start} find v(dout{column}) at={before}p",
                       f"meas tran {level} find v(dout{column}) at={timing.samples[index]}p",
-                      f'echo "array_pattern read {cycle} row {phase.row} column {column} start $&{start} dout $&{level}"',
+                      f'echo "{prefix} read {cycle} row {phase.row} column {column} start $&{start} dout $&{level}"',
                       f"if {level} > half",
                       f"  if {start} < half",
                       f"    meas tran {access} trig v(pulse) val=$&half td={before}p rise=1 "
                       f"targ v(dout{column}) val=$&half td={before}p rise=1",
-                      f'    echo "array_pattern access {cycle} column {column} $&{access}"',
+                      f'    echo "{prefix} access {cycle} column {column} $&{access}"',
                       "  end",
                       "end"]
     return lines
@@ -259,9 +261,6 @@ def deck(column, phases=PHASES, title=TITLE):
 # ------------------------------------------------------------------------------
 
 _NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
-_EVALUATE = re.compile(rf"^array_pattern evaluate (\w+) column (\d+) vout {_NUMBER}$")
-_READ = re.compile(rf"^array_pattern read (\d+) row (\d+) column (\d+) start {_NUMBER} dout {_NUMBER}$")
-_ACCESS = re.compile(rf"^array_pattern access (\d+) column (\d+) {_NUMBER}$")
 
 
 @dataclass
@@ -279,23 +278,26 @@ def _store(found, key, value, line):
     found[key] = value
 
 
-def read(log):
+def read(log, prefix="array_pattern"):
     """VOUT of each evaluation by (name, column), DOUT before the pulse and at its end and the row of each read
     by (cycle, column), and the access time in s of each read that rose, from the deck's log. Lines may come in
     any order."""
+    evaluate = re.compile(rf"^{prefix} evaluate (\w+) column (\d+) vout {_NUMBER}$")
+    reading = re.compile(rf"^{prefix} read (\d+) row (\d+) column (\d+) start {_NUMBER} dout {_NUMBER}$")
+    timed = re.compile(rf"^{prefix} access (\d+) column (\d+) {_NUMBER}$")
     vout, start, dout, rows, access = {}, {}, {}, {}, {}
     for line in log.split("\n"):
         line = line.strip()
-        if not line.startswith("array_pattern"):
+        if not line.startswith(prefix):
             continue
-        if match := _EVALUATE.match(line):
+        if match := evaluate.match(line):
             _store(vout, (match[1], int(match[2])), float(match[3]), line)
-        elif match := _READ.match(line):
+        elif match := reading.match(line):
             key = (int(match[1]), int(match[3]))
             _store(dout, key, float(match[5]), line)
             start[key] = float(match[4])
             rows[key] = int(match[2])
-        elif match := _ACCESS.match(line):
+        elif match := timed.match(line):
             _store(access, (int(match[1]), int(match[2])), float(match[3]), line)
         else:
             raise PatternError(f"cannot read the line {line!r}")

@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import array_bench, benches, column_bench, floorplan, kit, mismatch, simulate, sizes, spec
+from . import array_bench, benches, column_bench, floorplan, kit, mismatch, simulate, sizes, spec, verilog_bench
 from .measure import butterfly, noise_injection
 
 
@@ -34,7 +34,7 @@ def _netlist(arguments):
 
 
 DECKS = {"column_inl": column_bench.inl_deck, "column_mc": column_bench.mc_deck, "column_rows": column_bench.rows_deck,
-         "array_pattern": array_bench.deck}
+         "array_pattern": array_bench.deck, "column_verilog": verilog_bench.deck}
 
 
 def _deck(arguments):
@@ -53,8 +53,26 @@ def _post(arguments):
     elif arguments.bench == "array_pattern":
         figures, misses = array_bench.post(folder, float(vdd))
         print("\n".join([*(f"array_pattern miss: {miss}" for miss in misses), benches.report(figures)]))
+    elif arguments.bench == "column_verilog":
+        figures, misses = verilog_bench.post(folder, float(vdd))
+        print("\n".join([*(f"column_verilog miss: {miss}" for miss in misses), benches.report(figures)]))
     else:
         print(benches.report(column_bench.post(folder, float(vdd))))
+
+
+def _lef(arguments):
+    from . import abstract
+
+    gds = arguments.gds or f"build/gds/{arguments.cell}.gds"
+    netlist = arguments.netlist or f"build/netlist/{arguments.cell}.spice"
+    output = arguments.output or f"build/lef/{arguments.cell}.lef"
+    work = arguments.work or f"build/lef/run/{arguments.cell}"
+    try:
+        macro = abstract.build(arguments.cell, gds, netlist, output, work, "make lef")
+    except abstract.AbstractError as problem:
+        print(f"copcolumnsizer lef: {problem}", file=sys.stderr)
+        return 1
+    print(f"{arguments.cell}: {len(macro.pins)} pins -> {output}")
 
 
 def _floorplan(arguments):
@@ -112,6 +130,11 @@ def _simulate(arguments):
             figures, misses = array_bench.judge(run.log, corner.vdd)
             for miss in misses:
                 print(f"array_pattern miss: {miss}")
+        elif arguments.bench == "column_verilog":
+            log = verilog_bench.run_verilog(verilog_bench.testbench(sizes.load_column(arguments.sizes)), folder)
+            figures, misses = verilog_bench.judge(run.log, log, corner.vdd)
+            for miss in misses:
+                print(f"column_verilog miss: {miss}")
         else:
             figures = run.values
     else:
@@ -233,8 +256,16 @@ def main(argv=None):
     deck.set_defaults(run=_deck)
 
     post = commands.add_parser("post", help="the post script of a deck bench, run by signoff")
-    post.add_argument("bench", choices=("column_inl", "column_rows", "array_pattern"))
+    post.add_argument("bench", choices=("column_inl", "column_rows", "array_pattern", "column_verilog"))
     post.set_defaults(run=_post)
+
+    lef = commands.add_parser("lef", help="write a cell's LEF abstract from its GDS through Magic")
+    lef.add_argument("--cell", required=True, choices=("cim_bitcell", "cim_column", "cim_array16x8"))
+    lef.add_argument("--gds")
+    lef.add_argument("--netlist", help="the schematic whose ports the abstract must hold")
+    lef.add_argument("--output")
+    lef.add_argument("--work", help="Magic's run folder")
+    lef.set_defaults(run=_lef)
 
     plan = commands.add_parser("floorplan", help="print a cell's outline")
     plan.add_argument("--cell", choices=("cim_bitcell", "cim_rwl_driver", "cim_tile"), default="cim_bitcell")
@@ -303,7 +334,7 @@ def main(argv=None):
         code = arguments.run(arguments)
     except (kit.KitError, sizes.SizesError, floorplan.FloorplanError, spec.SpecError, simulate.SimulationError,
             butterfly.ButterflyError, noise_injection.InjectionError, benches.BenchError,
-            column_bench.InlError, array_bench.PatternError, mismatch.MismatchError) as problem:
+            column_bench.InlError, array_bench.PatternError, verilog_bench.VerilogError, mismatch.MismatchError) as problem:
         print(f"copcolumnsizer: {problem}", file=sys.stderr)
         return 2
     return code or 0

@@ -355,11 +355,15 @@ signoff does not judge.
    * - E3
      - liberty, logic and arcs in ``signoff run signoff/cim_read.toml``, and
        the constraint test
-     - Open: the Liberty and Verilog views are not built yet
-       (unbuilt:view:liberty, unbuilt:view:verilog).
+     - Open for the Liberty (unbuilt:view:liberty). The core Verilog modules
+       with exactly the transistor ports and the count wrappers are built,
+       tested under iverilog and compared with the extracted column
+       (section 13).
    * - E4
      - lef in CI for the three cells
-     - Open: the LEF views are not built yet (unbuilt:view:lef).
+     - Fixed. ``make lef`` runs port makeall and sets each port's direction
+       and use before lef write, tests/test_abstract.py holds one PIN to each
+       schematic port, and lef passes for the three cells (section 13).
    * - E5
      - ``make crossings`` and its report
      - Open: the study is not run yet (unbuilt:study:crossings).
@@ -1549,3 +1553,146 @@ The CI run of commit b8d4a93 took 1496 s on 8 cores, against 1050 s for commit
 c37fec3 with the column on "c": its spec check took 670 s and its faults check
 602 s, the half-width fault's ten column_inl runs one after another being the
 longest part (579 s).
+
+13 Hand-over views: LEF and Verilog
+===================================
+
+The bitcell, the column and the array are handed over as LEF abstracts and
+behavioural Verilog (README, section 11). This section covers finding E4 and
+the Verilog part of finding E3 of the plan's design review, section 5.
+
+LEF abstracts
+-------------
+
+A plain ``lef write`` of the built cim_bitcell.gds gave SIZE 3.480 BY 3.205,
+obstructions and no PIN, as finding E4 states, because Magic reads the labels
+on text purpose as plain text. ``make lef`` runs ``port makeall`` first and
+sets each port's direction and use, and the project's script then keeps each
+pin on the metal of its label. Magic's own output puts every layer of a pin's
+net under the PIN, GatPoly included (WWL of the bitcell on GatPoly, Metal1,
+Metal2 and Metal3), which would invite a router onto poly. The abstracts are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 10 22 22
+
+   * - Cell
+     - Size
+     - Pins
+     - Magic's LEF
+     - Committed LEF
+   * - cim_bitcell
+     - 3.480 by 3.205 um
+     - 7
+     - 3.5 kB
+     - 2.4 kB
+   * - cim_column
+     - 7.215 by 59.345 um
+     - 42
+     - 79.4 kB
+     - 16.1 kB
+   * - cim_array16x8
+     - 57.720 by 59.345 um
+     - 70
+     - 587.6 kB
+     - 83.1 kB
+
+Most of Magic's array abstract is obstruction on GatPoly (3408 rectangles)
+and Metal1 (3216) where no pin lies, so a layer without a pin is obstructed
+by one rectangle over its shapes, as the kit's SRAM macros do on Metal1. On
+the column and the array this covers GatPoly, Metal1, Metal5 and TopMetal1,
+and on the bitcell GatPoly.
+
+VOUT's pin is the 0.38 um square Metal3 landing of its via stack, 1.78 um
+above the column's lower edge, with SAMPLE's Metal3 track 0.585 um below it
+across the whole pitch and VOUT's own Metal4 landing over it. In the array
+the eight landings share one Metal3 band 7.215 um apart, so a router reaches
+each VOUT only by a via to Metal4 beside its landing. The abstract is true of
+the layout, and a VOUT pin at the column's edge is left to the macro tile.
+
+lef and rebuilt passed for the three cells in ``signoff run`` on a copy of
+signoff/cim.toml with ``--only lef,rebuilt`` (70 pins on the array, no metal
+outside a PIN or an obstruction).
+
+Verilog models
+--------------
+
+The core modules cim_column and cim_array16x8 have exactly the ports of the
+transistor blocks, and cim_column_count and cim_array16x8_count add COUNT.
+``make verilog`` runs 204 checks on the column models and 203 on the array
+models, all passing. Four changes of the column model were each run once
+against both testbenches and not kept: a read with two rows on that gave a
+value, a write that ignored WE, a count that did not add to the precharged
+charge, and a count taken however soon SAMPLE fell after the pulse. The column testbench caught
+the last three (10, 1 and 1 failed checks). It missed the first, because its
+two-row read came from a read whose pulse was already broken, and the array
+testbench caught it. The two-row reads now read rows that hold 1 and 1 and
+rows that hold 1 and 0 from a clean precharge, and both fail on that change.
+
+Models against the extracted column
+-----------------------------------
+
+The bench column_verilog writes the fixed vector list into the "rc"
+extraction of the column through its write port, and compares every count and
+every read with cim_column_count run on the same inputs under iverilog. The
+own row verilog_mismatches holds it at tt 27 C in CI. The bench was also run
+once at each corner of the read-timing Liberty with ``signoff sim``, with the
+figures listed in the following table. The count margin is the least distance
+of a transistor count from half an LSB, which was least on the checkerboard
+with X all 1 (8 products and 8 zero products with the input on) at every
+corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 22 16 16 16
+
+   * - Corner
+     - Mismatches
+     - Count margin
+     - LSB
+     - Worst count
+     - Read access
+   * - tt 27 C
+     - 0
+     - 0.203 LSB
+     - 20.61 mV
+     - 8.297
+     - 3.280 ns
+   * - ss 85 C
+     - 0
+     - 0.169 LSB
+     - 14.25 mV
+     - 8.331
+     - 4.856 ns
+   * - ff 27 C
+     - 0
+     - 0.211 LSB
+     - 25.02 mV
+     - 8.289
+     - 2.620 ns
+   * - sf 85 C
+     - 0
+     - 0.203 LSB
+     - 15.80 mV
+     - 8.297
+     - 3.868 ns
+   * - fs 27 C
+     - 0
+     - 0.167 LSB
+     - 22.69 mV
+     - 8.333
+     - 3.227 ns
+
+The first runs held PULSE for 5 ns on a read, as array_pattern does, and gave
+the models an access time of 4.0 ns. At ss 85 C every read of 1 then left
+DOUT at 0.66 V when it was sampled 4.9 ns after PULSE rose (access time
+4.856 ns), so the bench counted eight wrong reads. The models' ACCESS_PS is
+now 5.5 ns and column_verilog holds PULSE for 6 ns on a read, with the figures
+above. array_pattern keeps its 5 ns read pulse, which the pattern_errors row
+judges only at tt, sf and fs, and which the models take as too short a read.
+One run of the bench with the 5 ns read pulse took 231 CPU-s at tt 27 C.
+
+The Verilog's precharge, settle and access times are those that the benches
+run. The least WWL width of a write is not a parameter of the models yet, and
+the least times themselves are characterised with the Liberty.

@@ -1,0 +1,53 @@
+// =============================================================================
+// cim_array16x8.v : behavioural model of the 16x8 CIM array
+// =============================================================================
+
+`timescale 1ps/1ps
+
+module cim_array16x8 (
+    input  X_15, X_14, X_13, X_12, X_11, X_10, X_9, X_8,
+    input  X_7, X_6, X_5, X_4, X_3, X_2, X_1, X_0,
+    input  PULSE,
+    input  WWL_15, WWL_14, WWL_13, WWL_12, WWL_11, WWL_10, WWL_9, WWL_8,
+    input  WWL_7, WWL_6, WWL_5, WWL_4, WWL_3, WWL_2, WWL_1, WWL_0,
+    input  DIN_7, DIN_6, DIN_5, DIN_4, DIN_3, DIN_2, DIN_1, DIN_0,
+    input  WE_7, WE_6, WE_5, WE_4, WE_3, WE_2, WE_1, WE_0,
+    input  PRE_N,
+    input  SAMPLE,
+    input  SAMPLE_N,
+    output VOUT_7, VOUT_6, VOUT_5, VOUT_4, VOUT_3, VOUT_2, VOUT_1, VOUT_0,
+    output DOUT_7, DOUT_6, DOUT_5, DOUT_4, DOUT_3, DOUT_2, DOUT_1, DOUT_0,
+    inout  VDD,
+    inout  VSS
+);
+
+    parameter ACCESS_PS = 5500;
+
+    wire [7:0] din  = {DIN_7, DIN_6, DIN_5, DIN_4, DIN_3, DIN_2, DIN_1, DIN_0};
+    wire [7:0] we   = {WE_7, WE_6, WE_5, WE_4, WE_3, WE_2, WE_1, WE_0};
+    wire [7:0] vout;
+    wire [7:0] dout;
+
+    assign {VOUT_7, VOUT_6, VOUT_5, VOUT_4, VOUT_3, VOUT_2, VOUT_1, VOUT_0} = vout;
+    assign {DOUT_7, DOUT_6, DOUT_5, DOUT_4, DOUT_3, DOUT_2, DOUT_1, DOUT_0} = dout;
+
+    genvar c;
+    generate
+        for (c = 0; c < 8; c = c + 1) begin : columns
+            cim_column #(.ACCESS_PS(ACCESS_PS)) column (
+                .X_15(X_15), .X_14(X_14), .X_13(X_13), .X_12(X_12),
+                .X_11(X_11), .X_10(X_10), .X_9(X_9), .X_8(X_8),
+                .X_7(X_7), .X_6(X_6), .X_5(X_5), .X_4(X_4),
+                .X_3(X_3), .X_2(X_2), .X_1(X_1), .X_0(X_0),
+                .PULSE(PULSE),
+                .WWL_15(WWL_15), .WWL_14(WWL_14), .WWL_13(WWL_13), .WWL_12(WWL_12),
+                .WWL_11(WWL_11), .WWL_10(WWL_10), .WWL_9(WWL_9), .WWL_8(WWL_8),
+                .WWL_7(WWL_7), .WWL_6(WWL_6), .WWL_5(WWL_5), .WWL_4(WWL_4),
+                .WWL_3(WWL_3), .WWL_2(WWL_2), .WWL_1(WWL_1), .WWL_0(WWL_0),
+                .DIN(din[c]), .WE(we[c]), .PRE_N(PRE_N), .SAMPLE(SAMPLE), .SAMPLE_N(SAMPLE_N),
+                .VOUT(vout[c]), .DOUT(dout[c]), .VDD(VDD), .VSS(VSS)
+            );
+        end
+    endgenerate
+
+endmodule

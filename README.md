@@ -13,7 +13,7 @@ column from the specification, and then build every view and run the tests.
 
 ```sh
 make size               # design/sizes.toml, build/sizing/report.md and column.md from signoff/cim.limits.toml
-make test               # netlist and layout from the sizes, pytest, LU.b, then signoff run signoff/cim.toml
+make test               # netlist, layout and LEF from the sizes, pytest, the Verilog testbenches, LU.b, then signoff run signoff/cim.toml
 ```
 
 Both need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`. `make venv`
@@ -34,7 +34,8 @@ The project needs the tools in the following table on `PATH`.
 |---|---|
 | `signoff` | sign-off: DRC, LVS, extraction, the specification's rows, faults |
 | `klayout` | layout with the kit's SG13_dev PCells (`klayout -zz`) |
-| `magic`, `netgen` | run by `signoff` for extraction and LVS |
+| `magic`, `netgen` | run by `signoff` for extraction and LVS; `magic` also writes the LEF abstracts |
+| `iverilog`, `vvp` | the Verilog models' testbenches and the column_verilog comparison (Icarus Verilog with `-g2012`) |
 | `ngspice` | run by `signoff` for the benches |
 | `python3.12` or `python3.11` | the venv (hdl21 7.0.0 needs Python 3.11 or 3.12) |
 
@@ -44,7 +45,8 @@ means that every failing item stands in `signoff/pending` with its reason.
 ## 3 Flow
 
 The steps and their outputs are listed in the following table. Only the
-sources are committed.
+sources, the generated `design/` tables and the LEF abstracts of `views/lef/`
+are committed.
 
 | Step | Command | Input | Output |
 |---|---|---|---|
@@ -52,10 +54,12 @@ sources are committed.
 | size | `python -m copcolumnsizer size-column` (`make size`, after size-cell) | `signoff/cim.limits.toml`, the bitcell of `design/sizes.toml`, `design/wiring.toml` | the `[column]` table of `design/sizes.toml`, `build/sizing/column.md` |
 | wiring | `python -m copcolumnsizer wiring` (`make wiring`, after a signoff run) | `build/signoff/cim/netlists/cim_column.spice`, the column's "rc" extraction by signoff | `design/wiring.toml` (committed, generated): wiring capacitance, shared resistances and PULSE's resistance to each driver |
 | netlist | `python -m copcolumnsizer netlist --cell CELL` (cim_bitcell, cim_rwl_driver, cim_tile, cim_periphery, cim_column, cim_array16x8) | `design/sizes.toml` | `build/netlist/CELL.spice` |
-| decks | `python -m copcolumnsizer deck column_inl` (also column_mc, column_rows, array_pattern) | `design/sizes.toml` | `build/benches/column_inl.sp`, `column_mc.sp`, `column_rows.sp`, `array_pattern.sp` |
+| decks | `python -m copcolumnsizer deck column_inl` (also column_mc, column_rows, array_pattern, column_verilog) | `design/sizes.toml` | `build/benches/column_inl.sp`, `column_mc.sp`, `column_rows.sp`, `array_pattern.sp`, `column_verilog.sp` |
 | layout | `klayout -zz -r layout/CELL.py` (cim_bitcell, cim_rwl_driver, cim_tile, cim_periphery, cim_column, then cim_array16x8) | `design/sizes.toml`, and for the array `build/gds/cim_column.gds` | `build/gds/CELL.gds` |
 | LU.b | `python -m copcolumnsizer.measure.latchup GDS --top CELL` (`make latchup`, run by `make test`) | every layout | the largest distance from N+ Activ outside an NWell to a substrate tie, failing above 20 um |
 | wide metal | `python -m copcolumnsizer.measure.wide_space GDS --top CELL --layers ...` (`make wide-metal`, run by `make test`) | every layout | the least space beside wide Metal1 to Metal5 and TopMetal2 lines (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), failing below the rule |
+| LEF | `python -m copcolumnsizer lef --cell CELL` (`make lef`, run by `make test`; cim_bitcell, cim_column, cim_array16x8) | `build/gds/CELL.gds`, `build/netlist/CELL.spice` | `build/lef/CELL.lef`, held to the committed `views/lef/CELL.lef` |
+| Verilog | `make verilog` (run by `make test`) | `views/verilog/*.v`, `tests/verilog/*_tb.v` | PASS or FAIL of each testbench |
 | sign-off | `signoff run signoff/cim.toml` | the built views | `build/signoff/cim/report.json` |
 | bench outside sign-off | `python -m copcolumnsizer simulate BENCH --corner NAME --temp T` | `design/sizes.toml` | `build/simulate/BENCH/` |
 
@@ -378,3 +382,114 @@ counts, held at 0 by the row pattern_errors), wrong_bits, wrong_counts,
 count_error_lsb and access_ns, the longest time from PULSE to DOUT at half VDD
 over the reads of 1, and names each miss. A missing, repeated or unreadable
 log line fails the run.
+
+## 11 Hand-over views
+
+The bitcell, the column and the array are handed over as LEF abstracts and
+behavioural Verilog, both under `views/`, with pin and port names as the
+netlists give them (X_15 to X_0 for the bus X[15:0]).
+
+### 11.1 LEF
+
+`make lef` writes `build/lef/CELL.lef` for cim_bitcell, cim_column and
+cim_array16x8 (`python -m copcolumnsizer lef --cell CELL`, in
+`copcolumnsizer/abstract.py`). Magic reads the built GDS with the kit's
+magicrc, makes a port of every label in the top cell (`port makeall`), gives
+each port its direction and use (VDD power, VSS ground) and writes the LEF.
+The labels lie on text purpose, which Magic reads as plain text, so without
+`port makeall` it writes no pin at all. The script then keeps each pin on the
+metal of its label and moves the rest of the pin's net into the obstruction.
+A layer that carries no pin is obstructed by one rectangle over all its
+shapes. The step fails unless every schematic port has exactly one label and
+one PIN. Every macro is CLASS BLOCK. The abstracts are listed in the following
+table.
+
+| Cell | Size (um) | Pins | Pin metals |
+|---|---|---|---|
+| cim_bitcell | 3.480 by 3.205, origin at x = -0.170 | 7 | WWL on Metal3; WBL, WBLB and RBL on Metal2; RWL, VDD and VSS on Metal1 |
+| cim_column | 7.215 by 59.345 | 42 | X, WWL, PRE_N, SAMPLE, SAMPLE_N and VOUT on Metal3; PULSE, DIN, WE and DOUT on Metal2; VDD and VSS on Metal4 |
+| cim_array16x8 | 57.720 by 59.345 | 70 | as the column, with DIN, WE, VOUT and DOUT of each column |
+
+The abstracts in `views/lef/` are committed, and signoff's rebuilt check fails
+when they differ from those just built. After a layout change, `make
+lef-commit` copies the new ones there. signoff's lef check judges each against
+its layout (size, pins on their own nets, all metal under a PIN or an
+obstruction).
+
+### 11.2 Verilog
+
+The models are written by hand in two layers. The core modules have exactly
+the ports of the transistor blocks, in the netlists' order, and the count
+wrappers add the held count, as listed in the following table.
+
+| Module | File | Ports |
+|---|---|---|
+| cim_column | `views/verilog/cim_column.v` | those of the column; VOUT is declared and left undriven |
+| cim_column_count | `views/verilog/cim_column_count.v` | those of the column and COUNT[4:0] |
+| cim_array16x8 | `views/verilog/cim_array16x8.v` | those of the array, eight cim_column instances |
+| cim_array16x8_count | `views/verilog/cim_array16x8_count.v` | those of the array and COUNT[7:0][4:0], packed (SystemVerilog, `iverilog -g2012`) |
+
+The column's operations are listed in the following table.
+
+| Operation | Inputs | Result |
+|---|---|---|
+| write | WWL_i and WE high | row i stores DIN; with WE low nothing is written |
+| precharge | PRE_N low | DOUT low; with SAMPLE high the count is cleared |
+| evaluation | PULSE high with SAMPLE high, then SAMPLE low | COUNT holds the number of rows with X_i high and a stored 1, from SAMPLE's fall until SAMPLE rises again |
+| read | one X_i high, PULSE high with SAMPLE low | DOUT gives the bit of row i ACCESS_PS after PULSE rises |
+
+The least times of the protocol are parameters of every module, listed in the
+following table. They are the times that the transistor benches run, and the
+access time covers the slowest corner that the comparison below ran.
+
+| Parameter | Value | Meaning |
+|---|---|---|
+| ACCESS_PS | 5500 | PULSE rise to DOUT on a read of 1, and the least read pulse |
+| PRECHARGE_PS | 1000 | least PRE_N low time before a read |
+| PRECHARGE_SAMPLE_PS | 4000 | least PRE_N low time with SAMPLE high before an evaluation |
+| SETTLE_PS | 200 | least time from PULSE's fall to SAMPLE's fall |
+| SKEW_PS | 50 | SAMPLE and SAMPLE_N edges closer than this are one switch edge |
+
+An input that breaks the protocol gives X, never a value, as listed in the
+following table. The model recovers at the next precharge, except that a
+lost supply also loses every stored bit.
+
+| Break | X on |
+|---|---|
+| two or more X high on a read | DOUT |
+| a read pulse shorter than ACCESS_PS on a stored 1 | DOUT, until the next precharge |
+| WWL high at any time during PULSE | COUNT or DOUT of that pulse |
+| PULSE high while PRE_N is low, or a second pulse without a precharge | COUNT or DOUT of that pulse |
+| X, PRE_N or the switch changing while PULSE is high | COUNT or DOUT of that pulse |
+| a precharge shorter than its least time | DOUT, and COUNT after an evaluation |
+| SAMPLE falling less than SETTLE_PS after PULSE | COUNT |
+| SAMPLE and SAMPLE_N equal for longer than SKEW_PS | COUNT |
+| DIN or WE unknown during a write | that row's bit, and COUNT or DOUT wherever it is used |
+| an unknown X_i | COUNT or DOUT of that pulse |
+| VDD not 1 or VSS not 0 | DOUT and COUNT, and every stored bit |
+
+`make verilog` (run by `make test`) runs the testbenches
+`tests/verilog/cim_column_tb.v` and `tests/verilog/cim_array16x8_tb.v` under
+iverilog, and fails on any failed check. The column's testbench makes every
+code 0 to 16, each row alone as weight and as input, a checkerboard, a march
+(up reading 0 and writing 1, down reading 1 and writing 0), writes with WE low,
+and each break of the table above. The array's testbench writes and reads a
+checkerboard and a march, gives each column its own count, writes a row with
+WE high in four columns only, and reads two rows at once.
+
+The bench column_verilog (`build/benches/column_verilog.sp`, written by
+`copcolumnsizer/verilog_bench.py`, post `python -m copcolumnsizer post
+column_verilog`) compares the models with the extracted column. It writes 16
+ones through the column's write port into cells that start at 0 (`.ic`), makes
+32 evaluations (X all 0 and all 1 for VOUT(0) and the LSB, codes 2 to 15, and
+each row alone), writes a checkerboard (row i holds i mod 2) and makes three
+evaluations on it, writes rows 3 and 4 with WE low and the other bit on DIN,
+and reads every row with a 6 ns PULSE. The post script replays the same input
+changes on cim_column_count under iverilog, each at the middle of its edge.
+The transistor count is the whole number of LSBs nearest to (VOUT(0) - VOUT),
+a half rounding up, with LSB = (VOUT(0) - VOUT(16)) / 16, and it must equal
+COUNT and the stored count; each read's DOUT must equal the model's and the
+stored bit, with the levels of array_pattern. The bench prints mismatches,
+count_mismatches, dout_mismatches, count_margin_lsb (the least distance of a
+transistor count from half an LSB), lsb_mv and access_ns. The own row
+`verilog_mismatches` in `signoff/cim.toml` holds mismatches at 0 at tt 27 C.

@@ -39,3 +39,9 @@ resistances and PULSE resistances to them.
 was re-sized against its layout (design/sizes.toml of commit a24940a, its C_S
 given in fF). The periphery and RWL driver placement tests work their
 just-past cases out for it, so that a new sizing does not move them.
+
+`abstract_cell.lef` is written here in the form of Magic's `lef write` for a
+made-up cell of five ports (`abstract_cell.spice`): X_1 has shapes on GatPoly,
+Metal1 and Metal3, and the other pins lie on one metal each. `test_abstract.py`
+moves X_1's lower shapes into the obstruction and checks the pins against the
+netlist's ports.
