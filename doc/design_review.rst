@@ -1611,9 +1611,9 @@ the eight landings share one Metal3 band 7.215 um apart, so a router reaches
 each VOUT only by a via to Metal4 beside its landing. The abstract is true of
 the layout, and a VOUT pin at the column's edge is left to the macro tile.
 
-lef and rebuilt passed for the three cells in ``signoff run`` on a copy of
-signoff/cim.toml with ``--only lef,rebuilt`` (70 pins on the array, no metal
-outside a PIN or an obstruction).
+lef and rebuilt passed for the three cells in the CI run of commit 9268764
+(``.ci/run`` on a fresh clone, 8 cores), with 7, 42 and 70 pins and no metal
+outside a PIN or an obstruction.
 
 Verilog models
 --------------
@@ -1692,6 +1692,15 @@ now 5.5 ns and column_verilog holds PULSE for 6 ns on a read, with the figures
 above. array_pattern keeps its 5 ns read pulse, which the pattern_errors row
 judges only at tt, sf and fs, and which the models take as too short a read.
 One run of the bench with the 5 ns read pulse took 231 CPU-s at tt 27 C.
+
+In the CI run of commit 9268764 verilog_mismatches was 0 at tt 27 C, with the
+figures of the table above. The fault verilog_drops_row15 leaves row 15 out
+of the model's count, and the row caught it with four mismatches (X all 1 on
+the ones and on the checkerboard, X on the checkerboard's ones, and row 15
+alone). signoff starts the bench's one run after every other spec run, so it
+ran alone for 282 s at the end of the spec check, which took 959 s against
+670 s in the CI run of commit b8d4a93. The whole CI run took 1744 s on 8
+cores.
 
 The Verilog's precharge, settle and access times are those that the benches
 run. The least WWL width of a write is not a parameter of the models yet, and
