@@ -105,6 +105,11 @@ def test_lower_shapes_of_a_pin_join_the_obstruction(macro):
     assert restricted.obstructions["GatPoly"] == [(0.5, 0.3, 2.63, 2.6)]
 
 
+def test_whole_layer_obstruction_in_either_order_of_shapes(macro):
+    macro.obstructions["GatPoly"].reverse()
+    assert abstract.restrict(macro, LABELS).obstructions["GatPoly"] == [(0.5, 0.3, 2.63, 2.6)]
+
+
 def test_pin_without_its_label_metal_fails(macro):
     with pytest.raises(AbstractError, match="no shape on Metal4"):
         abstract.restrict(macro, {**LABELS, "DOUT": "Metal4"})

@@ -115,6 +115,21 @@ def test_vout_just_past_half_an_lsb_either_side_is_a_mismatch(shift, wrong):
         assert misses[0].startswith("evaluation code7: transistor count")
 
 
+@pytest.mark.parametrize("shift", [{"code3": 0.2, "code12": 0.3}, {"code3": 0.3, "code12": 0.2}])
+def test_least_margin_whichever_evaluation_holds_it(shift):
+    figures, misses = judge(spice_lines(shift=shift))
+    assert misses == [] and figures["count_margin_lsb"] == pytest.approx(0.2)
+
+
+@pytest.mark.parametrize("times", [(2.1e-9, 3.4e-9), (3.4e-9, 2.1e-9)])
+def test_longest_access_whichever_read_holds_it(times):
+    lines = spice_lines()
+    changed = {f"{PREFIX} access 36 column 0 2.1e-09": f"{PREFIX} access 36 column 0 {times[0]:.3e}",
+               f"{PREFIX} access 38 column 0 2.1e-09": f"{PREFIX} access 38 column 0 {times[1]:.3e}"}
+    figures, _ = judge([changed.get(line, line) for line in lines])
+    assert figures["access_ns"] == pytest.approx(3.4)
+
+
 def test_verilog_x_count_is_a_mismatch():
     figures, misses = judge(verilog=verilog_lines(counts={"board": "xxxxx"}))
     assert figures["count_mismatches"] == 1 and "Verilog X" in misses[0]
