@@ -81,20 +81,24 @@ module cim_column_tb;
     endtask
 
     // precharge with the switch closed, pulse, settle, and open the switch
-    task evaluate(input [15:0] vector);
+    task evaluate_timed(input [15:0] vector, input integer precharge, input integer settle);
         begin
             sample = 1'b1;
             sample_n = 1'b0;
             pre_n = 1'b0;
             #100 x = vector;
-            #3900 pre_n = 1'b1;
+            #(precharge - 100) pre_n = 1'b1;
             #100 pulse = 1'b1;
             #(T_PULSE_PS) pulse = 1'b0;
-            #200 sample = 1'b0;
+            #(settle) sample = 1'b0;
             sample_n = 1'b1;
             #100 x = 16'd0;
             #200;
         end
+    endtask
+
+    task evaluate(input [15:0] vector);
+        evaluate_timed(vector, 4000, 200);
     endtask
 
     task read(input integer target, input integer width);
@@ -300,18 +304,8 @@ module cim_column_tb;
         #200 check_count(5'bx, "X changes during the pulse");
 
         // an unknown input row
-        sample = 1'b1;
-        sample_n = 1'b0;
-        pre_n = 1'b0;
-        #100 x = 16'h000f;
-        x[6] = 1'bz;
-        #3900 pre_n = 1'b1;
-        #100 pulse = 1'b1;
-        #(T_PULSE_PS) pulse = 1'b0;
-        #200 sample = 1'b0;
-        sample_n = 1'b1;
-        #100 x = 16'd0;
-        #200 check_count(5'bx, "X floating on a row");
+        evaluate(16'b0000_0000_0z00_1111);
+        check_count(5'bx, "X floating on a row");
 
         // SAMPLE_N not the complement of SAMPLE
         evaluate(16'h000f);
@@ -324,17 +318,8 @@ module cim_column_tb;
         check_count(5'd4, "evaluation after the switch break");
 
         // a precharge too short for C_S
-        sample = 1'b1;
-        sample_n = 1'b0;
-        pre_n = 1'b0;
-        #100 x = 16'h000f;
-        #2400 pre_n = 1'b1;
-        #100 pulse = 1'b1;
-        #(T_PULSE_PS) pulse = 1'b0;
-        #200 sample = 1'b0;
-        sample_n = 1'b1;
-        #100 x = 16'd0;
-        #200 check_count(5'bx, "precharge short for C_S");
+        evaluate_timed(16'h000f, 2500, 200);
+        check_count(5'bx, "precharge short for C_S");
 
         // a precharge too short for a read
         pre_n = 1'b0;
@@ -346,17 +331,8 @@ module cim_column_tb;
         read_end;
 
         // SAMPLE falls before the charge has settled
-        sample = 1'b1;
-        sample_n = 1'b0;
-        pre_n = 1'b0;
-        #100 x = 16'h000f;
-        #3900 pre_n = 1'b1;
-        #100 pulse = 1'b1;
-        #(T_PULSE_PS) pulse = 1'b0;
-        #50 sample = 1'b0;
-        sample_n = 1'b1;
-        #100 x = 16'd0;
-        #200 check_count(5'bx, "SAMPLE falls before the settle");
+        evaluate_timed(16'h000f, 4000, 50);
+        check_count(5'bx, "SAMPLE falls before the settle");
         evaluate(16'h000f);
         check_count(5'd4, "evaluation after the timing breaks");
 
