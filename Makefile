@@ -20,7 +20,8 @@ SOURCES := $(wildcard copcolumnsizer/*.py copcolumnsizer/circuits/*.py copcolumn
 
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: venv size wiring mc500 netlist layout views lef lef-commit verilog latchup wide-metal signoff test clean
+.PHONY: venv size wiring mc500 netlist layout views lef lef-commit verilog latchup wide-metal liberty constraints \
+        datasheet signoff read-signoff test clean
 
 # ------------------------------------------------------------------------------
 # Python environment
@@ -90,6 +91,28 @@ lef-commit: $(LEF)
 	mkdir -p views/lef
 	cp $(LEF) views/lef/
 
+# The column's "rc" extraction as signoff's read-timing checks simulate it
+EXTRACTED := build/extracted/cim_column.spice
+
+$(EXTRACTED): build/gds/cim_column.gds build/netlist/cim_column.spice signoff/cim_read.toml
+	signoff extract signoff/cim_read.toml cim_column --to build/extracted
+
+# Outside CI: a Liberty a corner of signoff/cim_read.limits.toml from the extraction, into views/lib/
+liberty: $(EXTRACTED) $(VENV)/installed
+	$(PYTHON) -m copcolumnsizer liberty --netlist $(EXTRACTED) --output views/lib
+
+# The Liberty's setup of X and its least PULSE and WWL widths, run as stated and 30% short at every corner
+constraints: $(EXTRACTED) $(VENV)/installed
+	$(PYTHON) -m copcolumnsizer constraints --netlist $(EXTRACTED) --library views/lib
+
+# After make test: doc/datasheet.rst and its plots from that run's sign-off reports and the committed Liberty;
+# COMMIT names the commit that the run built.
+COMMIT ?= $(shell git rev-parse --short HEAD)
+
+datasheet: $(VENV)/installed
+	$(PYTHON) -m copcolumnsizer.datasheet --run build/signoff/cim --read-run build/signoff/cim_read --library views/lib \
+	    --commit $(COMMIT) --output doc/datasheet.rst --figures doc/datasheet
+
 # ------------------------------------------------------------------------------
 # Sign-off and tests
 # ------------------------------------------------------------------------------
@@ -126,6 +149,9 @@ verilog:
 signoff: views lef
 	signoff run signoff/cim.toml
 
+read-signoff: views lef
+	signoff run signoff/cim_read.toml
+
 # Every part runs even when one fails, and any failing fails the target.
 test: views lef
 	@status=0; \
@@ -134,6 +160,8 @@ test: views lef
 	$(MAKE) --no-print-directory latchup || status=1; \
 	$(MAKE) --no-print-directory wide-metal || status=1; \
 	signoff run signoff/cim.toml || status=1; \
+	$(MAKE) --no-print-directory constraints || status=1; \
+	signoff run signoff/cim_read.toml || status=1; \
 	exit $$status
 
 clean:

@@ -8,7 +8,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import array_bench, benches, column_bench, floorplan, kit, mismatch, simulate, sizes, spec, verilog_bench
+from . import array_bench, benches, column_bench, floorplan, kit, liberty, mismatch, simulate, sizes, spec, verilog_bench
 from .measure import butterfly, noise_injection
 
 
@@ -237,6 +237,45 @@ def _mismatch(arguments):
         return 1
 
 
+def _liberty(arguments):
+    from . import characterise
+
+    command = "make liberty" if not arguments.corner else "copcolumnsizer liberty " + " ".join(f"--corner {name}" for name in arguments.corner)
+    try:
+        results = characterise.characterise_all(arguments.netlist, arguments.output, arguments.work, arguments.corner,
+                                                workers=arguments.workers, command=command)
+    except (characterise.CharacteriseError, liberty.LibertyError) as problem:
+        print(f"copcolumnsizer liberty: {problem}", file=sys.stderr)
+        return 1
+    for name, result in results.items():
+        timing = result.timing
+        span = lambda table: f"{1e12 * min(min(row) for row in table.values):.0f} to {1e12 * max(max(row) for row in table.values):.0f} ps"
+        print(f"{name}: read {1e9 * timing.read_delay.at(characterise.MIDDLE_SLEW, characterise.MIDDLE_LOAD):.3f} ns, "
+              f"precharge {1e9 * timing.clear_delay.at(characterise.MIDDLE_SLEW, characterise.MIDDLE_LOAD):.3f} ns; "
+              f"X to PULSE {span(timing.read_setup_rise)} rising, {span(timing.read_setup_fall)} falling; "
+              f"X to PRE_N {span(timing.evaluation_setup_rise)} rising, {span(timing.evaluation_setup_fall)} falling; "
+              f"PULSE {1e9 * timing.read_width:.3f} ns, WWL {1e12 * timing.write_width:.0f} ps "
+              f"-> {arguments.output}/{liberty.CELL}_{name}.lib")
+    seconds, runs = characterise.cpu_seconds()
+    print(f"liberty: {runs} ngspice runs, {seconds / 60:.1f} CPU-minutes")
+
+
+def _constraints(arguments):
+    from . import characterise, constraints
+
+    try:
+        checks = constraints.run_checks(arguments.netlist, arguments.library, arguments.work, arguments.corner,
+                                        workers=arguments.workers)
+    except (characterise.CharacteriseError, constraints.ConstraintError, liberty.LibertyError) as problem:
+        print(f"copcolumnsizer constraints: {problem}", file=sys.stderr)
+        return 1
+    text, failed = constraints.report(checks)
+    print(text)
+    seconds, runs = characterise.cpu_seconds()
+    print(f"constraints: {runs} ngspice runs, {seconds / 60:.1f} CPU-minutes")
+    return 1 if failed else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="copcolumnsizer")
     parser.add_argument("--kit", default=kit.KIT)
@@ -328,6 +367,22 @@ def main(argv=None):
     mc.add_argument("--work", default="build/mismatch")
     mc.add_argument("--workers", type=int, help="ngspice runs at once; at most the cores this process may use")
     mc.set_defaults(run=_mismatch)
+
+    lib = commands.add_parser("liberty", help="characterise the extracted column's read timing, a Liberty a corner")
+    lib.add_argument("--netlist", default="build/extracted/cim_column.spice", help="the column that signoff extracted")
+    lib.add_argument("--output", default="views/lib")
+    lib.add_argument("--work", default="build/liberty")
+    lib.add_argument("--corner", action="append", help="a corner of signoff/cim_read.limits.toml; all when not given")
+    lib.add_argument("--workers", type=int)
+    lib.set_defaults(run=_liberty)
+
+    held = commands.add_parser("constraints", help="run the Liberty's setup and pulse widths as stated and 30%% short")
+    held.add_argument("--netlist", default="build/extracted/cim_column.spice")
+    held.add_argument("--library", default="views/lib")
+    held.add_argument("--work", default="build/constraints")
+    held.add_argument("--corner", action="append")
+    held.add_argument("--workers", type=int)
+    held.set_defaults(run=_constraints)
 
     arguments = parser.parse_args(argv)
     try:

@@ -1705,3 +1705,229 @@ cores.
 The Verilog's precharge, settle and access times are those that the benches
 run. The least WWL width of a write is not a parameter of the models yet, and
 the least times themselves are characterised with the Liberty.
+
+14 Read timing and the datasheet
+================================
+
+The column is handed over with a read-timing Liberty a corner and a datasheet
+(README, sections 11.3 to 11.5). This section covers the Liberty part of
+finding E3 of the plan's design review, section 5, and two findings of the
+characterisation.
+
+Characterisation
+----------------
+
+``make liberty`` extracts the column with ``signoff extract
+signoff/cim_read.toml cim_column`` and characterises it at the five corners of
+signoff/cim_read.limits.toml. That extraction holds 1532 resistors against
+1482 in the main sign-off's extraction of the same layout, because signoff runs
+Magic's extresist with its network simplification for a configuration of kind
+models and without it for kind analog. The Liberty is characterised on the
+former, which the arcs check and the constraint test simulate.
+
+The run on commit ddde703's layout (``/usr/bin/time make liberty`` in the working
+tree, 8 cores, nothing else running after its first quarter hour) made 1638
+ngspice runs in 340.2 CPU-minutes by the runner's count (20341 s user and 98 s
+system by the kernel's) and took 45 min of wall time. Most of it goes to the
+bisections: each of the 16 setup entries of a corner takes 10 to 13
+evaluations or reads, and the evaluations, 3.6 ns at a relative tolerance of
+1e-5, cost about 15 CPU-s each. Every stated value is one whose own run held,
+so the constraint test, which runs the same deck at that value, repeats it
+exactly. In the first full run (discarded for the finding below) one entry,
+X rising to PRE_N at tt with 10 and 100 ps slews, was the bisection's last
+passing point rounded up to 435 ps, and its own run gave 0.103 LSB: close to
+the tolerance the evaluation moves by a few thousandths of an LSB from one
+time step to the next.
+
+The figures of each corner are listed in the following table, the arcs at a
+PULSE or PRE_N slew of 50 ps and 2 fF on DOUT, and each setup as the range of
+its 2 by 2 table over the slews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 14 14 14 14
+
+   * - Figure
+     - tt 27 C
+     - ss 85 C
+     - ff 27 C
+     - sf 85 C
+     - fs 27 C
+   * - Read delay, PULSE to DOUT
+     - 3.424 ns
+     - 5.060 ns
+     - 2.702 ns
+     - 4.007 ns
+     - 3.368 ns
+   * - DOUT rise transition
+     - 450 ps
+     - 643 ps
+     - 371 ps
+     - 538 ps
+     - 436 ps
+   * - Precharge delay, PRE_N to DOUT
+     - 374 ps
+     - 496 ps
+     - 276 ps
+     - 357 ps
+     - 386 ps
+   * - Setup of X to PULSE, X rising
+     - -51 to 11 ps
+     - -68 to -1 ps
+     - -37 to 14 ps
+     - -54 to 6 ps
+     - -47 to 8 ps
+   * - Setup of X to PULSE, X falling
+     - -2.90 to -2.83 ns
+     - -4.31 to -4.24 ns
+     - -2.33 to -2.27 ns
+     - -3.45 to -3.39 ns
+     - -2.85 to -2.79 ns
+   * - Setup of X to PRE_N, X rising
+     - 440 to 460 ps
+     - 625 to 660 ps
+     - 330 to 355 ps
+     - 470 to 485 ps
+     - 470 to 490 ps
+   * - Setup of X to PRE_N, X falling
+     - 600 to 630 ps
+     - 870 to 900 ps
+     - 435 to 460 ps
+     - 630 to 650 ps
+     - 620 to 650 ps
+   * - Least PULSE width of a read
+     - 3.197 ns
+     - 4.750 ns
+     - 2.529 ns
+     - 3.784 ns
+     - 3.137 ns
+   * - Least WWL width of a write
+     - 66 ps
+     - 81 ps
+     - 56 ps
+     - 76 ps
+     - 59 ps
+   * - Capacitance of PULSE
+     - 54.60 fF
+     - 53.48 fF
+     - 55.95 fF
+     - 54.40 fF
+     - 54.96 fF
+
+The other inputs hold 4.5 to 4.7 fF (X), 4.0 to 5.0 fF (WWL), 7.8 to 8.2 fF
+(DIN), 6.2 to 6.6 fF (WE), 4.9 to 5.1 fF (PRE_N), 10.3 to 10.6 fF (SAMPLE) and
+11.3 to 12.0 fF (SAMPLE_N) over the corners. Row 15, at the far end of RBL
+from the sense inverter, was the slowest of the 16 rows at tt, and all 16 lay
+within 0.80% of each other. The setup of X to PULSE is negative for a rising X
+(the selected row's RWL may start up to about 50 ps after PULSE before DOUT
+moves by 1% of its delay) and a few nanoseconds negative for a falling X,
+because a row holding 1 must stay selected for nearly a whole read time before
+it pulls RBL far enough to turn DOUT over. Both describe a memory read only. An
+evaluation needs X settled before the precharge ends, which the setup to PRE_N
+states.
+
+X edges after the precharge
+---------------------------
+
+X crosses over RBL on every row, so each X edge couples charge onto RBL and,
+through the closed switch, onto C_S. The first setup deck of the characteriser
+moved every X of an evaluation of code 16 (every row storing 1) after the
+precharge had ended, and the evaluation then moved by about 1 LSB whatever the
+lead over PULSE. The runs, on the "rc" extraction of this layout at tt 27 C
+with the precharge ending 360 ps before PULSE, are listed in the following
+table, with the departure from the same evaluation with X settled before the
+operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - X edge
+     - 300 ps before PULSE
+     - 150 ps
+     - 50 ps
+     - 20 ps
+   * - every X rising, charge lost
+     - 1.064 LSB
+     - 1.052 LSB
+     - 1.014 LSB
+     - 1.036 LSB
+   * - every X falling, charge added
+     - 1.213 LSB
+     - 1.213 LSB
+     - 1.213 LSB
+     - 1.213 LSB
+
+With the precharge held on until 200 ps or 265 ps after every X rose, the
+evaluation lost 0.396 and 0.279 LSB: the precharge restores the coupled charge
+with a time constant of about 185 ps, and once PRE_N is high the charge stays.
+At the LSB of 20.1 mV each row's X edge leaves about 1.3 mV. column_inl,
+column_mc and column_rows hold X at its level through the whole evaluation,
+and array_pattern and column_verilog set X 3.9 ns before the precharge ends,
+so no signed-off figure carries this charge. An accelerator that changed X
+after the precharge would move code 16 by up to 1.2 LSB, against the 1 LSB row.
+
+The Liberty therefore gives X a setup to PRE_N rising as well as to PULSE,
+with ``when : "SAMPLE & !SAMPLE_N"``: an evaluation of code 16 with every X
+moving at the setup lies within 0.1 LSB of the one with X settled, which keeps
+the nearest-LSB count of column_verilog (least margin 0.167 LSB). The Verilog
+models give X on COUNT when X changes less than X_SETUP_PS (1000 ps, above
+the 900 ps of the slowest corner) before PRE_N rises, or while PRE_N is
+high with the switch closed, and the column testbench holds three new cases
+(X settled exactly X_SETUP_PS before, 1 ps short of it, and X changing between
+the precharge and the pulse and in the settle). Removing the rule from the
+model fails those three checks.
+
+A write of every row at the operating point
+-------------------------------------------
+
+The first evaluation deck wrote 1 into all 16 rows by holding WWL and WE high
+at the operating point. At ss 85 C and sf 85 C the operating point then held
+every latch at 0 with WBL at 0.07 V and WBLB at 0.44 V: through their pass
+gates the 16 latches overcome the write driver's 1.0 um PMOS at DC, so the
+operating point has two solutions and ngspice found the unwritten one. The
+deck now sets the latches by ``.ic``, and every Liberty file was characterised
+again. The protocol writes one row at a time, and the WWL width is
+characterised on one row.
+
+Sign-off of the Liberty
+-----------------------
+
+``signoff run signoff/cim_read.toml`` on the working tree with these files
+(8 cores, 406 s) ended SIGNOFF PASS: lock, liberty (36 items), logic (5),
+arcs (65) and faults (1) passed, and reference, spec, rebuilt and goals had
+nothing to judge. OpenSTA and Yosys read every file without a warning, and the
+core model agreed with the transistors at every vector and corner. The arcs
+check met every delay and transition within its 5% or 2 ps, the grid points
+to within 5 ps and the points between grid points to within 1.2% (the read
+transition at ss 85 C, 37.5 ps and 15 fF: 1078 ps in the table against 1091 ps
+in ngspice). Its capacitance items compare the pins that the vectors move,
+each within its factor of 1.35 (DIN 8.01 fF stated at rest with WE low, 8.88 fF
+in the walk, where WE is high). The pins that the vectors never move (X_0 to
+X_14, WWL_0 to WWL_14, WE, SAMPLE and SAMPLE_N) are noted as not simulated, and
+signoff simulates none of the constraints, since the cell has no Liberty
+function that it reads.
+
+The specify block of the core model (README, section 11.2) holds the typical
+file's read and precharge delays, which the liberty check's specify item
+requires of a written Verilog model that has arcs in its Liberty.
+
+Constraint test
+---------------
+
+``make constraints`` on the same files (8 cores, 466 s wall, 61 CPU-minutes,
+220 runs) passed all 90 checks: 16 setup entries, the read pulse and the write
+pulse at each corner, each as stated and 30% short. The closest checks are
+those of the setups of X to PULSE with a rising X that lie near zero. At ss
+85 C with 10 ps on PULSE and 100 ps on X the stated -1 ps leaves DOUT at
+1.0097 of its delay, and 2 ps short (two steps of the 1 ps resolution, since
+30% of 1 ps is no step the characteriser resolves) at 1.0100, past the limit
+by less than 0.005% of the delay. The setups of X to PRE_N sit within 0.093 to
+0.100 LSB as stated and 0.201 to 0.272 LSB short, and every short read pulse
+left DOUT low.
+
+The fault long_read_pulse (``signoff/faults/long_read_pulse.patch``, in
+signoff/cim_read.toml) states the least read pulse at tt half as long again,
+4.7955 ns for 3.197 ns. The constraint test at tt then reads a 1 on time 30%
+short of it and fails with "constraints failed: tt PULSE width of a read",
+which the faults check required (203 s of the run above).

@@ -8,6 +8,7 @@ module cim_column_tb;
 
     localparam ACCESS_PS = 5500;
     localparam T_PULSE_PS = 145;
+    localparam X_SETUP_PS = 1000;
 
     reg  [15:0] x = 16'd0;
     reg  [15:0] wwl = 16'd0;
@@ -20,7 +21,7 @@ module cim_column_tb;
     integer     row, code;
     reg  [15:0] stored;
 
-    cim_column_count #(.ACCESS_PS(ACCESS_PS)) dut (
+    cim_column_count #(.ACCESS_PS(ACCESS_PS), .X_SETUP_PS(X_SETUP_PS)) dut (
         .X_15(x[15]), .X_14(x[14]), .X_13(x[13]), .X_12(x[12]),
         .X_11(x[11]), .X_10(x[10]), .X_9(x[9]), .X_8(x[8]),
         .X_7(x[7]), .X_6(x[6]), .X_5(x[5]), .X_4(x[4]),
@@ -91,6 +92,24 @@ module cim_column_tb;
             #100 pulse = 1'b1;
             #(T_PULSE_PS) pulse = 1'b0;
             #(settle) sample = 1'b0;
+            sample_n = 1'b1;
+            #100 x = 16'd0;
+            #200;
+        end
+    endtask
+
+    // as evaluate, with X changing from first to last lead before the precharge ends
+    task evaluate_settled(input [15:0] first, input [15:0] last, input integer lead);
+        begin
+            sample = 1'b1;
+            sample_n = 1'b0;
+            pre_n = 1'b0;
+            #100 x = first;
+            #(3900 - lead) x = last;
+            #(lead) pre_n = 1'b1;
+            #100 pulse = 1'b1;
+            #(T_PULSE_PS) pulse = 1'b0;
+            #200 sample = 1'b0;
             sample_n = 1'b1;
             #100 x = 16'd0;
             #200;
@@ -302,6 +321,43 @@ module cim_column_tb;
         sample_n = 1'b1;
         #100 x = 16'd0;
         #200 check_count(5'bx, "X changes during the pulse");
+
+        // X settled just long enough before the precharge ends, then too late
+        evaluate(16'h000f);
+        check_count(5'd4, "evaluation before the X setup breaks");
+        evaluate_settled(16'h000f, 16'h000f, X_SETUP_PS);
+        check_count(5'd4, "X settled X_SETUP_PS before the precharge ends");
+        evaluate_settled(16'h00ff, 16'h000f, X_SETUP_PS - 1);
+        check_count(5'bx, "X settled 1 ps short of X_SETUP_PS");
+
+        // X changes after the precharge, before the pulse
+        sample = 1'b1;
+        sample_n = 1'b0;
+        pre_n = 1'b0;
+        #100 x = 16'h00ff;
+        #3900 pre_n = 1'b1;
+        #50 x = 16'h000f;
+        #50 pulse = 1'b1;
+        #(T_PULSE_PS) pulse = 1'b0;
+        #200 sample = 1'b0;
+        sample_n = 1'b1;
+        #100 x = 16'd0;
+        #200 check_count(5'bx, "X changes between the precharge and the pulse");
+
+        // X changes in the settle, with the switch still closed
+        sample = 1'b1;
+        sample_n = 1'b0;
+        pre_n = 1'b0;
+        #100 x = 16'h000f;
+        #3900 pre_n = 1'b1;
+        #100 pulse = 1'b1;
+        #(T_PULSE_PS) pulse = 1'b0;
+        #100 x = 16'd0;
+        #100 sample = 1'b0;
+        sample_n = 1'b1;
+        #200 check_count(5'bx, "X changes in the settle");
+        evaluate(16'h000f);
+        check_count(5'd4, "evaluation after the X setup breaks");
 
         // an unknown input row
         evaluate(16'b0000_0000_0z00_1111);

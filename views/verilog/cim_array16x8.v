@@ -22,6 +22,7 @@ module cim_array16x8 (
 );
 
     parameter ACCESS_PS = 5500;
+    parameter X_SETUP_PS = 1000;
 
     wire [7:0] din  = {DIN_7, DIN_6, DIN_5, DIN_4, DIN_3, DIN_2, DIN_1, DIN_0};
     wire [7:0] we   = {WE_7, WE_6, WE_5, WE_4, WE_3, WE_2, WE_1, WE_0};
@@ -34,7 +35,7 @@ module cim_array16x8 (
     genvar c;
     generate
         for (c = 0; c < 8; c = c + 1) begin : columns
-            cim_column #(.ACCESS_PS(ACCESS_PS)) column (
+            cim_column #(.ACCESS_PS(ACCESS_PS), .X_SETUP_PS(X_SETUP_PS)) column (
                 .X_15(X_15), .X_14(X_14), .X_13(X_13), .X_12(X_12),
                 .X_11(X_11), .X_10(X_10), .X_9(X_9), .X_8(X_8),
                 .X_7(X_7), .X_6(X_6), .X_5(X_5), .X_4(X_4),

@@ -5,7 +5,8 @@
 `timescale 1ps/1ps
 
 module cim_array16x8_count #(
-    parameter ACCESS_PS = 5500
+    parameter ACCESS_PS = 5500,
+    parameter X_SETUP_PS = 1000
 ) (
     input              X_15, X_14, X_13, X_12, X_11, X_10, X_9, X_8,
     input              X_7, X_6, X_5, X_4, X_3, X_2, X_1, X_0,
@@ -24,7 +25,7 @@ module cim_array16x8_count #(
     output [7:0][4:0]  COUNT            // packed, SystemVerilog (iverilog -g2012)
 );
 
-    cim_array16x8 #(.ACCESS_PS(ACCESS_PS)) core (
+    cim_array16x8 #(.ACCESS_PS(ACCESS_PS), .X_SETUP_PS(X_SETUP_PS)) core (
         .X_15(X_15), .X_14(X_14), .X_13(X_13), .X_12(X_12),
         .X_11(X_11), .X_10(X_10), .X_9(X_9), .X_8(X_8),
         .X_7(X_7), .X_6(X_6), .X_5(X_5), .X_4(X_4),

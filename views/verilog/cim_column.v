@@ -31,6 +31,22 @@ module cim_column (
     // SAMPLE and SAMPLE_N edges closer than this are taken as one switch edge
     parameter SKEW_PS = 50;
 
+    // X crosses RBL on every row, so in an evaluation it must settle this long before the precharge ends and
+    // stand until SAMPLE falls; the slowest Liberty corner needs X_SETUP_PS.
+    parameter X_SETUP_PS = 1000;
+
+    // -------------------------------------------------------------------------
+    // Delays of the typical Liberty (tt 27 C, 50 ps edges, 2 fF on DOUT)
+    // -------------------------------------------------------------------------
+    // For back-annotation only. Icarus leaves the block out without -gspecify,
+    // and the model's own DOUT waits for ACCESS_PS.
+
+    specify
+        specparam READ_DELAY_PS = 3424, PRECHARGE_DELAY_PS = 374;
+        (posedge PULSE => (DOUT +: 1'b1)) = READ_DELAY_PS;
+        (negedge PRE_N => (DOUT +: 1'b0)) = PRECHARGE_DELAY_PS;
+    endspecify
+
     // -------------------------------------------------------------------------
     // Inputs as vectors, row i in bit i
     // -------------------------------------------------------------------------
@@ -64,6 +80,7 @@ module cim_column (
     time       charge_start;
     time       closed_since;
     time       pulse_end;
+    time       x_changed;
     integer    pulse_serial;
     integer    access_serial;
 
@@ -83,6 +100,7 @@ module cim_column (
         charge_start = 0;
         closed_since = 0;
         pulse_end = 0;
+        x_changed = 0;
         pulse_serial = 0;
         access_serial = 0;
     end
@@ -182,7 +200,7 @@ module cim_column (
                 dout = 1'bx;
             if (switch == CLOSED)
                 products = ($time - ((closed_since - SKEW_PS > charge_start) ? closed_since - SKEW_PS : charge_start)
-                            >= PRECHARGE_SAMPLE_PS) ? 5'd0 : 5'bx;
+                            >= PRECHARGE_SAMPLE_PS && $time - x_changed >= X_SETUP_PS) ? 5'd0 : 5'bx;
         end else if (PRE_N !== 1'b1 && PRE_N !== 1'b0) begin
             charging = 1'b0;
             fresh = 1'b0;
@@ -250,5 +268,12 @@ module cim_column (
     always @(x or wwl or PRE_N or switch)
         if (pulsing && !broken)
             break_pulse;
+
+    // An X edge after the precharge, with the switch closed, couples onto RBL and C_S.
+    always @(x) begin
+        x_changed = $time;
+        if (PRE_N === 1'b1 && switch == CLOSED && !pulsing)
+            products = 5'bx;
+    end
 
 endmodule

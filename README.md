@@ -13,11 +13,11 @@ column from the specification, and then build every view and run the tests.
 
 ```sh
 make size               # design/sizes.toml, build/sizing/report.md and column.md from signoff/cim.limits.toml
-make test               # netlist, layout and LEF from the sizes, pytest, the Verilog testbenches, LU.b, then signoff run signoff/cim.toml
+make test               # netlist, layout and LEF from the sizes, pytest, the Verilog testbenches, LU.b, signoff run signoff/cim.toml and signoff/cim_read.toml, then the constraint test
 ```
 
 Both need `PDK_ROOT` set to the folder that holds `ihp-sg13g2`. `make venv`
-(run by both) makes `build/venv` with hdl21 7.0.0, numpy, scipy, optuna,
+(run by both) makes `build/venv` with hdl21 7.0.0, numpy, scipy, optuna, matplotlib,
 pytest and klayout, all from PyPI by package name. hdl21 7.0.0
 needs a Python below 3.13, so the venv is made from the first of `python3.12`
 and `python3.11` on `PATH` that runs, whatever `python3` is. `make
@@ -45,8 +45,8 @@ means that every failing item stands in `signoff/pending` with its reason.
 ## 3 Flow
 
 The steps and their outputs are listed in the following table. Only the
-sources, the generated `design/` tables and the LEF abstracts of `views/lef/`
-are committed.
+sources, the generated `design/` tables, the LEF abstracts of `views/lef/`,
+the Liberty files of `views/lib/` and the datasheet are committed.
 
 | Step | Command | Input | Output |
 |---|---|---|---|
@@ -60,7 +60,10 @@ are committed.
 | wide metal | `python -m copcolumnsizer.measure.wide_space GDS --top CELL --layers ...` (`make wide-metal`, run by `make test`) | every layout | the least space beside wide Metal1 to Metal5 and TopMetal2 lines (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), failing below the rule |
 | LEF | `python -m copcolumnsizer lef --cell CELL` (`make lef`, run by `make test`; cim_bitcell, cim_column, cim_array16x8) | `build/gds/CELL.gds`, `build/netlist/CELL.spice` | `build/lef/CELL.lef`, held to the committed `views/lef/CELL.lef` |
 | Verilog | `make verilog` (run by `make test`) | `views/verilog/*.v`, `tests/verilog/*_tb.v` | PASS or FAIL of each testbench |
-| sign-off | `signoff run signoff/cim.toml` | the built views | `build/signoff/cim/report.json` |
+| Liberty | `python -m copcolumnsizer liberty` (`make liberty`, outside CI) | `build/extracted/cim_column.spice` from `signoff extract signoff/cim_read.toml cim_column`, the vectors of `signoff/cim_read.toml` | `views/lib/cim_column_CORNER.lib` (committed, generated) |
+| constraints | `python -m copcolumnsizer constraints` (`make constraints`, run by `make test`) | `views/lib/*.lib`, `build/extracted/cim_column.spice` | each setup and pulse width as stated and 30% short, PASS or FAIL |
+| datasheet | `python -m copcolumnsizer.datasheet` (`make datasheet`, after `make test`) | `build/signoff/cim/`, `build/signoff/cim_read/`, `views/lib/*.lib` | `doc/datasheet.rst` and `doc/datasheet/*.png` (committed, generated) |
+| sign-off | `signoff run signoff/cim.toml`, then `signoff run signoff/cim_read.toml` | the built views, the Liberty files | `build/signoff/cim/report.json`, `build/signoff/cim_read/report.json` |
 | bench outside sign-off | `python -m copcolumnsizer simulate BENCH --corner NAME --temp T` | `design/sizes.toml` | `build/simulate/BENCH/` |
 
 The netlist is written with Hdl21. The layout scripts place the kit's nmos,
@@ -386,7 +389,8 @@ log line fails the run.
 ## 11 Hand-over views
 
 The bitcell, the column and the array are handed over as LEF abstracts and
-behavioural Verilog, both under `views/`, with pin and port names as the
+behavioural Verilog, and the column also as a read-timing Liberty a corner and
+a datasheet, all under `views/` and `doc/`, with pin and port names as the
 netlists give them (X_15 to X_0 for the bus X[15:0]).
 
 ### 11.1 LEF
@@ -439,8 +443,10 @@ The column's operations are listed in the following table.
 | read | one X_i high, PULSE high with SAMPLE low | DOUT gives the bit of row i ACCESS_PS after PULSE rises |
 
 The least times of the protocol are parameters of every module, listed in the
-following table. They are the times that the transistor benches run, and the
-access time covers the slowest corner that the comparison below ran.
+following table. They are the times that the transistor benches run, the
+access time covers the slowest corner that the comparison below ran, and
+X_SETUP_PS covers the longest setup of X to PRE_N of the Liberty files
+(section 11.3).
 
 | Parameter | Value | Meaning |
 |---|---|---|
@@ -449,6 +455,7 @@ access time covers the slowest corner that the comparison below ran.
 | PRECHARGE_SAMPLE_PS | 4000 | least PRE_N low time with SAMPLE high before an evaluation |
 | SETTLE_PS | 200 | least time from PULSE's fall to SAMPLE's fall |
 | SKEW_PS | 50 | SAMPLE and SAMPLE_N edges closer than this are one switch edge |
+| X_SETUP_PS | 1000 | least time from X's last change to PRE_N's rise before an evaluation |
 
 An input that breaks the protocol gives X, never a value, as listed in the
 following table. The model recovers at the next precharge, except that a
@@ -461,6 +468,7 @@ lost supply also loses every stored bit.
 | WWL high at any time during PULSE | COUNT or DOUT of that pulse |
 | PULSE high while PRE_N is low, or a second pulse without a precharge | COUNT or DOUT of that pulse |
 | X, PRE_N or the switch changing while PULSE is high | COUNT or DOUT of that pulse |
+| X changing less than X_SETUP_PS before PRE_N rises, or while PRE_N is high, with the switch closed | COUNT of that evaluation |
 | a precharge shorter than its least time | DOUT, and COUNT after an evaluation |
 | SAMPLE falling less than SETTLE_PS after PULSE | COUNT |
 | SAMPLE and SAMPLE_N equal for longer than SKEW_PS | COUNT |
@@ -493,3 +501,82 @@ stored bit, with the levels of array_pattern. The bench prints mismatches,
 count_mismatches, dout_mismatches, count_margin_lsb (the least distance of a
 transistor count from half an LSB), lsb_mv and access_ns. The own row
 `verilog_mismatches` in `signoff/cim.toml` holds mismatches at 0 at tt 27 C.
+
+The core model also carries a `specify` block with the typical Liberty's
+delays from PULSE and PRE_N to DOUT, for back-annotation. Icarus Verilog
+leaves it out without `-gspecify`, so the models' own timing is that of the
+parameters above.
+
+### 11.3 Liberty
+
+The column's read timing is handed over as one Liberty file a corner of
+`signoff/cim_read.limits.toml` (tt 27 C, ss 85 C, ff 27 C, sf 85 C and fs
+27 C, all at 1.2 V), `views/lib/cim_column_CORNER.lib`. `make liberty`, which
+CI does not run, extracts the column with `signoff extract
+signoff/cim_read.toml cim_column` (parasitics "rc", `build/extracted/`) and
+characterises that netlist with `python -m copcolumnsizer liberty`
+(`copcolumnsizer/characterise.py`), one ngspice run a folder and a thread under
+`build/liberty/CORNER/`. The files are generated, name their command, and are
+committed. The entries of each file are listed in the following table.
+
+| Entry | Pins | Definition |
+|---|---|---|
+| read arc (rising_edge, when !SAMPLE & SAMPLE_N) | PULSE to DOUT | delay from PULSE at half VDD to DOUT at half VDD, and DOUT's 20 to 80% transition, against PULSE's slew (10 to 200 ps) and DOUT's load (1 to 20 fF), on the slowest of the 16 rows |
+| precharge arc (combinational, positive unate) | PRE_N to DOUT | the same, as PRE_N falls after a read of 1 |
+| capacitance | every input | charge from the pin's source over the swing, the mean of a rise and a fall with the column at rest (precharge on, switch open, WE low, every latch at 0) |
+| setup_rising to PULSE | X_i | a read of 1 in row 15 whose DOUT crosses half VDD at most 1% later than with X settled (rise), and a read of 0 in row 15 that row 14, holding 1 and deselected at the setup, leaves at or below 0.2 VDD (fall), against PULSE's and X's slews (10 and 100 ps) |
+| setup_rising to PRE_N (when SAMPLE & !SAMPLE_N) | X_i | an evaluation of code 16 with every X moving at the setup before the precharge ends lies within 0.1 LSB of the one with X settled, for X rising and X falling, against PRE_N's and X's slews |
+| min_pulse_width (when !SAMPLE & SAMPLE_N) | PULSE | the shortest PULSE with which a read of 1 crosses half VDD at most 1% later than with a long pulse and ends at or above 0.8 VDD (50 ps edges, 2 fF) |
+| min_pulse_width | WWL_i | the shortest WWL pulse with which a write of either bit into row 15 leaves its latch at least 0.8 VDD apart (10 ps edges) |
+
+X crosses RBL on every row, so an X edge after the precharge has ended leaves
+its coupled charge on RBL and C_S, and an evaluation then needs X settled
+before PRE_N rises, not only before PULSE. The Verilog models follow the same
+rule through X_SETUP_PS.
+
+The read and precharge arcs are characterised on the walk that signoff's
+arcs check simulates again: the vectors and `step_ns` of `signoff/cim_read.toml`,
+inputs driven by straight ramps from ideal sources, resistors below 0.05 ohm
+raised to 0.05 ohm, and the check's transient options. The characteriser reads
+the vectors from that file, so the two cannot drift apart. Every bisection
+ends at 1 ps (read setup to PULSE rising, pulse widths), 5 ps (setup to PRE_N)
+or 10 ps (read setup to PULSE falling). Each stated value is the bisection's
+end rounded up to that step and raised a step at a time until its own run
+holds, because close to a limit the figures move by a few tenths of a
+picosecond or of a millivolt from one time step to the next.
+
+`signoff run signoff/cim_read.toml` (run by `make test`) judges the files with
+signoff's liberty, logic and arcs checks against the same extraction: OpenSTA
+and Yosys read each file without a warning, the core model `cim_column` of
+`views/verilog/cim_column.v` agrees with the transistors on the vectors, and
+each delay and transition table is simulated again at one grid point and one
+point between points. VOUT is declared open (`bias = {VOUT = "open"}`), since
+it is the analog output.
+
+### 11.4 Constraint test
+
+signoff does not simulate the constraints of a cell whose function it cannot
+read. `make constraints` (run by `make test`, `python -m copcolumnsizer
+constraints`, in `copcolumnsizer/constraints.py`) runs every entry of both
+setup tables and both pulse widths of each committed Liberty file on
+`build/extracted/cim_column.spice`, at the stated value and 30% short of it
+(less lead for a setup of either sign, a narrower pulse), with the definitions
+of the table above. Where 30% is less than two steps of the characteriser's
+resolution for that figure (a setup of X to PULSE within about 7 ps of zero)
+the short case is two steps short. Each must work as stated and fail short;
+for the WWL width both bits must be written as stated and at least one lost
+short. The stated value is one whose own run held in the characterisation, and
+the test runs the same deck. It prints one line a check and exits 1 when any
+check fails. The fault long_read_pulse of `signoff/cim_read.toml` states the
+least read pulse at tt half as long again, and the test at tt must refuse it.
+
+### 11.5 Datasheet
+
+`doc/datasheet.rst` is the column's datasheet: the block and its operation,
+ports, operating conditions, every row of the specification with its
+signed-off worst figure, the read timing a corner, and plots of the butterfly
+curves, the INL against code, the Monte Carlo spread at code 8 and the read
+access time a corner. `make datasheet` writes it and its plots in
+`doc/datasheet/` from the report and `spec/values.csv` of one run of `make
+test` (`build/signoff/cim/`, `build/signoff/cim_read/`) and the committed
+Liberty files, and fails on a missing figure or report section.

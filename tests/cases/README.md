@@ -45,3 +45,13 @@ made-up cell of five ports (`abstract_cell.spice`): X_1 has shapes on GatPoly,
 Metal1 and Metal3, and the other pins lie on one metal each. `test_abstract.py`
 moves X_1's lower shapes into the obstruction and checks the pins against the
 netlist's ports.
+
+The datasheet's cases are written here for `test_datasheet.py`, in the forms
+that signoff writes:
+
+- `datasheet_limits.toml` holds two rows (hold_snm and the stretch row leakage_per_cell) at tt and ss.
+- `datasheet_config.toml` adds the own row verilog_mismatches at tt 27 C.
+- `datasheet_values.csv` is a spec/values.csv of those rows, in which hold_snm is least at ss 85 C (412.5 mV) and leakage greatest there (240.7 pA).
+- `datasheet_values_garbled.csv` has a value with its unit written into it on line 3.
+- `datasheet_report.json` is a report.json with the spec items and figures that match `datasheet_values.csv`.
+- `datasheet_report_no_spec.json` is a report.json without a spec section.
