@@ -766,15 +766,19 @@ def lef_area(path):
     return float(match[1]) * float(match[2])
 
 
+def chosen_corners(limits, names=None):
+    """The corners of the limits file, or those of them named."""
+    corners = spec.load(limits).corners
+    unknown = sorted(set(names or ()) - {corner.name for corner in corners})
+    if unknown:
+        raise CharacteriseError(f"no corner {', '.join(unknown)} in {limits}")
+    return [corner for corner in corners if not names or corner.name in names]
+
+
 def characterise_all(netlist, output, work, names=None, config=CONFIG, limits=LIMITS, sizes_path="design/sizes.toml",
                      lef="views/lef/cim_column.lef", workers=None, command="make liberty"):
     """A Liberty file a corner of the limits file, written into output; the results, by corner name."""
-    corners = spec.load(limits).corners
-    if names:
-        unknown = sorted(set(names) - {corner.name for corner in corners})
-        if unknown:
-            raise CharacteriseError(f"no corner {', '.join(unknown)} in {limits}")
-        corners = [corner for corner in corners if corner.name in names]
+    corners = chosen_corners(limits, names)
     walk = read_walk(config)
     work = Path(work)
     target, port_list = netlist_for(netlist, work)

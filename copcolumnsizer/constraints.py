@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise, liberty, simulate, spec
+from . import characterise, liberty, simulate
 from .characterise import (CELL, EVALUATION_RESOLUTION, MIDDLE_LOAD, MIDDLE_SLEW, READ_RESOLUTION, SETUP_TOLERANCE_LSB,
                            SHORT_SHARE, WIDTH_RESOLUTION, Setup)
 
@@ -132,13 +132,8 @@ def check_corner(setup, timing, pool):
 
 def run_checks(netlist, library, work, names=None, config=characterise.CONFIG, limits=characterise.LIMITS,
                sizes_path="design/sizes.toml", workers=None):
-    """Every check at every corner that has a Liberty file in library."""
-    corners = spec.load(limits).corners
-    if names:
-        unknown = sorted(set(names) - {corner.name for corner in corners})
-        if unknown:
-            raise ConstraintError(f"no corner {', '.join(unknown)} in {limits}")
-        corners = [corner for corner in corners if corner.name in names]
+    """Every check at every corner of the limits file, or at those named, each from its Liberty file in library."""
+    corners = characterise.chosen_corners(limits, names)
     timings = {}
     for corner in corners:
         path = Path(library) / f"{CELL}_{corner.name}.lib"

@@ -325,6 +325,14 @@ def test_step_fits_just_within_and_just_past():
         characterise.step_fits(arc_tables(3.5 * NS, 0.201 * NS), 30 * NS)
 
 
+def test_chosen_corners_keep_the_limits_order_and_refuse_an_unknown_name():
+    limits = ROOT / characterise.LIMITS
+    assert [corner.name for corner in characterise.chosen_corners(limits)] == ["tt", "ss", "ff", "sf", "fs"]
+    assert [corner.name for corner in characterise.chosen_corners(limits, ["fs", "tt"])] == ["tt", "fs"]
+    with pytest.raises(CharacteriseError, match="no corner nocorner"):
+        characterise.chosen_corners(limits, ["tt", "nocorner"])
+
+
 def test_lef_area_of_the_column():
     assert characterise.lef_area(ROOT / "views" / "lef" / "cim_column.lef") == pytest.approx(7.215 * 59.345)
 

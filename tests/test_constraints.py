@@ -5,6 +5,7 @@
 import pytest
 
 from copcolumnsizer import constraints
+from copcolumnsizer.characterise import CharacteriseError
 from copcolumnsizer.constraints import Check, ConstraintError
 
 PS = 1e-12
@@ -51,5 +52,5 @@ def test_checks_need_every_liberty_file(tmp_path):
 
 
 def test_checks_refuse_an_unknown_corner(tmp_path):
-    with pytest.raises(ConstraintError, match="nocorner"):
+    with pytest.raises(CharacteriseError, match="nocorner"):
         constraints.run_checks(tmp_path / "absent.spice", tmp_path, tmp_path / "work", ["nocorner"])

@@ -6,10 +6,10 @@ import shutil
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, liberty_table as table, liberty_timing as timing
 from copcolumnsizer import datasheet, liberty
 from copcolumnsizer.datasheet import DatasheetError, Row, Value
-from copcolumnsizer.liberty import FF, INPUTS, NS, Table
+from copcolumnsizer.liberty import FF, NS
 
 PS = 1e-12
 
@@ -103,25 +103,6 @@ def test_table_row_against_hand_reading(tmp_path):
 # ------------------------------------------------------------------------------
 # Read timing
 # ------------------------------------------------------------------------------
-
-def table(base, step_1, step_2, index_1=(10 * PS, 50 * PS, 200 * PS), index_2=(1 * FF, 5 * FF)):
-    return Table(list(index_1), list(index_2), [[base + i * step_1 + j * step_2 for j in range(len(index_2))]
-                                                for i in range(len(index_1))])
-
-
-def timing(**changes):
-    values = dict(corner="tt", process="tt", vdd=1.2, temp=27, area_um2=428.17,
-                  capacitance={pin: (1 + 0.01 * number) * FF for number, pin in enumerate(INPUTS)},
-                  read_delay=table(3.4 * NS, 10 * PS, 40 * PS), read_transition=table(450 * PS, 2 * PS, 30 * PS),
-                  clear_delay=table(370 * PS, 20 * PS, 15 * PS), clear_transition=table(96 * PS, 3 * PS, 12 * PS),
-                  read_setup_rise=table(9.5 * PS, 1.1 * PS, 2.3 * PS, (10 * PS, 50 * PS), (10 * PS, 100 * PS)),
-                  read_setup_fall=table(-4.2 * PS, 0.7 * PS, -1.9 * PS, (10 * PS, 50 * PS), (10 * PS, 100 * PS)),
-                  evaluation_setup_rise=table(450 * PS, 5 * PS, 10 * PS, (10 * PS, 100 * PS), (10 * PS, 100 * PS)),
-                  evaluation_setup_fall=table(520 * PS, -5 * PS, 15 * PS, (10 * PS, 100 * PS), (10 * PS, 100 * PS)),
-                  read_width=3.25 * NS, write_width=61 * PS, command="make liberty")
-    values.update(changes)
-    return liberty.Timing(**values)
-
 
 def test_timing_rows_read_the_tables_at_50_ps_and_2_ff():
     corner = datasheet.simulate.Corner("tt", "tt", 1.2, 27)

@@ -4,29 +4,11 @@
 
 import pytest
 
+from conftest import liberty_table as table, liberty_timing as timing
 from copcolumnsizer import liberty
 from copcolumnsizer.liberty import FF, INPUTS, NS, LibertyError, Table
 
 PS = 1e-12
-
-
-def table(base, step_1, step_2, index_1=(10 * PS, 50 * PS, 200 * PS), index_2=(1 * FF, 5 * FF)):
-    return Table(list(index_1), list(index_2), [[base + i * step_1 + j * step_2 for j in range(len(index_2))]
-                                                for i in range(len(index_1))])
-
-
-def timing(**changes):
-    values = dict(corner="tt", process="tt", vdd=1.2, temp=27, area_um2=428.17,
-                  capacitance={pin: (1 + 0.1 * number) * FF for number, pin in enumerate(INPUTS)},
-                  read_delay=table(3.4 * NS, 10 * PS, 40 * PS), read_transition=table(450 * PS, 2 * PS, 30 * PS),
-                  clear_delay=table(370 * PS, 20 * PS, 15 * PS), clear_transition=table(96 * PS, 3 * PS, 12 * PS),
-                  read_setup_rise=table(-31.5 * PS, 1.1 * PS, 2.3 * PS, (10 * PS, 100 * PS), (10 * PS, 100 * PS)),
-                  read_setup_fall=table(-2.9 * NS, 7 * PS, -19 * PS, (10 * PS, 100 * PS), (10 * PS, 100 * PS)),
-                  evaluation_setup_rise=table(450 * PS, 5 * PS, 10 * PS, (10 * PS, 100 * PS), (10 * PS, 100 * PS)),
-                  evaluation_setup_fall=table(520 * PS, -5 * PS, 15 * PS, (10 * PS, 100 * PS), (10 * PS, 100 * PS)),
-                  read_width=3.25 * NS, write_width=61 * PS, command="make liberty")
-    values.update(changes)
-    return liberty.Timing(**values)
 
 
 def close(a, b, tolerance):
@@ -55,7 +37,7 @@ def test_text_reads_back_to_the_same_figures():
 
 def test_negative_setup_keeps_its_sign():
     found = liberty.read(liberty.text(timing()))
-    assert found.read_setup_fall.values[0][0] == pytest.approx(-2.9 * NS, abs=0.1 * PS)
+    assert found.read_setup_fall.values[0][0] == pytest.approx(-4.2 * PS, abs=0.1 * PS)
 
 
 def test_text_names_its_command_and_states_the_read_condition():
@@ -117,7 +99,7 @@ def test_zero_pulse_width_fails():
     ("    pin (WE) {", "    pin (WE_X) {", "pins WE are missing"),
     ('related_pin : "PRE_N";\n        timing_type : combinational;', 'related_pin : "SAMPLE";\n        timing_type : combinational;',
      "not PULSE and PRE_N"),
-    ("capacitance : 1.5000;", "capacitance : 1.5x;", "expected ;|not a number"),
+    ("capacitance : 1.0500;", "capacitance : 1.05x;", "expected ;|not a number"),
     ("area : 428.1700;", "area : ;", "expected text|not a number"),
 ])
 def test_garbled_file_fails(old, new, message):
