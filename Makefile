@@ -92,10 +92,10 @@ lef-commit: $(LEF)
 	cp $(LEF) views/lef/
 
 # The column's "rc" extraction as signoff's read-timing checks simulate it
-EXTRACTED := build/extracted/cim_column.spice
+EXTRACTED := build/read_timing/cim_column.spice
 
 $(EXTRACTED): build/gds/cim_column.gds build/netlist/cim_column.spice signoff/cim_read.toml
-	signoff extract signoff/cim_read.toml cim_column --to build/extracted
+	signoff extract signoff/cim_read.toml cim_column --to build/read_timing
 
 # Outside CI: a Liberty a corner of signoff/cim_read.limits.toml from the extraction, into views/lib/
 liberty: $(EXTRACTED) $(VENV)/installed

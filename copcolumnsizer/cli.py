@@ -265,7 +265,7 @@ def _constraints(arguments):
 
     try:
         checks = constraints.run_checks(arguments.netlist, arguments.library, arguments.work, arguments.corner,
-                                        workers=arguments.workers)
+                                        workers=arguments.workers, kinds=arguments.only or constraints.KINDS)
     except (characterise.CharacteriseError, constraints.ConstraintError, liberty.LibertyError) as problem:
         print(f"copcolumnsizer constraints: {problem}", file=sys.stderr)
         return 1
@@ -369,7 +369,7 @@ def main(argv=None):
     mc.set_defaults(run=_mismatch)
 
     lib = commands.add_parser("liberty", help="characterise the extracted column's read timing, a Liberty a corner")
-    lib.add_argument("--netlist", default="build/extracted/cim_column.spice", help="the column that signoff extracted")
+    lib.add_argument("--netlist", default="build/read_timing/cim_column.spice", help="the column that signoff extracted")
     lib.add_argument("--output", default="views/lib")
     lib.add_argument("--work", default="build/liberty")
     lib.add_argument("--corner", action="append", help="a corner of signoff/cim_read.limits.toml; all when not given")
@@ -377,11 +377,13 @@ def main(argv=None):
     lib.set_defaults(run=_liberty)
 
     held = commands.add_parser("constraints", help="run the Liberty's setup and pulse widths as stated and 30%% short")
-    held.add_argument("--netlist", default="build/extracted/cim_column.spice")
+    held.add_argument("--netlist", default="build/read_timing/cim_column.spice")
     held.add_argument("--library", default="views/lib")
     held.add_argument("--work", default="build/constraints")
     held.add_argument("--corner", action="append")
     held.add_argument("--workers", type=int)
+    held.add_argument("--only", action="append", choices=("precharge_setup", "pulse_setup", "read_pulse", "write_pulse"),
+                      help="one kind of check; give it once for each, all when not given")
     held.set_defaults(run=_constraints)
 
     arguments = parser.parse_args(argv)

@@ -123,16 +123,25 @@ def write_width_check(setup, timing):
                  describe({bit: not gone for bit, gone in lost.items()}), all(works.values()), any(lost.values()))
 
 
-def check_corner(setup, timing, pool):
+KINDS = ("precharge_setup", "pulse_setup", "read_pulse", "write_pulse")
+
+
+def check_corner(setup, timing, pool, kinds=KINDS):
     index = setup.walk.event("PULSE", 1)
-    read = pool.submit(read_width_check, setup, timing, index)
-    write = pool.submit(write_width_check, setup, timing)
-    return evaluation_checks(setup, timing, pool) + read_checks(setup, timing, pool) + [read.result(), write.result()]
+    read = pool.submit(read_width_check, setup, timing, index) if "read_pulse" in kinds else None
+    write = pool.submit(write_width_check, setup, timing) if "write_pulse" in kinds else None
+    checks = evaluation_checks(setup, timing, pool) if "precharge_setup" in kinds else []
+    checks += read_checks(setup, timing, pool) if "pulse_setup" in kinds else []
+    return checks + [future.result() for future in (read, write) if future]
 
 
 def run_checks(netlist, library, work, names=None, config=characterise.CONFIG, limits=characterise.LIMITS,
-               sizes_path="design/sizes.toml", workers=None):
-    """Every check at every corner of the limits file, or at those named, each from its Liberty file in library."""
+               sizes_path="design/sizes.toml", workers=None, kinds=KINDS):
+    """The checks of kinds at every corner of the limits file, or at those named, each from its Liberty file in
+    library."""
+    unknown = sorted(set(kinds) - set(KINDS))
+    if unknown or not kinds:
+        raise ConstraintError(f"the kinds of check are {', '.join(KINDS)}, not {', '.join(unknown) or 'none'}")
     corners = characterise.chosen_corners(limits, names)
     timings = {}
     for corner in corners:
@@ -145,8 +154,8 @@ def run_checks(netlist, library, work, names=None, config=characterise.CONFIG, l
     target, port_list = characterise.netlist_for(netlist, work)
     pulse = characterise.t_pulse(sizes_path)
     with ThreadPoolExecutor(max_workers=simulate.workers(workers)) as pool, ThreadPoolExecutor(len(corners)) as leads:
-        futures = [leads.submit(check_corner, Setup(corner, walk, target, port_list, pulse, work), timings[corner.name], pool)
-                   for corner in corners]
+        futures = [leads.submit(check_corner, Setup(corner, walk, target, port_list, pulse, work), timings[corner.name], pool,
+                                kinds) for corner in corners]
         return [check for future in futures for check in future.result()]
 
 

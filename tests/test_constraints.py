@@ -54,3 +54,8 @@ def test_checks_need_every_liberty_file(tmp_path):
 def test_checks_refuse_an_unknown_corner(tmp_path):
     with pytest.raises(CharacteriseError, match="nocorner"):
         constraints.run_checks(tmp_path / "absent.spice", tmp_path, tmp_path / "work", ["nocorner"])
+
+
+def test_checks_refuse_an_unknown_kind(tmp_path):
+    with pytest.raises(ConstraintError, match="not hold_time"):
+        constraints.run_checks(tmp_path / "absent.spice", tmp_path, tmp_path / "work", ["tt"], kinds=("read_pulse", "hold_time"))

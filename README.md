@@ -60,8 +60,8 @@ the Liberty files of `views/lib/` and the datasheet are committed.
 | wide metal | `python -m copcolumnsizer.measure.wide_space GDS --top CELL --layers ...` (`make wide-metal`, run by `make test`) | every layout | the least space beside wide Metal1 to Metal5 and TopMetal2 lines (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), failing below the rule |
 | LEF | `python -m copcolumnsizer lef --cell CELL` (`make lef`, run by `make test`; cim_bitcell, cim_column, cim_array16x8) | `build/gds/CELL.gds`, `build/netlist/CELL.spice` | `build/lef/CELL.lef`, held to the committed `views/lef/CELL.lef` |
 | Verilog | `make verilog` (run by `make test`) | `views/verilog/*.v`, `tests/verilog/*_tb.v` | PASS or FAIL of each testbench |
-| Liberty | `python -m copcolumnsizer liberty` (`make liberty`, outside CI) | `build/extracted/cim_column.spice` from `signoff extract signoff/cim_read.toml cim_column`, the vectors of `signoff/cim_read.toml` | `views/lib/cim_column_CORNER.lib` (committed, generated) |
-| constraints | `python -m copcolumnsizer constraints` (`make constraints`, run by `make test`) | `views/lib/*.lib`, `build/extracted/cim_column.spice` | each setup and pulse width as stated and 30% short, PASS or FAIL |
+| Liberty | `python -m copcolumnsizer liberty` (`make liberty`, outside CI) | `build/read_timing/cim_column.spice` from `signoff extract signoff/cim_read.toml cim_column`, the vectors of `signoff/cim_read.toml` | `views/lib/cim_column_CORNER.lib` (committed, generated) |
+| constraints | `python -m copcolumnsizer constraints` (`make constraints`, run by `make test`) | `views/lib/*.lib`, `build/read_timing/cim_column.spice` | each setup and pulse width as stated and 30% short, PASS or FAIL |
 | datasheet | `python -m copcolumnsizer.datasheet` (`make datasheet`, after `make test`) | `build/signoff/cim/`, `build/signoff/cim_read/`, `views/lib/*.lib` | `doc/datasheet.rst` and `doc/datasheet/*.png` (committed, generated) |
 | sign-off | `signoff run signoff/cim.toml`, then `signoff run signoff/cim_read.toml` | the built views, the Liberty files | `build/signoff/cim/report.json`, `build/signoff/cim_read/report.json` |
 | bench outside sign-off | `python -m copcolumnsizer simulate BENCH --corner NAME --temp T` | `design/sizes.toml` | `build/simulate/BENCH/` |
@@ -513,7 +513,7 @@ The column's read timing is handed over as one Liberty file a corner of
 `signoff/cim_read.limits.toml` (tt 27 C, ss 85 C, ff 27 C, sf 85 C and fs
 27 C, all at 1.2 V), `views/lib/cim_column_CORNER.lib`. `make liberty`, which
 CI does not run, extracts the column with `signoff extract
-signoff/cim_read.toml cim_column` (parasitics "rc", `build/extracted/`) and
+signoff/cim_read.toml cim_column` (parasitics "rc", `build/read_timing/`) and
 characterises that netlist with `python -m copcolumnsizer liberty`
 (`copcolumnsizer/characterise.py`), one ngspice run a folder and a thread under
 `build/liberty/CORNER/`. The files are generated, name their command, and are
@@ -559,7 +559,7 @@ signoff does not simulate the constraints of a cell whose function it cannot
 read. `make constraints` (run by `make test`, `python -m copcolumnsizer
 constraints`, in `copcolumnsizer/constraints.py`) runs every entry of both
 setup tables and both pulse widths of each committed Liberty file on
-`build/extracted/cim_column.spice`, at the stated value and 30% short of it
+`build/read_timing/cim_column.spice`, at the stated value and 30% short of it
 (less lead for a setup of either sign, a narrower pulse), with the definitions
 of the table above. Where 30% is less than two steps of the characteriser's
 resolution for that figure (a setup of X to PULSE within about 7 ps of zero)
