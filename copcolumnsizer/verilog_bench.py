@@ -26,9 +26,9 @@ COUNT_DELAY_PS = 150
 # the inputs' first edges start after this
 LEAD_PS = 100
 
-# A read holds PULSE past the models' 5.5 ns access time; the lone column took 4.86 ns at ss 85 C.
-READ_PULSE_PS = 6000
-READ_PS = 7500
+# A read holds PULSE 0.5 ns past the models' ACCESS_PS.
+READ_PULSE_PS = 6500
+READ_PS = 8000
 
 
 class VerilogError(ValueError):

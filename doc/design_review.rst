@@ -1685,13 +1685,13 @@ corner.
      - 3.227 ns
 
 The first runs held PULSE for 5 ns on a read, as array_pattern does, and gave
-the models an access time of 4.0 ns. At ss 85 C every read of 1 then left
-DOUT at 0.66 V when it was sampled 4.9 ns after PULSE rose (access time
-4.856 ns), so the bench counted eight wrong reads. The models' ACCESS_PS is
-now 5.5 ns and column_verilog holds PULSE for 6 ns on a read, with the figures
-above. array_pattern keeps its 5 ns read pulse, which the pattern_errors row
-judges only at tt, sf and fs, and which the models take as too short a read.
-One run of the bench with the 5 ns read pulse took 231 CPU-s at tt 27 C.
+the models an access time of 4.0 ns. At ss 85 C every read of 1 then left DOUT
+at 0.66 V when it was sampled 4.9 ns after PULSE rose (access time 4.856 ns),
+so the bench counted eight wrong reads. The figures above were made with a
+6 ns read pulse and an access time of 5.5 ns in the models. array_pattern keeps
+its 5 ns read pulse, which the pattern_errors row judges only at tt, sf and
+fs, and which the models take as too short a read. One run of the bench with
+the 5 ns read pulse took 231 CPU-s at tt 27 C.
 
 In the CI run of commit 9268764 verilog_mismatches was 0 at tt 27 C, with the
 figures of the table above. The fault verilog_drops_row15 leaves row 15 out

@@ -6,6 +6,7 @@
 
 module cim_array16x8_tb;
 
+    localparam ACCESS_PS = 6000;
     localparam T_PULSE_PS = 145;
 
     reg  [15:0]      x = 16'd0;
@@ -19,7 +20,7 @@ module cim_array16x8_tb;
     integer          checks = 0, failures = 0;
     integer          row, column;
 
-    cim_array16x8_count dut (
+    cim_array16x8_count #(.ACCESS_PS(ACCESS_PS)) dut (
         .X_15(x[15]), .X_14(x[14]), .X_13(x[13]), .X_12(x[12]),
         .X_11(x[11]), .X_10(x[10]), .X_9(x[9]), .X_8(x[8]),
         .X_7(x[7]), .X_6(x[6]), .X_5(x[5]), .X_4(x[4]),
@@ -123,7 +124,7 @@ module cim_array16x8_tb;
             #400 x[target] = 1'b1;
             #600 pre_n = 1'b1;
             #100 pulse = 1'b1;
-            #5900 check_douts(word, "read");
+            #(ACCESS_PS + 400) check_douts(word, "read");
             #100 pulse = 1'b0;
             #200 x = 16'd0;
             #200;
@@ -184,7 +185,7 @@ module cim_array16x8_tb;
         #400 x = 16'h0021;
         #600 pre_n = 1'b1;
         #100 pulse = 1'b1;
-        #5900 check_douts(8'hxx, "two X high on a read");
+        #(ACCESS_PS + 400) check_douts(8'hxx, "two X high on a read");
         #100 pulse = 1'b0;
         #200 x = 16'd0;
         #200;

@@ -6,7 +6,7 @@
 
 module cim_column_tb;
 
-    localparam ACCESS_PS = 5500;
+    localparam ACCESS_PS = 6000;
     localparam T_PULSE_PS = 145;
     localparam X_SETUP_PS = 1000;
 
@@ -140,7 +140,7 @@ module cim_column_tb;
 
     task read_row(input integer target, input want, input [8*48:1] what);
         begin
-            read(target, 6000);
+            read(target, ACCESS_PS + 500);
             check_dout(want, what);
             read_end;
         end
@@ -236,15 +236,15 @@ module cim_column_tb;
         #400 x = 16'h0024;
         #600 pre_n = 1'b1;
         #100 pulse = 1'b1;
-        #5900 check_dout(1'bx, "two X high on a read, ones");
+        #(ACCESS_PS + 400) check_dout(1'bx, "two X high on a read, ones");
         read_end;
         pre_n = 1'b0;
         #400 x = 16'h1004;
         #600 pre_n = 1'b1;
         #100 pulse = 1'b1;
-        #5900 check_dout(1'bx, "two X high on a read, 1 and 0");
+        #(ACCESS_PS + 400) check_dout(1'bx, "two X high on a read, 1 and 0");
         read_end;
-        read(2, 6000);
+        read(2, ACCESS_PS + 500);
         check_dout(1'b1, "read after two X high");
         read_end;
 
@@ -383,7 +383,7 @@ module cim_column_tb;
         #300 pre_n = 1'b1;
         #50 check_dout(1'bx, "DOUT after a short precharge");
         #50 pulse = 1'b1;
-        #5900 check_dout(1'bx, "read after a short precharge");
+        #(ACCESS_PS + 400) check_dout(1'bx, "read after a short precharge");
         read_end;
 
         // SAMPLE falls before the charge has settled

@@ -21,7 +21,7 @@ module cim_array16x8 (
     inout  VSS
 );
 
-    parameter ACCESS_PS = 5500;
+    parameter ACCESS_PS = 6000;
     parameter X_SETUP_PS = 1000;
 
     wire [7:0] din  = {DIN_7, DIN_6, DIN_5, DIN_4, DIN_3, DIN_2, DIN_1, DIN_0};

@@ -22,8 +22,8 @@ module cim_column (
 );
 
     // Least times of the protocol, as the transistor benches run it. The access
-    // time covers the extracted column's 4.86 ns at ss 85 C.
-    parameter ACCESS_PS = 5500;             // PULSE rise to DOUT rise on a read of 1
+    // time covers the longest PULSE-to-DOUT delay in the tables of the Liberty files.
+    parameter ACCESS_PS = 6000;             // PULSE rise to DOUT rise on a read of 1
     parameter PRECHARGE_PS = 1000;          // PRE_N low before a read
     parameter PRECHARGE_SAMPLE_PS = 4000;   // PRE_N low with the switch closed before an evaluation
     parameter SETTLE_PS = 200;              // PULSE fall to SAMPLE fall

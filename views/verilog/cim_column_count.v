@@ -5,7 +5,7 @@
 `timescale 1ps/1ps
 
 module cim_column_count #(
-    parameter ACCESS_PS = 5500,
+    parameter ACCESS_PS = 6000,
     parameter X_SETUP_PS = 1000
 ) (
     input        X_15, X_14, X_13, X_12, X_11, X_10, X_9, X_8,

@@ -443,14 +443,15 @@ The column's operations are listed in the following table.
 | read | one X_i high, PULSE high with SAMPLE low | DOUT gives the bit of row i ACCESS_PS after PULSE rises |
 
 The least times of the protocol are parameters of every module, listed in the
-following table. They are the times that the transistor benches run, the
-access time covers the slowest corner that the comparison below ran, and
+following table. They are the times that the transistor benches run.
+ACCESS_PS covers the longest PULSE-to-DOUT delay in the tables of the Liberty
+files, 5958 ps at ss with a 200 ps PULSE slew and 20 fF on DOUT, and
 X_SETUP_PS covers the longest setup of X to PRE_N of the Liberty files
 (section 11.3).
 
 | Parameter | Value | Meaning |
 |---|---|---|
-| ACCESS_PS | 5500 | PULSE rise to DOUT on a read of 1, and the least read pulse |
+| ACCESS_PS | 6000 | PULSE rise to DOUT on a read of 1 at every PULSE slew and DOUT load of the Liberty tables, and the least read pulse |
 | PRECHARGE_PS | 1000 | least PRE_N low time before a read |
 | PRECHARGE_SAMPLE_PS | 4000 | least PRE_N low time with SAMPLE high before an evaluation |
 | SETTLE_PS | 200 | least time from PULSE's fall to SAMPLE's fall |
@@ -492,7 +493,7 @@ ones through the column's write port into cells that start at 0 (`.ic`), makes
 32 evaluations (X all 0 and all 1 for VOUT(0) and the LSB, codes 2 to 15, and
 each row alone), writes a checkerboard (row i holds i mod 2) and makes three
 evaluations on it, writes rows 3 and 4 with WE low and the other bit on DIN,
-and reads every row with a 6 ns PULSE. The post script replays the same input
+and reads every row with a 6.5 ns PULSE. The post script replays the same input
 changes on cim_column_count under iverilog, each at the middle of its edge.
 The transistor count is the whole number of LSBs nearest to (VOUT(0) - VOUT),
 a half rounding up, with LSB = (VOUT(0) - VOUT(16)) / 16, and it must equal
