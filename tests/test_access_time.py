@@ -8,11 +8,12 @@ from pathlib import Path
 import pytest
 
 from conftest import liberty_table as table, liberty_timing as timing
-from copcolumnsizer import array_bench, liberty, verilog_bench
+from copcolumnsizer import array_bench, characterise, liberty, verilog_bench
 from copcolumnsizer.liberty import LibertyError, NS
 
 ROOT = Path(__file__).resolve().parent.parent
-LIBRARIES = sorted((ROOT / "views" / "lib").glob("cim_column_*.lib"))
+LIBRARIES = [ROOT / "views" / "lib" / f"{liberty.CELL}_{corner.name}.lib"
+             for corner in characterise.chosen_corners(ROOT / characterise.LIMITS)]
 MODELS = [ROOT / "views" / "verilog" / name for name in
           ("cim_column.v", "cim_column_count.v", "cim_array16x8.v", "cim_array16x8_count.v")]
 TESTBENCHES = [ROOT / "tests" / "verilog" / name for name in ("cim_column_tb.v", "cim_array16x8_tb.v")]
