@@ -239,12 +239,12 @@ Its ports are listed in the following table, in the order of the netlist.
 | Port | Direction | Function |
 |---|---|---|
 | X[15:0] | input | input vector, one bit a row |
-| PULSE | input | read pulse, width T_pulse |
+| PULSE | input | read pulse. For an evaluation it is T_pulse (`t_pulse_ps` of design/sizes.toml, 145 ps) wide at half VDD at the pin, with edges as fast as the benches' 10 ps. |
 | WWL[15:0] | input | write wordlines |
 | DIN, WE | input | write data and write enable |
 | PRE_N | input | precharge, active low |
 | SAMPLE, SAMPLE_N | input | sampling switch control |
-| VOUT | output | sampled column output |
+| VOUT | output | sampled column output, held on C_S from SAMPLE's fall while PRE_N stays high. A precharge with the switch open leaks onto C_S and moves VOUT, fastest at ff 85 C, so VOUT is read before PRE_N falls. |
 | DOUT | output | sensed RBL |
 | VDD, VSS | supply | 1.2 V and ground |
 
@@ -353,6 +353,10 @@ in the following table, in the order of the netlist.
 | VOUT[7:0], DOUT[7:0] | output | sampled output and sensed RBL, one a column |
 | VDD, VSS | supply | 1.2 V and ground |
 
+PULSE of the array carries the PULSE load of all eight columns, so its driver
+must deliver the column's pulse at the array's pin. One sg13g2_buf_16 fed the
+nominal pulse is too weak: the rows do not fire.
+
 The shared nets are labelled once, on column 0, and the nets of column k carry
 the suffix _k. The array is 57.720 um by 59.345 um (3425.4 um2). It is listed
 in `signoff/cim.toml` with its layout, so DRC judges every column-to-column edge
@@ -439,7 +443,7 @@ The column's operations are listed in the following table.
 |---|---|---|
 | write | WWL_i and WE high | row i stores DIN; with WE low nothing is written |
 | precharge | PRE_N low | DOUT low; with SAMPLE high the count is cleared |
-| evaluation | PULSE high with SAMPLE high, then SAMPLE low | COUNT holds the number of rows with X_i high and a stored 1, from SAMPLE's fall until SAMPLE rises again |
+| evaluation | PULSE high with SAMPLE high, then SAMPLE low | COUNT holds the number of rows with X_i high and a stored 1, from SAMPLE's fall until SAMPLE rises again (VOUT holds it only until PRE_N falls) |
 | read | one X_i high, PULSE high with SAMPLE low | DOUT gives the bit of row i ACCESS_PS after PULSE rises |
 
 The least times of the protocol are parameters of every module, listed in the
